@@ -1,0 +1,64 @@
+# zinc-rowguard
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+export TMPDIR ?= /tmp
+
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS = zi_cmp_ms zi_cmp_ref
+NX = 1 2 3 4 5 6 7 8 9 10
+STAMP = tclsh scripts/stage.tcl
+
+.PHONY: all lib npn cells views test ci signoff pending clean
+
+all: lib
+
+# kit PCells for every npn13G2 size
+npn: build/npn13g2/.done
+build/npn13g2/.done: klayout/npn13g2.py
+	@$(STAMP) start npn
+	mkdir -p build/npn13g2
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/npn13g2 -rd nx="$(NX)" -r klayout/npn13g2.py
+	touch $@
+	@$(STAMP) end npn
+
+# every cell and its views, into build/views
+cells: npn
+	@$(STAMP) start cells
+	mkdir -p build/views build/gds build/mag
+	cd build/mag && ZI_VIEWS=$(CURDIR)/build/views $(MAGIC) $(CURDIR)/scripts/build_cells.tcl </dev/null
+	@$(STAMP) end cells
+
+lib: cells
+
+# refresh the committed views from a fresh build
+views: cells
+	for kind in mag cdl lef verilog; do cp build/views/$$kind/* views/$$kind/; done
+
+test:
+	@$(STAMP) start test
+	$(PYTHON) -m pytest -q tests
+	@$(STAMP) end test
+
+signoff:
+	@$(STAMP) start signoff
+	signoff run signoff/zi_lib.toml
+	@$(STAMP) end signoff
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+
+ci:
+	@$(STAMP) reset
+	$(MAKE) lib
+	$(MAKE) test
+	$(MAKE) pending
+	$(MAKE) signoff
+	@$(STAMP) report
+
+clean:
+	rm -rf build

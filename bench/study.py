@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+# Comparator schematic study
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cmp  # noqa: E402
+import rate  # noqa: E402
+
+JOBS = 3
+I1_VALUES = (0.0, 50e-6, 100e-6)
+RL_VALUES = (350.0, 400.0, 450.0)
+RATE_CORNERS = ("tt", "ss")
+OP_CORNERS = ("tt", "ss", "hv_cold", "hv_hot", "ff")
+TRACK = 2e-9
+# Clock slower than the ss limit, so the clocked window shows correct operation at every corner.
+# A 40 ps period stalled ngspice (1e-24 s step in Q4M) at the first edge after the 2 ns phases.
+OP_PERIOD = 80e-12
+OP_PERIODS = 16
+GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "bias")
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def variant(name, rl):
+    """Cell, I1 and generator I1 of a study variant (ref, or I1 in uA)."""
+    if name == "ref":
+        return 0.0, 0.0
+    return float(name) * 1e-6, 100e-6
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def dut(name, rl, knobs):
+    i1, ikeep = variant(name, rl)
+    cdl, devices = cmp.intent(ikeep, rl=rl, **knobs)
+    cell, ports = cmp.cell_name(cdl)
+    return i1, cmp.with_wiring(cdl), devices, cell, ports
+
+
+# Rate bench
+def rate_deck(name, rl, corner, period, knobs):
+    i1, cdl, _, cell, ports = dut(name, rl, knobs)
+    title, vcc = cmp.header(f"* zi comparator rate, {cell} I1={i1:g} RL={rl:g} {corner} T={period:g}", corner)
+    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
+    common = vcc - cmp.INPUT_CM
+    half = rate.INPUT / 2
+    edge = rate.edge(period)
+    lines = [title, cdl, *cmp.supplies(vcc, ports, i1), cmp.dut_line(cell, ports),
+             f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
+             f"Vckp CKP 0 PULSE({low:.4f} {high:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
+             f"Vckn CKN 0 PULSE({high:.4f} {low:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
+             f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
+             f"{period - edge:.5g} {2 * period:.5g})",
+             f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
+             f"{period - edge:.5g} {2 * period:.5g})",
+             ".control",
+             "set num_threads=1",
+             f"tran {period / 200:.5g} {rate.stop_time(period):.5g} 0 {period / 100:.5g}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "wrdata out.txt v(QP) v(QN)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rate_run(name, rl, corner, period, knobs, root):
+    folder = root / f"rate_{name}_rl{tag(rl)}_{corner}_{period * 1e12:.0f}ps"
+    cmp.run(rate_deck(name, rl, corner, period, knobs), folder)
+    table = rate.read_table(folder / "out.txt", ["v(qp)", "v(qn)"])
+    errors, smallest = rate.judge(table["time"], table["v(qp)"] - table["v(qn)"], period)
+    result = {"period": period, "errors": len(errors), "smallest": smallest,
+              "first": errors[0] if errors else None}
+    (folder / "result.json").write_text(json.dumps(result))
+    log(f"  {name:>4} RL={rl:g} {corner} T={period * 1e12:.0f} ps: "
+        f"{'pass' if not errors else f'{len(errors)} errors'}, smallest |QP-QN| {smallest * 1e3:.0f} mV")
+    return not errors
+
+
+def rate_search(name, rl, corner, knobs, root):
+    index = rate.search(rate.PERIODS, lambda period: rate_run(name, rl, corner, period, knobs, root))
+    text = rate.describe(rate.PERIODS, index)
+    log(f"{name:>4} RL={rl:g} {corner}: {text}")
+    return {"variant": name, "rl": rl, "corner": corner, "index": index, "text": text}
+
+
+def command_rate(arguments, knobs):
+    root = cmp.STUDY / "rate"
+    jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
+            for name in arguments.variant]
+    log(f"rate: {len(jobs)} searches of {rate.run_count(len(rate.PERIODS))} runs, "
+        f"{len(rate.PERIODS)} periods from {rate.PERIODS[0] * 1e12:g} to {rate.PERIODS[-1] * 1e12:g} ps")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda job: rate_search(*job, knobs, root), jobs))
+    path = root / f"rate_{'_'.join(arguments.corner)}.json"
+    path.write_text(json.dumps(results, indent=1))
+
+    log("")
+    log(f"{'corner':6} {'RL':>5}  " + "  ".join(f"{name:>26}" for name in arguments.variant))
+    for corner in arguments.corner:
+        for rl in arguments.rl:
+            cells = {r["variant"]: r for r in results if r["corner"] == corner and r["rl"] == rl}
+            log(f"{corner:6} {rl:5g}  " + "  ".join(f"{cells[name]['text']:>26}" for name in arguments.variant))
+    return 0
+
+
+def command_check(arguments, knobs):
+    root = cmp.STUDY / "check"
+    jobs = [(name, arguments.rl[0], corner, period * 1e-12) for corner in arguments.corner
+            for period in arguments.period for name in arguments.variant]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        outcomes = list(pool.map(lambda job: rate_run(*job, knobs, root), jobs))
+    for job, outcome in zip(jobs, outcomes):
+        log(f"{job[0]:>4} RL={job[1]:g} {job[2]} T={job[3] * 1e12:.0f} ps: {'pass' if outcome else 'fail'}")
+    return 0
+
+
+# Operating-point bench
+def clock_pwl(first, second, period, edge, start):
+    """FIRST through the first long phase, SECOND through the next, then clocked from START."""
+    points = [(0, first), (TRACK, first), (TRACK + edge, second), (start, second)]
+    for index in range(OP_PERIODS):
+        begin = start + index * period
+        points += [(begin + edge, first), (begin + period / 2, first),
+                   (begin + period / 2 + edge, second), (begin + period, second)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in points) + ")"
+
+
+def op_deck(name, rl, corner, knobs):
+    i1, cdl, devices, cell, ports = dut(name, rl, knobs)
+    title, vcc = cmp.header(f"* zi comparator operating points, {cell} I1={i1:g} RL={rl:g} {corner}", corner)
+    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
+    common = vcc - cmp.INPUT_CM
+    half = rate.INPUT / 2
+    period = OP_PERIOD
+    edge = rate.edge(period)
+    start = 2 * TRACK
+    stop = start + OP_PERIODS * period
+    nets = sorted({net for device in devices for net in device["nets"].values()
+                   if net not in ("VSS", "VCC")})
+    vectors = [f"v({net})" if net == net.upper() else f"v(xdut.{net})" for net in nets]
+    ckp = clock_pwl(high, low, period, edge, start)
+    ckn = clock_pwl(low, high, period, edge, start)
+    lines = [title, cdl, *cmp.supplies(vcc, ports, i1), cmp.dut_line(cell, ports),
+             f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
+             f"Vckp CKP 0 {ckp}", f"Vckn CKN 0 {ckn}",
+             f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {start + period:.5g} {edge:.5g} "
+             f"{edge:.5g} {period - edge:.5g} {2 * period:.5g})",
+             f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {start + period:.5g} {edge:.5g} "
+             f"{edge:.5g} {period - edge:.5g} {2 * period:.5g})",
+             ".control",
+             "set num_threads=1",
+             f"tran {period / 100:.5g} {stop:.5g} 0 {period / 50:.5g}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "wrdata out.txt i(Vcc) " + " ".join(vectors),
+             ".endc", ".end", ""]
+    return "\n".join(lines), devices, vectors, nets, vcc, (high, low, common)
+
+
+def op_run(name, rl, corner, knobs, root):
+    deck, devices, vectors, nets, vcc, levels = op_deck(name, rl, corner, knobs)
+    folder = root / f"op_{name}_rl{tag(rl)}_{corner}"
+    cmp.run(deck, folder)
+    table = rate.read_table(folder / "out.txt", ["i(vcc)", *vectors])
+    time_axis = table["time"]
+    voltage = {net: table[vector] for net, vector in zip(nets, vectors)}
+    voltage["VCC"] = np.full_like(time_axis, vcc)
+    voltage["VSS"] = np.zeros_like(time_axis)
+
+    # windows: end of each long track phase, and the clocked run after one settling period
+    long_phase = ((time_axis > TRACK - 0.2e-9) & (time_axis <= TRACK)) | \
+                 ((time_axis > 2 * TRACK - 0.2e-9) & (time_axis <= 2 * TRACK))
+    clocked = time_axis > 2 * TRACK + 3 * OP_PERIOD
+    result = {"variant": name, "rl": rl, "corner": corner, "vcc": vcc,
+              "clock_high": levels[0], "clock_low": levels[1], "input_cm": levels[2], "groups": {}}
+    for window, label in ((long_phase, "track"), (clocked, "clocked")):
+        for device in devices:
+            if device["type"] != "npn13G2":
+                continue
+            nets_of = device["nets"]
+            vce = voltage[nets_of["c"]][window] - voltage[nets_of["e"]][window]
+            vbc = voltage[nets_of["b"]][window] - voltage[nets_of["c"]][window]
+            entry = result["groups"].setdefault(device["group"], {}).setdefault(label, {
+                "vce_max": -9.0, "vce_min": 9.0, "vbc_max": -9.0, "worst": ""})
+            if vce.max() > entry["vce_max"]:
+                entry["vce_max"], entry["worst"] = float(vce.max()), device["name"]
+            entry["vce_min"] = min(entry["vce_min"], float(vce.min()))
+            entry["vbc_max"] = max(entry["vbc_max"], float(vbc.max()))
+    current = -table["i(vcc)"]
+    result["icc_track"] = float(current[long_phase].mean())
+    result["icc_clocked"] = float(current[clocked].mean())
+    for net in ("QP", "QN", "ip_s", "in_s", "L_m", "L_s", "c1p_m", "tail_m", "bt", "va", "vb", "IBT"):
+        if net in voltage:
+            result.setdefault("levels", {})[net] = [float(voltage[net][clocked].min()),
+                                                    float(voltage[net][clocked].max())]
+    swing = np.abs(voltage["QP"] - voltage["QN"])
+    result["swing_track"] = float(swing[long_phase].min())
+    # latch VBE at the end of each stage's own long track phase
+    result["latch_vbe_track"] = {}
+    for stage, end in (("m", TRACK), ("s", 2 * TRACK)):
+        index = int(np.searchsorted(time_axis, end)) - 1
+        result["latch_vbe_track"][stage] = float(max(voltage["op_" + stage][index], voltage["on_" + stage][index])
+                                                 - voltage["L_" + stage][index])
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    worst = max(entry["vce_max"] for group in result["groups"].values() for entry in group.values())
+    log(f"  {name:>4} RL={rl:g} {corner}: largest VCE {worst:.3f} V, ICC {result['icc_clocked'] * 1e3:.2f} mA")
+    return result
+
+
+def command_op(arguments, knobs):
+    root = cmp.STUDY / "op"
+    jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
+            for name in arguments.variant]
+    log(f"op: {len(jobs)} runs, {TRACK * 1e9:g} ns in each track phase, then {OP_PERIODS} periods "
+        f"of {OP_PERIOD * 1e12:g} ps")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda job: op_run(*job, knobs, root), jobs))
+    (root / "op.json").write_text(json.dumps(results, indent=1))
+
+    log("")
+    log(f"{'variant':7} {'corner':7} {'window':7} " + " ".join(f"{group:>10}" for group in GROUPS)
+        + "   steer/latch min")
+    failed = False
+    for result in results:
+        for label in ("track", "clocked"):
+            cells = []
+            for group in GROUPS:
+                entry = result["groups"].get(group, {}).get(label)
+                cells.append(f"{entry['vce_max']:10.3f}" if entry else f"{'-':>10}")
+                if entry and entry["vce_max"] >= 1.6:
+                    failed = True
+            low = min(result["groups"][group][label]["vce_min"] for group in ("steering", "latch"))
+            log(f"{result['variant']:7} {result['corner']:7} {label:7} " + " ".join(cells) + f"   {low:8.3f}")
+    log("every VCE below 1.6 V" if not failed else "a VCE reaches 1.6 V")
+
+    log("")
+    log(f"{'variant':7} {'corner':7} {'ICC mA':>7} {'swing V':>8} {'VBE7 m':>7} {'VBE7 s':>7} "
+        f"{'VBC in':>7} {'QP low':>7} {'QP high':>7} {'IBT V':>6}")
+    for result in results:
+        log(f"{result['variant']:7} {result['corner']:7} {result['icc_clocked'] * 1e3:7.2f} "
+            f"{result['swing_track']:8.3f} {result['latch_vbe_track']['m']:7.3f} "
+            f"{result['latch_vbe_track']['s']:7.3f} {result['groups']['input']['clocked']['vbc_max']:7.3f} "
+            f"{result['levels']['QP'][0]:7.3f} {result['levels']['QP'][1]:7.3f} {result['levels']['IBT'][1]:6.3f}")
+    return 1 if failed else 0
+
+
+# fT of npn13G2 against collector current
+def command_ft(arguments, knobs):
+    folder = cmp.STUDY / "ft"
+    volts = [0.76 + 0.01 * step for step in range(21)]
+    lines = ["* npn13G2 fT against collector current", ".lib cornerHBT.lib hbt_typ",
+             ".param nx=1", "Vc c 0 0.6", "Vb b 0 dc 0.85 ac 1", "X1 c b 0 0 npn13G2 Nx={nx}",
+             ".control", "set num_threads=1"]
+    for count in arguments.nx:
+        lines += [f"alterparam nx={count}", "reset"]
+        for volt in volts:
+            lines += [f"alter vb dc={volt}", "op", "let ic = -i(vc)", f"echo ROW {count} {volt}",
+                      "print ic", "ac lin 1 10e9 10e9", "let ft = 10e9*mag(i(vc)/i(vb))",
+                      "print ft", "destroy all"]
+    lines += [".endc", ".end", ""]
+    text = cmp.run("\n".join(lines), folder)
+    rows = []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["ROW"]:
+            current = [int(words[1]), float(words[2])]
+        elif words[:2] == ["ic", "="] and current:
+            current.append(float(words[2]))
+        elif words[:2] == ["ft", "="] and current and len(current) == 3:
+            current.append(float(words[2]))
+            rows.append(current)
+            current = None
+    if len(rows) != len(volts) * len(arguments.nx):
+        raise cmp.BenchError(f"fT sweep: {len(rows)} rows parsed, {len(volts) * len(arguments.nx)} expected")
+    log(f"{'Nx':>3} {'VBE':>6} {'Ic mA':>8} {'Ic/Nx mA':>9} {'fT GHz':>7}")
+    for count, volt, current, ft in rows:
+        log(f"{count:3d} {volt:6.2f} {current * 1e3:8.3f} {current * 1e3 / count:9.3f} {ft / 1e9:7.1f}")
+    for count in arguments.nx:
+        best = max((row for row in rows if row[0] == count), key=lambda row: row[3])
+        log(f"Nx={count}: peak fT {best[3] / 1e9:.0f} GHz at {best[2] * 1e3 / count:.2f} mA per Nx")
+    return 0
+
+
+# Device table of the intent
+def command_sizes(arguments, knobs):
+    cdl, devices = cmp.intent(100e-6, rl=arguments.rl[0], **knobs)
+    sizes = {}
+    for line in cdl.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            model = next(index for index, word in enumerate(words) if word in ("npn13G2", "rppd"))
+            sizes[words[0][1:]] = " ".join(word for word in words[model + 1:] if not word.startswith(("m=", "b=")))
+    log(f"{'device':8} {'group':12} {'stage':5} {'size':18} nets")
+    for device in devices:
+        nets = " ".join(f"{key}={value}" for key, value in device["nets"].items() if key != "bn")
+        log(f"{device['name']:8} {device['group']:12} {device['stage']:5} {sizes[device['name']]:18} {nets}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="zi comparator schematic study")
+    parser.add_argument("command", choices=("rate", "check", "op", "ft", "sizes"))
+    parser.add_argument("--corner", nargs="+", default=None)
+    parser.add_argument("--rl", nargs="+", type=float, default=None)
+    parser.add_argument("--variant", nargs="+", default=["0", "50", "100", "ref"])
+    parser.add_argument("--period", nargs="+", type=float, default=[40.0], help="ps, for check")
+    parser.add_argument("--nx", nargs="+", type=int, default=[1, 2, 4])
+    parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
+    arguments = parser.parse_args()
+    if arguments.corner is None:
+        arguments.corner = list(OP_CORNERS if arguments.command == "op" else RATE_CORNERS)
+    if arguments.rl is None:
+        arguments.rl = list(RL_VALUES)
+    knobs = dict(item.split("=", 1) for item in arguments.knob)
+    started = time.time()
+    status = {"rate": command_rate, "check": command_check, "op": command_op, "ft": command_ft,
+              "sizes": command_sizes}[
+        arguments.command](arguments, knobs)
+    log(f"{arguments.command}: done in {time.time() - started:.0f} s")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work. Each finding below keeps its
+failing case, the fix that the library carries and the test or run that covers
+it. A finding whose test belongs to a part that is not built yet names that part,
+and the part stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The routed block's LVS takes every cell's schematic from the
+       configuration that judges the block. A configuration of row cells
+       alone cannot run it, and listing the comparator there would judge it
+       at VCC equal to the row supply.
+     - One configuration, ``signoff/zi_lib.toml``, for every cell and the
+       block, with the corner parameter ``vcc`` and ``bias = {VCC = "vcc"}``
+       on the comparator and bias cells.
+     - ``signoff run signoff/zi_lib.toml`` in ``make ci`` for the comparator
+       cells now. The routed check waits for the routed block (pending).
+   * - DR-2
+     - high
+     - A follower that brings the slave's 2.45 V outputs below VDD has a VCE
+       of 2.1 V at tt and 2.47 V at ff.
+     - The CMOS output stage uses one follower and then about 1 V of shift in
+       a resistor with a set current.
+     - Output path group of the operating-point bench, with the CMOS output
+       stage (pending, characterisation issue).
+   * - DR-3
+     - high
+     - The keep-alive source's collector sits on node L. A degenerated 10:1
+       mirror alone reaches 1.98 V VCE at 50 uA and has an open base at 0 uA.
+     - The keep-alive source is cascoded.
+     - Keep-alive group of the operating-point table in the comparator guide,
+       for I1 = 0, 50 and 100 uA, after a long track phase and in steady
+       clocking (``bench/``, schematic).
+   * - DR-4
+     - high
+     - A single master stage reached a higher clock rate without I1 than with
+       it, so a clock at which the keep-alive current is needed may not exist
+       and the I1-cut fault may have nothing to fail.
+     - A schematic study of RL and I1 at tt and ss before layout. The rate
+       test runs at such a clock only if one exists. Otherwise its fault is a
+       listed miss, and a latch VBE row holds the keep-alive function.
+     - Keep-alive study in the comparator guide (schematic rate bisection).
+       The fault entries wait for the characterisation issue (pending).
+   * - DR-5
+     - high
+     - Sign-off takes a row cell's supply ports as joined and ptap1 as a wire,
+       so a tap column without one ptap1 still passes LVS.
+     - zi_tapcol_4 is a block with only VDD joined, so a missing ptap1 leaves
+       an open VSS port. A 'tool:' row records it if sign-off still passes.
+     - The ptap1 fault of zi_tapcol_4 (pending, tap column not built).
+   * - DR-6
+     - high
+     - The full noise network and repeated comparator benches cannot finish
+       in 60 minutes on 2 cores.
+     - CI runs a reduced noise network, comparator benches run once inside
+       ``signoff run``, and every CI stage prints its time.
+     - Stage times printed by ``make ci``. The reduced network waits for the
+       noise study (pending).
+   * - DR-7
+     - medium
+     - 40 GHz at tt and 25 GHz at ss cannot be reached. One bare stage gave
+       34 GHz with no wiring and 19 GHz at ss.
+     - Planning targets of 25 GHz at tt and 18 GHz at ss, replaced by limits
+       from the schematic study with wiring loads estimated from the layout.
+     - Keep-alive study in the comparator guide. The rate rows wait for the
+       characterisation issue (pending).
+   * - DR-8
+     - medium
+     - Kit fill taps both wells at every site, so a bare variant built with
+       fill keeps the tap column's ties.
+     - The tap column covers the whole substrate and NWell area of its rows,
+       and the study has three variants with empty footprints.
+     - Noise study, three variants (pending).
+   * - DR-9
+     - medium
+     - 300 flip-flops draw about 15 pC per edge, far beyond what 100 decaps
+       supply at a 50 mV dip, and a tap's spreading resistance is about
+       250 kOhm, so a 6 dB target on the VSS pin cannot be met.
+     - A charge budget by hand sets the aggressor and decap count, and the
+       target is stated from it before any run.
+     - Charge budget in the noise guide (pending).
+   * - DR-10
+     - medium
+     - The track response lags the input by 26 to 104 degrees, so judging at
+       the clock edge fails decisions near every zero crossing, and a free
+       fit of the delay could hide swapped inputs.
+     - Decisions are judged at the clock edge less the measured aperture
+       delay, and the metastable band is stated in volts.
+     - Subsampling bench with the swapped-input patch (pending).
+   * - DR-11
+     - medium
+     - With the bias off, the output stage's level-shifted node reaches
+       2.01 V at tt and 2.28 V at ss on a thin-oxide gate.
+     - The last shift has a bias-free resistor sink and a clamp to VDD.
+     - Start-up bench row of zi_cmp_bias (pending).
+   * - DR-12
+     - low
+     - Equation (1) takes four times the step that node L really falls, and
+       equation (2) counts a quarter of its capacitance.
+     - The comparator guide gives the paper's estimate and a corrected one,
+       and compares the corrected one with ngspice.
+     - Hand calculation in the comparator guide (pending).
+
+Second review of the plan
+-------------------------
+
+The cases below came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - VCE is largest at the highest VCC, 3.465 V, but the VCE row was held
+       only at tt and ss. A follower sink with 0.95 V across its
+       degeneration reaches 1.755 V at 3.465 V and 125 C.
+     - Follower sinks are cascoded, and the operating-point table is also
+       run at VCC = 3.465 V at -40 C and 125 C.
+     - Operating-point table in the comparator guide. The signed-off VCE and
+       thin-oxide gate rows at these points wait for the characterisation
+       issue (pending).
+   * - R2-2
+     - A tap column fed from the noisy row VSS, close to the HBTs, can raise
+       the substrate voltage at the HBTs above an empty footprint.
+     - The tap column's VSS pieces are fed from the comparator's quiet VSS
+       strap, with a Metal1 gap to the row rails.
+     - Tap column and noise study (pending).
+   * - R2-3
+     - The noise network has no impedance between the ideal sources and the
+       block's pins, so the comparator's VSS ripple is near zero in every
+       variant.
+     - A stated series R and L sits between each ideal source and the VSS,
+       VDD and VCC pins, the same in all three variants, and enters the
+       charge budget.
+     - Noise study (pending).

@@ -1,0 +1,36 @@
+# CDL view from an intent
+
+# Device line for one intent entry
+proc zi::cdl_device {device} {
+    set name [dict get $device name]
+    set type [dict get $device type]
+    set nets [dict get $device nets]
+    set params [expr {[dict exists $device params] ? [dict get $device params] : {}}]
+    switch -- $type {
+        npn13G2 {
+            set pins [list [dict get $nets c] [dict get $nets b] [dict get $nets e] [dict get $nets bn]]
+            return "X$name [join $pins] npn13G2 Nx=[dict get $params Nx]"
+        }
+        rppd - rsil - rhigh {
+            set pins [list [dict get $nets 1] [dict get $nets 2] [dict get $nets bn]]
+            set w [zi::um [dict get $params w]]
+            set l [zi::um [dict get $params l]]
+            return "X$name [join $pins] $type w=$w l=$l m=1 b=0"
+        }
+        default {
+            error "zi::cdl_device: unknown device type '$type' of $name"
+        }
+    }
+}
+
+# Subcircuit text of a whole intent
+proc zi::cdl_text {intent} {
+    set cell [dict get $intent cell]
+    set lines [list "* $cell, written by zi::views from the generator's intent" \
+                   ".SUBCKT $cell [join [dict get $intent ports]]"]
+    foreach device [dict get $intent devices] {
+        lappend lines [zi::cdl_device $device]
+    }
+    lappend lines ".ENDS $cell"
+    return "[join $lines \n]\n"
+}

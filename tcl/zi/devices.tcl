@@ -1,0 +1,276 @@
+# Device placement for zinc-rowguard blocks
+
+namespace eval zi {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable build [file join $root build]
+    variable cells [dict create]
+    variable resistors [dict create]
+    variable ready 0
+}
+
+# Set up Magic for reproducible device cells
+proc zi::setup {} {
+    variable ready
+    if {$ready} { return }
+
+    # Fix the seed, since the kit's magicrc seeds device cell names from the clock
+    random seed 1
+    drc off
+    units microns
+    gds readonly true
+    gds rescale false
+    gds datestamp 0
+    set ready 1
+}
+
+# Round to the 5 nm grid
+proc zi::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Write a size for a cell name, as 1p35 for 1.35 um
+proc zi::size_word {value} {
+    return [string map {. p} [format %g [snap $value]]]
+}
+
+# Order and snap the corners of a rectangle
+proc zi::rect {x1 y1 x2 y2} {
+    return [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+                [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
+}
+
+# Paint one layer over a rectangle in um
+proc zi::paint_rect {layer rect} {
+    lassign $rect x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Read a GDS file as a read-only cell, once
+proc zi::read_gds {path name} {
+    if {[cellname list exists $name] ne 0} { return }
+    if {![file exists $path]} {
+        error "$path is missing; run klayout/npn13g2.py first"
+    }
+    gds read $path
+    if {[cellname list exists $name] eq 0} {
+        error "$path holds no cell $name"
+    }
+}
+
+# Turn a side (n or s) by an orientation
+proc zi::turn_side {side orient} {
+    if {$orient in {v 180}} {
+        return [dict get {n s s n} $side]
+    }
+    return $side
+}
+
+# Map a point of a cell placed with its origin at px py
+proc zi::map_point {orient px py x y} {
+    switch -- $orient {
+        0   { return [list [expr {$px + $x}] [expr {$py + $y}]] }
+        h   { return [list [expr {$px - $x}] [expr {$py + $y}]] }
+        v   { return [list [expr {$px + $x}] [expr {$py - $y}]] }
+        180 { return [list [expr {$px - $x}] [expr {$py - $y}]] }
+        default { error "orientation $orient is not one of 0 h v 180" }
+    }
+}
+
+proc zi::map_rect {orient px py rect} {
+    lassign $rect x1 y1 x2 y2
+    lassign [map_point $orient $px $py $x1 $y1] ax ay
+    lassign [map_point $orient $px $py $x2 $y2] bx by
+    return [rect $ax $ay $bx $by]
+}
+
+# Find the origin that puts the footprint's lower left corner at x y
+proc zi::origin {footprint orient x y} {
+    lassign $footprint x1 y1 x2 y2
+    set px [expr {$orient in {h 180} ? $x + $x2 : $x - $x1}]
+    set py [expr {$orient in {v 180} ? $y + $y2 : $y - $y1}]
+    return [list [snap $px] [snap $py]]
+}
+
+# Build or look up the cell of one device; its facts are in the cell's own um
+proc zi::device_cell {type params} {
+    variable cells
+    setup
+    set key [list $type $params]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+
+    # Return to the edit cell afterwards, since reading GDS and drawing move away from it
+    set edit [cellname list window]
+    switch -- [string tolower $type] {
+        npn13g2 { set facts [npn13g2_cell [dict get $params Nx]] }
+        rppd    { set facts [rppd_cell [dict get $params w] [dict get $params l]] }
+        ptap1   { set facts [ptap1_cell [dict get $params w] [dict get $params h]] }
+        default { error "no layout procedure for device type $type" }
+    }
+    if {$edit ne [cellname list window]} { load $edit }
+    dict set cells $key $facts
+    return $facts
+}
+
+# The npn13G2 comes from the kit's KLayout PCell, which klayout/npn13g2.py writes.
+# Magic's own generator draws a device that the kit's deck refuses.
+proc zi::npn13g2_cell {nx} {
+    variable build
+    set name npn13g2_nx$nx
+    set path [file join $build npn13g2 $name.gds]
+    read_gds $path $name
+    set handle [open [file join $build npn13g2 $name.tcl]]
+    set table [read $handle]
+    close $handle
+
+    # Take C north and B and E south; E leaves at the first emitter, B at the bar's far end
+    set terminals [dict get $table terminals]
+    set first [lindex [dict get $table emitters] 0]
+    foreach pin {C B E} {
+        set $pin [lindex [dict get $terminals $pin] 1]
+    }
+    lassign $C cx1 cy1 cx2 cy2
+    lassign $B bx1 by1 bx2 by2
+    lassign $E ex1 ey1 ex2 ey2
+    set ports [dict create \
+        c [dict create layer m1 rect $C side n at [list $first [expr {($cy1 + $cy2) / 2.0}]]] \
+        b [dict create layer m1 rect $B side s at [list [expr {$bx2 - 0.2}] [expr {$by1 - 0.35}]]] \
+        e [dict create layer m2 rect $E side s at [list $first $ey1]]]
+    return [dict create cell $name footprint [dict get $table footprint] terminals $ports ring [dict get $table ring]]
+}
+
+# The rppd is drawn by Magic's generator, then written out and read back as a
+# read-only cell with EXTBlock added, because Magic's GDS lacks it and without it
+# neither the deck nor Magic's own extraction sees a resistor.
+proc zi::rppd_cell {w l} {
+    variable build
+    set name "zi_rppd_w[size_word $w]_l[size_word $l]"
+    set folder [file join $build rppd]
+    set path [file join $folder $name.gds]
+    variable resistors
+    if {![dict exists $resistors $name]} {
+        file mkdir $folder
+
+        # Draw with bar contacts off (CntB.h1) and no guard ring
+        set drawn [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 bar 0 guard 0 doports 0]
+        load $drawn
+        gds write [file join $folder $name.raw.gds]
+
+        # Add EXTBlock over the resistor's poly and rename the cell
+        set shapes [exec python3 -c {
+import sys
+import klayout.db as db
+source, target, drawn, name = sys.argv[1:5]
+layout = db.Layout()
+layout.read(source)
+cell = layout.cell(drawn)
+poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+body = db.Region(cell.begin_shapes_rec(layout.layer(128, 0)))
+cell.shapes(layout.layer(111, 0)).insert((poly.interacting(body) + body).merged().sized(180))
+cell.name = name
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+cell.write(target, options)
+def um(box):
+    return " ".join(f"{value * layout.dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top))
+print("footprint {" + um(cell.bbox()) + "}")
+pads = sorted(db.Region(cell.begin_shapes_rec(layout.layer(10, 0))).merged().each(), key=lambda pad: -pad.bbox().center().y)
+print("pads {" + " ".join("{" + um(pad.bbox()) + "}" for pad in pads) + "}")
+} [file join $folder $name.raw.gds] $path $drawn $name]
+        read_gds $path $name
+        dict set resistors $name $shapes
+    }
+
+    # Take terminal 1 from the north pad and 2 from the south one, both on Metal2
+    set shapes [dict get $resistors $name]
+    lassign [dict get $shapes pads] top bottom
+    set ports [dict create \
+        1 [dict create layer m2 rect $top side n at [list [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}] [lindex $top 3]]] \
+        2 [dict create layer m2 rect $bottom side s at [list [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}] [lindex $bottom 1]]]]
+    set footprint [dict get $shapes footprint]
+    return [dict create cell $name footprint $footprint terminals $ports ring {}]
+}
+
+# A substrate tie: contacts over w x h, pSD Activ and Metal1 round them
+proc zi::ptap1_cell {w h} {
+    set name "zi_ptap1_w[size_word $w]_h[size_word $h]"
+    if {[cellname list exists $name] eq 0} {
+        cellname create $name
+        load $name
+        paint_rect psc [rect 0 0 $w $h]
+        paint_rect psd [rect -0.07 -0.07 [expr {$w + 0.07}] [expr {$h + 0.07}]]
+        paint_rect m1 [rect -0.07 -0.07 [expr {$w + 0.07}] [expr {$h + 0.07}]]
+    }
+    set metal [rect -0.07 -0.07 [expr {$w + 0.07}] [expr {$h + 0.07}]]
+    set ports [dict create t [dict create layer m1 rect $metal side n at [list [expr {$w / 2.0}] [expr {$h / 2.0}]]]]
+    return [dict create cell $name footprint $metal terminals $ports ring {}]
+}
+
+# Map a device's facts to its place, with its footprint's lower left at x y
+proc zi::placed {facts x y orient} {
+    lassign [origin [dict get $facts footprint] $orient $x $y] px py
+    set result [dict create cell [dict get $facts cell] orient $orient origin [list $px $py] \
+        footprint [map_rect $orient $px $py [dict get $facts footprint]]]
+    set ports [dict create]
+    dict for {name port} [dict get $facts terminals] {
+        set at [map_point $orient $px $py {*}[dict get $port at]]
+        dict set ports $name [dict create layer [dict get $port layer] \
+            rect [map_rect $orient $px $py [dict get $port rect]] \
+            side [turn_side [dict get $port side] $orient] \
+            at [list [snap [lindex $at 0]] [snap [lindex $at 1]]]]
+    }
+    dict set result terminals $ports
+    set ring [dict get $facts ring]
+    if {$ring ne {}} {
+        dict set result ring [dict create \
+            outer [map_rect $orient $px $py [dict get $ring outer]] \
+            inner [map_rect $orient $px $py [dict get $ring inner]]]
+    } else {
+        dict set result ring {}
+    }
+    return $result
+}
+
+# Place a cell as an instance called name
+proc zi::instance {name facts x y orient} {
+    set where [placed $facts $x $y $orient]
+    lassign [dict get $where origin] px py
+    box values 0 0 0 0
+    getcell [dict get $facts cell] $orient child 0 0 parent ${px}um ${py}um
+    identify $name
+    select clear
+    return $where
+}
+
+# Place an npn13G2 of nx emitters; returns its footprint and terminals c b e (um)
+proc zi::place_npn13g2 {name nx x y {orient 0}} {
+    return [instance $name [device_cell npn13g2 [list Nx $nx]] $x $y $orient]
+}
+
+# Place an rppd of w x l um; returns its footprint and terminals 1 (north) and 2 (south)
+proc zi::place_rppd {name w l x y {orient 0}} {
+    return [instance $name [device_cell rppd [list w $w l $l]] $x $y $orient]
+}
+
+# Place a ptap1 whose contact area is w x h um; returns terminal t on Metal1
+proc zi::place_ptap1 {name w h x y} {
+    set facts [device_cell ptap1 [list w $w h $h]]
+    return [instance $name $facts $x $y 0]
+}
+
+# Place any device of the intent's types
+proc zi::place_device {name type params x y {orient 0}} {
+    return [instance $name [device_cell $type [device_params $type $params]] $x $y $orient]
+}
+
+# Keep only the parameters that shape a device's cell
+proc zi::device_params {type params} {
+    switch -- [string tolower $type] {
+        npn13g2 { return [list Nx [expr {[dict exists $params Nx] ? [dict get $params Nx] : 1}]] }
+        rppd    { return [list w [dict get $params w] l [dict get $params l]] }
+        ptap1   { return [list w [dict get $params w] h [dict get $params h]] }
+    }
+    error "no layout procedure for device type $type"
+}
