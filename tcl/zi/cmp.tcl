@@ -213,10 +213,11 @@ proc zi::cmp_intent {args} {
 proc zi::cmp_floorplan {intent} {
     set names [lmap device [dict get $intent devices] { dict get $device name }]
     set plan {
-        {RTM QTM RKM QK1M QK2M QK3M RB QB RBA RBB RBC QK3S QK2S QK1S RKS QTS RTS}
-        {RFSPM QFSPM QFCPM RFSNM QFSNM QFCNM RBK QBK QFCPS QFSPS RFSPS QFCNS QFSNS RFSNS}
-        {Q3M Q4M Q1M Q2M Q6M Q5M Q5S Q6S Q2S Q1S Q4S Q3S}
-        {RL1M Q7M Q8M RL2M QFPM RSHPM RSHNM QFNM RL1S Q7S Q8S RL2S QFPS QFNS}
+        {RTM RKM QK1M RFSPM QFSPM RFSNM QFSNM QFSNS RFSNS QFSPS RFSPS QK1S RKS RTS}
+        {QTM QK2M QFCPM QFCNM QTS QK2S QFCNS QFCPS}
+        {Q1M Q2M RB QB RBA RBB RBC Q1S Q2S RBK QBK}
+        {Q3M Q4M QK3M Q6M Q5M RSHPM RSHNM Q5S Q6S QK3S Q4S Q3S}
+        {RL1M Q7M Q8M RL2M QFPM QFNM QFPS RL1S Q7S Q8S RL2S QFNS}
     }
     set rows {}
     foreach row $plan {
@@ -239,7 +240,7 @@ proc zi::cmp_floorplan {intent} {
 
     # Mirror the right half of every matched pair
     set orient {}
-    foreach name {Q2M Q5M Q6M Q8M RL2M QFNM QFSNM QFCNM Q1S Q3S Q4S Q8S RL2S QFNS QFSNS QFCNS} {
+    foreach name {Q2M Q5M Q6M Q8M RL2M QFNM QFSNM QFCNM RSHNM Q1S Q3S Q4S Q8S RL2S QFNS QFSPS QFCPS QK1S QK2S QK3S QTS} {
         if {$name in $names} {
             dict set orient $name h
         }
