@@ -17,6 +17,16 @@ proc zi::cdl_device {device} {
             set l [zi::um [dict get $params l]]
             return "X$name [join $pins] $type w=$w l=$l m=1 b=0"
         }
+        sg13_lv_nmos - sg13_lv_pmos {
+            set pins [list [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b]]
+            if {$type eq "sg13_lv_nmos" && [dict get $nets b] ne "VSS"} {
+                error "zi::cdl_device: $name ties its body to [dict get $nets b]; an NMOS body is the substrate, VSS"
+            }
+            set w [zi::um [dict get $params w]]
+            set l [zi::um [dict get $params l]]
+            set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+            return "X$name [join $pins] $type w=$w l=$l ng=$ng m=1"
+        }
         default {
             error "zi::cdl_device: unknown device type '$type' of $name"
         }

@@ -5,6 +5,7 @@ namespace eval zi {
     variable build [file join $root build]
     variable cells [dict create]
     variable resistors [dict create]
+    variable transistors [dict create]
     variable ready 0
 }
 
@@ -107,6 +108,9 @@ proc zi::device_cell {type params} {
         npn13g2 { set facts [npn13g2_cell [dict get $params Nx]] }
         rppd    { set facts [rppd_cell [dict get $params w] [dict get $params l]] }
         ptap1   { set facts [ptap1_cell [dict get $params w] [dict get $params h]] }
+        sg13_lv_nmos - sg13_lv_pmos {
+            set facts [mos_cell [string tolower $type] [dict get $params w] [dict get $params l] [dict get $params ng]]
+        }
         default { error "no layout procedure for device type $type" }
     }
     if {$edit ne [cellname list window]} { load $edit }
@@ -208,6 +212,173 @@ proc zi::ptap1_cell {w h} {
     return [dict create cell $name footprint $metal terminals $ports ring {}]
 }
 
+# Measure a generated MOS in its own um: diffusion, contact columns, gate pad and NWell
+proc zi::mos_shapes {path drawn} {
+    return [exec python3 -c {
+import sys
+import klayout.db as db
+path, drawn = sys.argv[1:3]
+layout = db.Layout()
+layout.read(path)
+cell = layout.cell(drawn)
+def region(layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
+def um(box):
+    return " ".join(f"{value * layout.dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top))
+active, metal, cuts, nwell = region(1), region(8), region(6), region(31)
+columns = metal.interacting(cuts & active)
+pads = metal.interacting(cuts - active)
+print("active {" + um(active.bbox()) + "}")
+print("columns {" + " ".join("{" + um(shape.bbox()) + "}" for shape in sorted(columns.each(), key=lambda shape: shape.bbox().left)) + "}")
+print("gate {" + um(pads.bbox()) + "}")
+print("nwell {" + (um(nwell.bbox()) if not nwell.is_empty() else "") + "}")
+print("bbox {" + um(cell.bbox()) + "}")
+} $path $drawn]
+}
+
+# Grow a bounding box to hold a rectangle
+proc zi::bound {box rect} {
+    if {$box eq {}} { return $rect }
+    lassign $box x1 y1 x2 y2
+    lassign $rect a1 b1 a2 b2
+    return [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
+}
+
+# Build a thin-oxide MOS from Magic's generator, with straps and its body tie.
+# w is the total width, as in the kit's netlists, drawn as ng fingers of w/ng.
+# The generator's cell is flattened into one named by its size, so that names
+# never depend on the random state of the kit's gencell naming.
+proc zi::mos_cell {type w l ng} {
+    variable build
+    variable transistors
+    set kind [expr {$type eq "sg13_lv_pmos" ? "pmos" : "nmos"}]
+    set finger [expr {double($w) / $ng}]
+    if {abs([snap $finger] - $finger) > 1e-9 || $finger < 0.3} {
+        error "$type w $w ng $ng gives fingers of $finger um, which must be on the 5 nm grid and at least 0.3 um"
+    }
+    set name "zi_${kind}_w[size_word $w]_l[size_word $l]_ng$ng"
+    if {[dict exists $transistors $name]} {
+        return [dict get $transistors $name]
+    }
+
+    # Draw the fingers with the gate contacts on top and no vias or guard ring
+    set folder [file join $build mos]
+    file mkdir $folder
+    set drawn [magic::gencell_makecell sg13g2::$type w [snap $finger] l $l m 1 nf $ng \
+        guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0]
+    load $drawn
+    set raw [file join $folder $name.raw.gds]
+    gds write $raw
+    set shapes [mos_shapes $raw $drawn]
+    flatten $name
+    cellname delete $drawn
+    load $name
+
+    set active [dict get $shapes active]
+    set columns [dict get $shapes columns]
+    lassign $active ax1 ay1 ax2 ay2
+    lassign [lindex $columns 0] -> bottom -> top
+    set box [dict get $shapes bbox]
+
+    # Lengthen short contact columns downwards to meet M1.d, so that a via fits them too
+    set bottom [expr {min($bottom, $top - 0.36)}]
+    set columns [lmap column $columns {
+        lassign $column x1 -> x2
+        paint_rect m1 [rect $x1 $bottom $x2 $top]
+        set box [bound $box [rect $x1 $bottom $x2 $top]]
+        rect $x1 $bottom $x2 $top
+    }]
+    set middle [snap [expr {($bottom + $top) / 2.0}]]
+
+    # Raise the gate pad, so that its via and Metal2 clear the columns and the source strap
+    lassign [dict get $shapes gate] gx1 gy1 gx2 gy2
+    set gate [rect $gx1 $gy1 $gx2 [expr {$gy1 + 0.35}]]
+    paint_rect m1 $gate
+    set box [bound $box $gate]
+    set ports [dict create g [dict create layer m1 rect $gate side n \
+        at [list [snap [expr {($gx1 + $gx2) / 2.0}]] [snap [expr {$gy1 + 0.2}]]]]]
+
+    # Drains are the even columns and sources the odd ones
+    set drains {}
+    set sources {}
+    set index 0
+    foreach column $columns {
+        if {$index % 2} { lappend sources $column } else { lappend drains $column }
+        incr index
+    }
+
+    # Join several drains with a Metal1 strap below the diffusion
+    lassign [lindex $drains 0] dx1 -> dx2
+    set dx [expr {($dx1 + $dx2) / 2.0}]
+    if {[llength $drains] == 1} {
+        dict set ports d [dict create layer m1 rect [lindex $drains 0] side s at [list [snap $dx] $middle]]
+    } else {
+        set strap_top [expr {$bottom - 0.25}]
+        foreach column $drains {
+            lassign $column cx1 -> cx2
+            paint_rect m1 [rect $cx1 [expr {$strap_top - 0.2}] $cx2 $bottom]
+        }
+        set strap [rect $dx1 [expr {$strap_top - 0.2}] [lindex $drains end 2] $strap_top]
+        paint_rect m1 $strap
+        set box [bound $box $strap]
+        dict set ports d [dict create layer m1 rect $strap side s at [list [snap $dx] [snap [expr {$strap_top - 0.1}]]]]
+    }
+
+    # Join several sources with a Metal2 strap across the middle of the columns
+    lassign [lindex $sources 0] sx1 -> sx2
+    set sx [expr {($sx1 + $sx2) / 2.0}]
+    if {[llength $sources] == 1} {
+        dict set ports s [dict create layer m1 rect [lindex $sources 0] side s at [list [snap $sx] $middle]]
+    } else {
+        foreach column $sources {
+            lassign $column cx1 -> cx2
+            set x [expr {($cx1 + $cx2) / 2.0}]
+            paint_rect via1 [rect [expr {$x - 0.1}] [expr {$middle - 0.1}] [expr {$x + 0.1}] [expr {$middle + 0.1}]]
+        }
+        lassign [lindex $sources end] cx1 -> cx2
+        set strap [rect [expr {$sx - 0.15}] [expr {$middle - 0.1}] [expr {($cx1 + $cx2) / 2.0 + 0.15}] [expr {$middle + 0.1}]]
+        paint_rect m2 $strap
+
+        # The router runs Metal2 0.345 um past this point, which must end at the strap's top
+        dict set ports s [dict create layer m2 rect $strap side s at [list [snap $sx] [snap [expr {$middle - 0.245}]]]]
+    }
+
+    # Tie the body east of the diffusion; its pad is large enough for pSD.k
+    set tx [expr {$ax2 + 0.25 + 0.15}]
+    set ty [expr {($ay1 + $ay2) / 2.0}]
+    set half [expr {max($ay2 - $ay1 - 0.14, 0.5) / 2.0}]
+    set cuts [rect [expr {$tx - 0.08}] [expr {$ty - $half}] [expr {$tx + 0.08}] [expr {$ty + $half}]]
+    lassign $cuts cx1 cy1 cx2 cy2
+    set pad [rect [expr {$cx1 - 0.07}] [expr {$cy1 - 0.07}] [expr {$cx2 + 0.07}] [expr {$cy2 + 0.07}]]
+    if {$kind eq "pmos"} {
+        paint_rect nsc $cuts
+        paint_rect nsd $pad
+    } else {
+        paint_rect psc $cuts
+        paint_rect psd $pad
+    }
+    paint_rect m1 $pad
+    set box [bound $box [rect [expr {[lindex $pad 0] - 0.03}] [expr {[lindex $pad 1] - 0.03}] \
+        [expr {[lindex $pad 2] + 0.03}] [expr {[lindex $pad 3] + 0.03}]]]
+    dict set ports b [dict create layer m1 rect $pad side n at [list [snap $tx] [snap [expr {[lindex $pad 3] - 0.115}]]]]
+
+    # Cover the PMOS and its tie with one NWell and keep other devices 0.6 um
+    # beyond it, so that any gap between devices clears NW.b1 (1.8 um)
+    if {$kind eq "pmos"} {
+        lassign [dict get $shapes nwell] nx1 ny1 nx2 ny2
+        lassign $pad px1 py1 px2 py2
+        set well [rect [expr {min($nx1, $px1 - 0.31)}] [expr {min($ny1, $py1 - 0.31)}] \
+            [expr {max($nx2, $px2 + 0.31)}] [expr {max($ny2, $py2 + 0.31)}]]
+        paint_rect nwell $well
+        lassign [bound $box $well] x1 y1 x2 y2
+        set box [list [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+    }
+
+    set facts [dict create cell $name footprint [rect {*}$box] terminals $ports ring {}]
+    dict set transistors $name $facts
+    return $facts
+}
+
 # Map a device's facts to its place, with its footprint's lower left at x y
 proc zi::placed {facts x y orient} {
     lassign [origin [dict get $facts footprint] $orient $x $y] px py
@@ -271,6 +442,10 @@ proc zi::device_params {type params} {
         npn13g2 { return [list Nx [expr {[dict exists $params Nx] ? [dict get $params Nx] : 1}]] }
         rppd    { return [list w [dict get $params w] l [dict get $params l]] }
         ptap1   { return [list w [dict get $params w] h [dict get $params h]] }
+        sg13_lv_nmos - sg13_lv_pmos {
+            set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+            return [list w [dict get $params w] l [dict get $params l] ng $ng]
+        }
     }
     error "no layout procedure for device type $type"
 }

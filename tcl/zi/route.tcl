@@ -453,7 +453,25 @@ proc zi::block {intent floorplan} {
     set number 0
     foreach name [dict get $intent ports] {
         incr number
+        set longest ""
         if {$name eq "VSS"} {
+            set reach 0
+            foreach plan $channels ys $track_y {
+                if {![dict exists $plan spans VSS]} { continue }
+                lassign [dict get $plan spans VSS] x1 x2
+                if {$x2 - $x1 > $reach} {
+                    set reach [expr {$x2 - $x1}]
+                    set ty [lindex [lsort -real $ys] [dict get $plan tracks VSS]]
+                    set longest [rect $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
+                }
+            }
+        }
+
+        # VSS takes its longest Metal3 track, so that the block's grid meets it above Metal1
+        if {$name eq "VSS" && $longest ne ""} {
+            set shape $longest
+            set layer metal3
+        } elseif {$name eq "VSS"} {
             set shape [rect [expr {$spine - $spine_width / 2.0}] $spine_bottom [expr {$spine + $spine_width / 2.0}] $spine_top]
             set layer metal1
         } else {
@@ -489,7 +507,7 @@ proc zi::port_label {name number layer shape {class inout}} {
     label $name c $layer
     port make $number
     switch -- $name {
-        VCC     { port use power; port class inout }
+        VCC - VDD { port use power; port class inout }
         VSS     { port use ground; port class inout }
         default { port use signal; port class $class }
     }

@@ -1554,7 +1554,7 @@ rlabel metal3 8971 2192 10564 2232 0 IBT
 port 7 nsew signal input
 rlabel metal3 611 9720 13019 9760 0 VCC
 port 8 nsew power bidirectional
-rlabel metal1 200 50 300 9590 0 VSS
+rlabel metal3 221 70 9249 110 0 VSS
 port 9 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 13860 10584
