@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import cmp  # noqa: E402
 import rate  # noqa: E402
+import wiring  # noqa: E402
 
 JOBS = 3
 I1_VALUES = (0.0, 50e-6, 100e-6)
@@ -21,9 +22,10 @@ RL_VALUES = (350.0, 400.0, 450.0)
 RATE_CORNERS = ("tt", "ss")
 OP_CORNERS = ("tt", "ss", "hv_cold", "hv_hot", "ff")
 TRACK = 2e-9
-# Clock slower than the ss limit, so the clocked window shows correct operation at every corner.
-# A 40 ps period stalled ngspice (1e-24 s step in Q4M) at the first edge after the 2 ns phases.
-OP_PERIOD = 80e-12
+# Clock slower than the slowest ss limit of the extracted netlist (136 ps at I1 = 0), so the
+# clocked window shows correct operation at every corner. A 40 ps period stalled ngspice
+# (1e-24 s step in Q4M) at the first edge after the 2 ns phases.
+OP_PERIOD = 140e-12
 OP_PERIODS = 16
 GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "bias")
 
@@ -43,16 +45,47 @@ def tag(value):
     return f"{value:g}".replace(".", "p")
 
 
-def dut(name, rl, knobs):
+def netlist_path(source, cell):
+    """Extracted netlist of CELL, from a file or from a folder of them."""
+    path = Path(source)
+    return path / f"{cell}.spice" if path.is_dir() else path
+
+
+def dut(name, rl, setup):
+    """Subcircuit text and devices of a variant, with its wiring or as extracted."""
     i1, ikeep = variant(name, rl)
-    cdl, devices = cmp.intent(ikeep, rl=rl, **knobs)
+    cdl, devices = cmp.intent(ikeep, rl=rl, **setup["knobs"])
     cell, ports = cmp.cell_name(cdl)
+    if setup.get("extracted"):
+        path = netlist_path(setup["extracted"], cell)
+        if not path.is_file():
+            raise cmp.BenchError(f"{path}: no extracted netlist of {cell}")
+        text = path.read_text()
+        extracted_cell, extracted_ports = cmp.cell_name(text)
+        if (extracted_cell, extracted_ports) != (cell, ports):
+            raise cmp.BenchError(f"{path}: subcircuit {extracted_cell} {extracted_ports} "
+                                 f"instead of {cell} {ports}")
+
+        # refuse a layout that no longer matches the intent at this RL
+        if wiring.device_sizes(text) != wiring.device_sizes(cdl):
+            raise cmp.BenchError(f"{path}: devices differ from zi::cmp_intent at RL = {rl:g}; "
+                                 "rebuild the layout and extract it again")
+        return i1, text, devices, cell, ports
+    if setup.get("wiring"):
+        capacitance = wiring.net_capacitance(netlist_path(setup["wiring"], cell))
+        text, _ = wiring.with_layout_wiring(cdl, capacitance)
+        return i1, text, devices, cell, ports
     return i1, cmp.with_wiring(cdl), devices, cell, ports
 
 
+def study_root(command, setup):
+    suffix = "_extracted" if setup.get("extracted") else "_layout" if setup.get("wiring") else ""
+    return cmp.STUDY / f"{command}{suffix}"
+
+
 # Rate bench
-def rate_deck(name, rl, corner, period, knobs):
-    i1, cdl, _, cell, ports = dut(name, rl, knobs)
+def rate_deck(name, rl, corner, period, setup):
+    i1, cdl, _, cell, ports = dut(name, rl, setup)
     title, vcc = cmp.header(f"* zi comparator rate, {cell} I1={i1:g} RL={rl:g} {corner} T={period:g}", corner)
     high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
     common = vcc - cmp.INPUT_CM
@@ -75,9 +108,9 @@ def rate_deck(name, rl, corner, period, knobs):
     return "\n".join(lines)
 
 
-def rate_run(name, rl, corner, period, knobs, root):
+def rate_run(name, rl, corner, period, setup, root):
     folder = root / f"rate_{name}_rl{tag(rl)}_{corner}_{period * 1e12:.0f}ps"
-    cmp.run(rate_deck(name, rl, corner, period, knobs), folder)
+    cmp.run(rate_deck(name, rl, corner, period, setup), folder)
     table = rate.read_table(folder / "out.txt", ["v(qp)", "v(qn)"])
     errors, smallest = rate.judge(table["time"], table["v(qp)"] - table["v(qn)"], period)
     result = {"period": period, "errors": len(errors), "smallest": smallest,
@@ -88,21 +121,21 @@ def rate_run(name, rl, corner, period, knobs, root):
     return not errors
 
 
-def rate_search(name, rl, corner, knobs, root):
-    index = rate.search(rate.PERIODS, lambda period: rate_run(name, rl, corner, period, knobs, root))
+def rate_search(name, rl, corner, setup, root):
+    index = rate.search(rate.PERIODS, lambda period: rate_run(name, rl, corner, period, setup, root))
     text = rate.describe(rate.PERIODS, index)
     log(f"{name:>4} RL={rl:g} {corner}: {text}")
     return {"variant": name, "rl": rl, "corner": corner, "index": index, "text": text}
 
 
-def command_rate(arguments, knobs):
-    root = cmp.STUDY / "rate"
+def command_rate(arguments, setup):
+    root = study_root("rate", setup)
     jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
             for name in arguments.variant]
     log(f"rate: {len(jobs)} searches of {rate.run_count(len(rate.PERIODS))} runs, "
         f"{len(rate.PERIODS)} periods from {rate.PERIODS[0] * 1e12:g} to {rate.PERIODS[-1] * 1e12:g} ps")
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(lambda job: rate_search(*job, knobs, root), jobs))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda job: rate_search(*job, setup, root), jobs))
     path = root / f"rate_{'_'.join(arguments.corner)}.json"
     path.write_text(json.dumps(results, indent=1))
 
@@ -115,12 +148,12 @@ def command_rate(arguments, knobs):
     return 0
 
 
-def command_check(arguments, knobs):
-    root = cmp.STUDY / "check"
+def command_check(arguments, setup):
+    root = study_root("check", setup)
     jobs = [(name, arguments.rl[0], corner, period * 1e-12) for corner in arguments.corner
             for period in arguments.period for name in arguments.variant]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        outcomes = list(pool.map(lambda job: rate_run(*job, knobs, root), jobs))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outcomes = list(pool.map(lambda job: rate_run(*job, setup, root), jobs))
     for job, outcome in zip(jobs, outcomes):
         log(f"{job[0]:>4} RL={job[1]:g} {job[2]} T={job[3] * 1e12:.0f} ps: {'pass' if outcome else 'fail'}")
     return 0
@@ -137,8 +170,8 @@ def clock_pwl(first, second, period, edge, start):
     return "PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in points) + ")"
 
 
-def op_deck(name, rl, corner, knobs):
-    i1, cdl, devices, cell, ports = dut(name, rl, knobs)
+def op_deck(name, rl, corner, setup):
+    i1, cdl, devices, cell, ports = dut(name, rl, setup)
     title, vcc = cmp.header(f"* zi comparator operating points, {cell} I1={i1:g} RL={rl:g} {corner}", corner)
     high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
     common = vcc - cmp.INPUT_CM
@@ -168,8 +201,8 @@ def op_deck(name, rl, corner, knobs):
     return "\n".join(lines), devices, vectors, nets, vcc, (high, low, common)
 
 
-def op_run(name, rl, corner, knobs, root):
-    deck, devices, vectors, nets, vcc, levels = op_deck(name, rl, corner, knobs)
+def op_run(name, rl, corner, setup, root):
+    deck, devices, vectors, nets, vcc, levels = op_deck(name, rl, corner, setup)
     folder = root / f"op_{name}_rl{tag(rl)}_{corner}"
     cmp.run(deck, folder)
     table = rate.read_table(folder / "out.txt", ["i(vcc)", *vectors])
@@ -218,14 +251,16 @@ def op_run(name, rl, corner, knobs, root):
     return result
 
 
-def command_op(arguments, knobs):
-    root = cmp.STUDY / "op"
+def command_op(arguments, setup):
+    if setup.get("extracted"):
+        raise cmp.BenchError("op probes schematic nets; run it with --wiring, not --extracted")
+    root = study_root("op", setup)
     jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
             for name in arguments.variant]
     log(f"op: {len(jobs)} runs, {TRACK * 1e9:g} ns in each track phase, then {OP_PERIODS} periods "
         f"of {OP_PERIOD * 1e12:g} ps")
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(lambda job: op_run(*job, knobs, root), jobs))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda job: op_run(*job, setup, root), jobs))
     (root / "op.json").write_text(json.dumps(results, indent=1))
 
     log("")
@@ -256,7 +291,7 @@ def command_op(arguments, knobs):
 
 
 # fT of npn13G2 against collector current
-def command_ft(arguments, knobs):
+def command_ft(arguments, setup):
     folder = cmp.STUDY / "ft"
     volts = [0.76 + 0.01 * step for step in range(21)]
     lines = ["* npn13G2 fT against collector current", ".lib cornerHBT.lib hbt_typ",
@@ -294,8 +329,8 @@ def command_ft(arguments, knobs):
 
 
 # Device table of the intent
-def command_sizes(arguments, knobs):
-    cdl, devices = cmp.intent(100e-6, rl=arguments.rl[0], **knobs)
+def command_sizes(arguments, setup):
+    cdl, devices = cmp.intent(100e-6, rl=arguments.rl[0], **setup["knobs"])
     sizes = {}
     for line in cdl.splitlines():
         if line.startswith("X"):
@@ -318,16 +353,29 @@ def main():
     parser.add_argument("--period", nargs="+", type=float, default=[40.0], help="ps, for check")
     parser.add_argument("--nx", nargs="+", type=int, default=[1, 2, 4])
     parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--wiring", default=None,
+                        help="extracted netlist, or a folder of them by cell, whose capacitance per net "
+                             "replaces the wiring estimate")
+    parser.add_argument("--extracted", default=None,
+                        help="extracted netlist, or a folder of them by cell, simulated in place of the intent")
     arguments = parser.parse_args()
     if arguments.corner is None:
         arguments.corner = list(OP_CORNERS if arguments.command == "op" else RATE_CORNERS)
     if arguments.rl is None:
         arguments.rl = list(RL_VALUES)
     knobs = dict(item.split("=", 1) for item in arguments.knob)
+    if arguments.wiring and arguments.extracted:
+        parser.error("--wiring and --extracted exclude each other")
+    setup = {"knobs": knobs, "wiring": arguments.wiring, "extracted": arguments.extracted}
+    if arguments.wiring:
+        log(f"wiring: capacitance per net from {arguments.wiring}, coupling capacitors lumped to VSS")
+    if arguments.extracted:
+        log(f"netlist: extracted, from {arguments.extracted}")
     started = time.time()
     status = {"rate": command_rate, "check": command_check, "op": command_op, "ft": command_ft,
               "sizes": command_sizes}[
-        arguments.command](arguments, knobs)
+        arguments.command](arguments, setup)
     log(f"{arguments.command}: done in {time.time() - started:.0f} s")
     return status
 

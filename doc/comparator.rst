@@ -13,8 +13,9 @@ reference for the keep-alive study. Both cells come from the Tcl procedure
     set intent [zi::cmp_intent -ibias 1.0m -ikeep 100u -rl 350]
     puts [zi::cdl_text $intent]
 
-An ``-ikeep`` of 0 gives zi_cmp_ref. The schematic that every bench below
-simulates is the CDL text of that intent.
+An ``-ikeep`` of 0 gives zi_cmp_ref. The schematic that the study benches
+simulate is the CDL text of that intent. The cross-check runs and the sign-off
+decks simulate the netlist that ``signoff extract`` writes from the layout.
 
 Circuit
 -------
@@ -79,7 +80,7 @@ Q5 reached 1.57 V VCE at tt.
      - decision after the falling edge of CKP, held for one period
    * - IBT
      - input
-     - 100 uA, pin at 2.13 V to 2.33 V
+     - 100 uA, pin at 2.10 V to 2.31 V
      - tail, sink and cascode bias
    * - IBK
      - input
@@ -94,8 +95,8 @@ Q5 reached 1.57 V VCE at tt.
      - 0 V
      - ground and substrate
 
-The bias cell must hold IBT at its value with the pin up to 2.33 V, which
-leaves it 0.9 V below VCC at ss.
+The bias cell must hold IBT at its value with the pin up to 2.31 V. At ss the
+pin sits 0.96 V below VCC.
 
 Sizes
 -----
@@ -156,18 +157,24 @@ and it is also the fastest of the loads studied.
      - sink (slave)
      - Nx = 1, 1, w 1 um l 1.73 um
      - 0.5 mA, cascode on IBT
-   * - QB, RB
+   * - QB, RB_1 to RB_2
      - bias, degeneration
-     - Nx = 1, w 0.5 um l 5.57 um
+     - Nx = 1, 2 × w 0.5 um l 2.65 um
      - tail bias diode
-   * - RBA, RBB, RBC
+   * - RBA_1 to RBA_2, RBB_1 to RBB_3, RBC_1 to RBC_2
      - bias
-     - w 0.5 um, l 6.54, 9.46, 6.54 um
+     - w 0.5 um, 2 × l 3.13 um, 3 × l 2.97 um, 2 × l 3.13 um
      - cascode lines
-   * - QBK, RBK
+   * - QBK, RBK_1 to RBK_9
      - bias, degeneration
-     - Nx = 1, w 0.5 um l 38.65 um
+     - Nx = 1, 9 × w 0.5 um l 4.05 um
      - IBK diode, zi_cmp_ms only
+
+An rppd longer than 4.5 um does not fit between the VSS rails of an npn13G2
+row, so ``zi::cmp_intent`` splits it into the fewest series segments of equal
+length that do. Segment n of resistor RB is named RB_n, and the net between
+segments n and n + 1 is rb_n. The schematic therefore lists every segment that
+the layout draws.
 
 You can print the full device list with its nets by::
 
@@ -185,13 +192,87 @@ V(QP) − V(QN) at (n + 1.5) periods, half a period after the slave has latched
 it, and it must match the input sampled at the falling edge of CKP in period
 n with at least 100 mV. A run passes when decisions 2 to 65 (64 decisions)
 are all correct. The search assumes that a run passing at one period also
-passes at every longer one.
+passes at every longer one. QP and QN each drive 8 fF outside the cell.
 
-The wiring estimate from the planned floorplan is 5 fF on each latch output,
-3 fF on each L and c1 node, and 8 fF on each follower emitter and slave input.
-QP and QN each drive 8 fF.
+Wiring
+~~~~~~
 
-Made by ``python3 bench/study.py rate``:
+The schematic runs take their wiring from the extracted layout. For every
+net of the schematic, the capacitance of every capacitor in the extracted
+netlist that touches the net is summed and added as one capacitor from the
+net to VSS. Coupling capacitors are therefore lumped to ground, and each one
+counts in full on both of its nets. Net names are matched without regard to
+case, because the extraction writes the schematic names in lower case. Nets
+that the layout does not name, such as the nets between resistor segments,
+get no wiring. You select this with ``--wiring build/extracted``, which reads
+``zi_cmp_ms.spice`` or ``zi_cmp_ref.spice`` from that folder for each cell.
+Without the option, the estimate from the planned floorplan is used.
+
+The extracted wiring is two to three times the estimate on the latch outputs
+and on node L, and less than half of it on the master follower emitters
+(femtofarad, sum of every capacitor touching the net):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Net
+     - Estimate
+     - zi_cmp_ms
+     - zi_cmp_ref
+   * - op_m, on_m
+     - 5, 5
+     - 10.6, 13.3
+     - 9.4, 13.0
+   * - op_s, on_s
+     - 5, 5
+     - 7.0, 9.4
+     - 8.7, 7.4
+   * - L_m, L_s
+     - 3, 3
+     - 8.6, 8.3
+     - 5.9, 4.2
+   * - c1p_m, c1n_m
+     - 3, 3
+     - 3.6, 7.3
+     - 3.4, 5.1
+   * - c1p_s, c1n_s
+     - 3, 3
+     - 12.0, 6.0
+     - 4.9, 5.8
+   * - fp_m, fn_m
+     - 8, 8
+     - 3.8, 3.6
+     - 3.2, 2.1
+   * - ip_s, in_s
+     - 8, 8
+     - 9.2, 5.3
+     - 9.2, 9.3
+   * - tail_m, tail_s
+     - none
+     - 5.0, 4.9
+     - 4.9, 5.5
+   * - QP, QN
+     - none
+     - 9.9, 5.9
+     - 6.0, 6.5
+   * - bt
+     - none
+     - 27.7
+     - 22.0
+
+The keep-alive devices add their own wiring to L and to the slave's c1p, so
+zi_cmp_ms carries more capacitance than zi_cmp_ref on exactly the nodes that
+set the track and regeneration times. Note that lumping misses two effects of
+the layout. The 4.4 fF between op_m and on_m acts twice over on a differential
+swing, and the clock lines couple into c1p_s (5.6 fF from CKN) and other
+steering nodes unequally on the two sides. The runs on the extracted netlist
+below carry both.
+
+Rate with layout wiring
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``python3 bench/study.py rate --wiring build/extracted``:
 
 .. list-table::
    :header-rows: 1
@@ -205,71 +286,153 @@ Made by ``python3 bench/study.py rate``:
      - zi_cmp_ref
    * - tt
      - 350 Ω
-     - 44 ps
-     - 44 ps
-     - 44 ps
-     - 44 ps
+     - 58 ps
+     - 60 ps
+     - 62 ps
+     - 54 ps
    * - tt
      - 400 Ω
-     - 46 ps
-     - 46 ps
-     - 48 ps
-     - 46 ps
+     - 64 ps
+     - 66 ps
+     - 70 ps
+     - 60 ps
    * - tt
      - 450 Ω
-     - 50 ps
-     - 50 ps
-     - 52 ps
-     - 50 ps
+     - 72 ps
+     - 74 ps
+     - 76 ps
+     - 66 ps
    * - ss
      - 350 Ω
-     - 60 ps
-     - 60 ps
-     - 62 ps
-     - 60 ps
+     - 76 ps
+     - 78 ps
+     - 82 ps
+     - 72 ps
    * - ss
      - 400 Ω
-     - 64 ps
-     - 64 ps
-     - 68 ps
-     - 62 ps
+     - 84 ps
+     - 86 ps
+     - 92 ps
+     - 78 ps
    * - ss
      - 450 Ω
-     - 68 ps
-     - 68 ps
+     - 92 ps
+     - 94 ps
+     - 102 ps
+     - 84 ps
+
+Rate on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout exists for RL = 350 Ω only. The bench refuses an extracted netlist
+whose devices and sizes differ from ``zi::cmp_intent`` at the RL given, so a
+stale extraction cannot pass for the current intent. I1 is set through IBK
+(0, 5 and 10 uA). Made by
+``python3 bench/study.py rate --rl 350 --extracted build/extracted``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 19 19 19 19
+
+   * - Corner
+     - RL
+     - I1 = 0
+     - I1 = 50 uA
+     - I1 = 100 uA
+     - zi_cmp_ref
+   * - tt
+     - 350 Ω
+     - 90 ps
+     - 78 ps
+     - 78 ps
      - 74 ps
-     - 66 ps
+   * - ss
+     - 350 Ω
+     - 136 ps
+     - 108 ps
+     - 104 ps
+     - 100 ps
 
-No clock was found at tt or at ss where zi_cmp_ms with I1 = 100 uA decides
-correctly and zi_cmp_ref does not. zi_cmp_ref is as fast or faster at every
-load and corner, and I1 = 100 uA is the slowest setting. Direct runs of both
-cells at RL = 350 Ω confirm the bisection next to its boundary. At tt both
-fail at 40 and 42 ps and both pass at 44 ps
-(``python3 bench/study.py check --corner tt --rl 350 --variant 100 ref --period 40 42 44``).
-At ss both fail at 56 and 58 ps, only zi_cmp_ref passes at 60 ps, and both
-pass at 62 ps
-(``python3 bench/study.py check --corner ss --rl 350 --variant 100 ref --period 56 58 60 62``).
-The maximum clock rate is therefore 22.7 GHz at tt and 16.7 GHz at ss, below
-the planning targets of 25 GHz and 18 GHz.
+On the extracted netlist every failing run fails the same way. QP − QN stays
+at one sign with a full swing, so every second decision is wrong, which is
+what a dynamic offset above the 10 mV input gives. The extracted netlist is
+16 to 60 ps slower than the schematic with lumped wiring, and zi_cmp_ms at
+I1 = 0 is the slowest setting there. At tt the keep-alive devices and their
+wiring make zi_cmp_ms at I1 = 0 16 ps slower than zi_cmp_ref, and
+I1 = 100 uA wins back 12 ps of that.
 
-Because the rate test cannot show the keep-alive function, the latch VBE at
-the end of a long track phase carries it. With I1 = 100 uA, VBE of Q7 and Q8
-stays at 0.79 V at tt and 0.69 V at ss. With I1 = 0 it falls to 0.45 V and
-0.37 V in the master.
+Result
+~~~~~~
+
+No clock was found at tt or at ss, in any row of either table, where zi_cmp_ms with I1 = 100 uA decides correctly and
+zi_cmp_ref does not. zi_cmp_ref is faster in every row. Direct runs of both
+cells next to each boundary confirm the bisection, and in each of them
+zi_cmp_ref passes at every period where zi_cmp_ms passes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 22 32
+
+   * - Netlist
+     - Corner
+     - Both fail
+     - Only zi_cmp_ref passes
+     - Both pass
+   * - lumped wiring
+     - tt
+     - 52 ps
+     - 54 to 60 ps
+     - 62 ps
+   * - lumped wiring
+     - ss
+     - 70 ps
+     - 72 to 80 ps
+     - 82 ps
+   * - extracted
+     - tt
+     - 70, 72 ps
+     - 74, 76 ps
+     - 78 ps
+   * - extracted
+     - ss
+     - 96, 98 ps
+     - 100, 102 ps
+     - 104 ps
+
+The runs were made by ``python3 bench/study.py check`` with ``--rl 350
+--variant 100 ref``, ``--wiring build/extracted`` or ``--extracted
+build/extracted``, and the periods of the table (for example
+``python3 bench/study.py check --extracted build/extracted --corner tt --rl 350 --variant 100 ref --period 70 72 74 76 78``).
+
+The maximum clock rate of zi_cmp_ms at I1 = 100 uA is therefore 16.1 GHz at
+tt and 12.2 GHz at ss with lumped wiring, and 12.8 GHz at tt and 9.6 GHz at
+ss on the extracted netlist, well below the planning targets of 25 GHz and
+18 GHz. At I1 = 0 the extracted netlist reaches only 11.1 GHz at tt and
+7.4 GHz at ss. Because no clock exists where I1 is needed, the rate test
+cannot show the keep-alive function, and the fault that cuts I1's source
+cannot be caught by it.
+
+The latch VBE at the end of a long track phase carries the keep-alive
+function instead. With I1 = 100 uA, VBE of Q7 and Q8 in the master stays at
+0.79 V at tt and 0.68 V at ss. With I1 = 0 it falls to 0.45 V and 0.37 V
+(``python3 bench/study.py op --rl 350 --wiring build/extracted``).
 
 Operating points
 ----------------
 
 The operating-point bench holds CKP high for 2 ns (master tracks), then CKN
-high for 2 ns (slave tracks), then clocks 16 periods of 80 ps with the
-alternating 10 mV input. The track columns give the largest VCE of each group
-over the last 0.2 ns of each long phase, and the clocked columns give the
-largest VCE over the clocked window after three periods. RL is 350 Ω. The
-review points hv_cold and hv_hot use typical models at VCC = 3.465 V, at
-−40 °C and 125 °C.
+high for 2 ns (slave tracks), then clocks 16 periods of 140 ps with the
+alternating 10 mV input. The period is slower than the slowest ss limit of
+the extracted netlist (136 ps at I1 = 0), so the clocked window shows correct
+operation of every setting. The track columns give the largest VCE of each
+group over the last 0.2 ns of each long phase, and the clocked columns give
+the largest VCE over the clocked window after three periods. RL is 350 Ω and
+the wiring is taken from the layout. The review points hv_cold and hv_hot use
+typical models at VCC = 3.465 V, at −40 °C and 125 °C.
 
-Made by ``python3 bench/study.py op --rl 350`` (volts, largest VCE, track and
-clocked, the larger of the I1 settings and zi_cmp_ref):
+Made by ``python3 bench/study.py op --rl 350 --wiring build/extracted``
+(volts, largest VCE, track and clocked, the larger of the I1 settings and
+zi_cmp_ref):
 
 .. list-table::
    :header-rows: 1
@@ -285,75 +448,75 @@ clocked, the larger of the I1 settings and zi_cmp_ref):
      - limit
    * - input
      - 0.96
+     - 0.85
+     - 1.04
      - 0.86
-     - 1.03
-     - 0.86
-     - 0.98
-     - Q1S, Q2S
+     - 0.99
+     - Q2S
      - 1.6
    * - steering
-     - 1.49
-     - 1.38
-     - 1.55
+     - 1.48
      - 1.38
      - 1.54
-     - Q3S, Q5M, clocked
+     - 1.37
+     - 1.53
+     - Q3S, Q5S, clocked
      - 1.6
    * - latch
-     - 0.92
+     - 0.91
+     - 0.84
+     - 0.96
      - 0.83
-     - 0.97
-     - 0.82
-     - 0.95
-     - Q7M, Q7S, Q8M
+     - 0.94
+     - Q7M, Q8M
      - 1.6
    * - tail
      - 1.06
-     - 1.10
+     - 1.11
      - 1.09
      - 1.44
      - 1.15
      - QTS
      - 1.6
    * - keepalive
-     - 1.09
-     - 1.09
-     - 1.18
-     - 1.37
+     - 1.10
+     - 1.08
+     - 1.19
+     - 1.39
      - 1.31
      - QK3S, QK1S
      - 1.6
    * - follower
-     - 1.24
-     - 1.09
-     - 1.33
-     - 1.10
-     - 1.29
-     - QFNM
+     - 1.25
+     - 1.11
+     - 1.34
+     - 1.12
+     - 1.30
+     - QFNM, QFPM
      - 1.6
    * - sink
-     - 1.20
-     - 1.27
-     - 1.27
+     - 1.18
+     - 1.23
+     - 1.24
      - 1.49
-     - 1.38
-     - QFCPM, QFCNM, QFSNS
+     - 1.35
+     - QFCNM, QFSNS
      - 1.6
    * - bias
      - 0.79
      - 0.69
      - 0.85
-     - 0.69
+     - 0.68
      - 0.85
      - QB
      - 1.6
 
 Every VCE stays below 1.6 V at every point, for I1 = 0, 50 and 100 uA. The
-keep-alive stack at I1 = 0 (IBK open at 0 A) stays at or below 1.14 V. The
-smallest margin is in the steering group, where Q3 and Q5 reach 1.55 V during
-the clock crossings at −40 °C. The smallest VCE of a conducting steering
-device is 0.27 V (Q6M while latching at ss). Lowering the clock further
-would cut the first margin and raising it would cut the second.
+keep-alive stack at I1 = 0 (IBK open at 0 A) stays at or below 1.13 V. The
+smallest margin is in the steering group, where Q3 and Q5 of the slave reach
+1.54 V during the clock crossings at −40 °C. The smallest VCE of any steering
+device while clocking is 0.23 V, at ss and at hv_hot. Lowering the clock
+levels would cut the first margin and raising them would cut the second.
 
 The same run prints these figures:
 
@@ -369,46 +532,133 @@ The same run prints these figures:
      - Latch VBE end of track, I1 = 0 / 100 uA (master)
      - Slave input VBC
    * - tt
-     - 4.44 mA
-     - 4.27 mA
-     - 0.305 V
+     - 4.46 mA
+     - 4.29 mA
+     - 0.306 V
      - 0.337 V
      - 0.45 / 0.79 V
      - 0.37 V
    * - ss
-     - 3.68 mA
+     - 3.67 mA
      - 3.55 mA
-     - 0.277 V
-     - 0.306 V
-     - 0.37 / 0.69 V
+     - 0.276 V
+     - 0.304 V
+     - 0.37 / 0.68 V
      - 0.39 V
    * - hv_cold
-     - 4.72 mA
-     - 4.53 mA
-     - 0.323 V
-     - 0.357 V
+     - 4.75 mA
+     - 4.56 mA
+     - 0.324 V
+     - 0.359 V
      - 0.53 / 0.85 V
      - 0.35 V
    * - hv_hot
-     - 4.08 mA
-     - 3.93 mA
-     - 0.284 V
-     - 0.312 V
-     - 0.36 / 0.68 V
+     - 4.09 mA
+     - 3.94 mA
+     - 0.283 V
+     - 0.311 V
+     - 0.36 / 0.67 V
      - 0.39 V
    * - ff
-     - 4.76 mA
-     - 4.56 mA
-     - 0.299 V
-     - 0.330 V
-     - 0.53 / 0.85 V
+     - 4.81 mA
+     - 4.61 mA
+     - 0.301 V
+     - 0.333 V
+     - 0.52 / 0.85 V
      - 0.37 V
 
-The VCC current excludes IBT and IBK, which the bias cell supplies. The swing
-is the magnitude of V(QP) − V(QN), settled at the end of the long phases. The slave input VBC
-is the largest forward base-collector voltage of Q1S and Q2S while clocking.
-It is set by the 0.3 V follower shift and stays near 0.38 V at every
+The VCC current is the mean over the clocked window and excludes IBT and IBK,
+which the bias cell supplies. The swing is the magnitude of V(QP) − V(QN),
+settled at the end of the long phases. The slave input VBC is the largest
+forward base-collector voltage of the input pairs while clocking. It is set by
+the 0.3 V follower shift and stays between 0.35 V and 0.39 V at every
 temperature because the follower VBE and the steering VBE move together.
+
+
+Largest VCE in sign-off
+-----------------------
+
+Sign-off holds the largest VCE to 1.6 V on the extracted netlist with two
+ngspice decks, ``bench/vce_ms.sp`` and ``bench/vce_ref.sp``. Both are written
+from ``zi::cmp_intent`` by ``python3 bench/vce_deck.py``, so every npn13G2 of
+the intent is probed, and you should rerun the generator rather than edit a
+deck. The decks take VCC from the corner parameter ``vcc`` and set every level
+relative to it. They follow the sequence of the operating-point bench: 2 ns of
+master track, 2 ns of slave track, then 16 periods of 140 ps with the
+alternating 10 mV input. IBT is 100 uA from VCC. The zi_cmp_ms deck holds
+three instances with IBK at 0, 5 and 10 uA (I1 = 0, 50 and 100 uA). VCE of
+each device is the difference of its collector and emitter nets, probed as
+inner nets of the instance, and its maximum is taken over the run after the
+first 100 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``vce_max``
+     - largest VCE of any npn13G2 of any instance
+   * - ``vce_input`` to ``vce_bias``
+     - largest VCE of each device group (input, steering, latch, tail,
+       keepalive, follower, sink, bias)
+   * - ``vbe_latch_i0``, ``vbe_latch_i50``, ``vbe_latch_i100``
+     - VBE of the master's latch pair (higher output less node L) at the end
+       of the long master track phase, zi_cmp_ms only
+   * - ``vbe_latch_ref``
+     - the same for zi_cmp_ref
+
+A scratch sign-off configuration with the corners and cells of the library,
+the two decks as benches and four rows (``vce_max`` of each cell at most
+1.6 V at every corner, and again with ``at = {vcc = 3.465, temp = [-40, 125]}``)
+was run with ``signoff run`` and ``--only spec``. Every row was met (volts):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - zi_cmp_ms vce_max
+     - zi_cmp_ref vce_max
+     - group at the maximum
+     - vbe_latch_i0 / i100
+   * - tt
+     - 1.485
+     - 1.476
+     - steering
+     - 0.45 / 0.79
+   * - ss
+     - 1.395
+     - 1.389
+     - steering
+     - 0.37 / 0.68
+   * - tt, 3.465 V, −40 °C
+     - 1.544
+     - 1.539
+     - steering
+     - 0.53 / 0.85
+   * - tt, 3.465 V, 125 °C
+     - 1.522
+     - 1.487
+     - sink
+     - 0.36 / 0.67
+   * - ss, 3.465 V, −40 °C
+     - 1.557
+     - 1.551
+     - steering
+     - 0.54 / 0.86
+   * - ss, 3.465 V, 125 °C
+     - 1.483
+     - 1.441
+     - sink
+     - 0.37 / 0.68
+
+The smallest margin is 43 mV, in the steering group of zi_cmp_ms with slow
+HBT and resistor models at 3.465 V and −40 °C. Note that the decks take the
+maximum over the whole run after 100 ps, including the change between the
+long phases and the first clock periods, which the operating-point bench
+leaves out. Their group figures can therefore be higher than the table of
+that bench (input group 1.08 V against 0.96 V at tt).
 
 fT of npn13G2
 -------------
@@ -442,10 +692,15 @@ Running the benches
 
 Every bench is a Python script that writes its ngspice decks, runs each in
 its own folder under ``build/study/`` with one ngspice thread, and keeps at
-most three runs going at a time. ngspice needs ``PDK_ROOT`` (default
-``/opt/pdk``). A missing or garbled ngspice output stops the bench with an
-error. The search and judging rules live in ``bench/rate.py`` and are tested
-by ``python3 -m pytest tests/test_rate.py``.
+most three runs going at a time (``--jobs`` sets fewer). ngspice needs
+``PDK_ROOT`` (default ``/opt/pdk``). A missing or garbled ngspice output or
+extracted netlist stops the bench with an error. The search and judging rules
+live in ``bench/rate.py``, the wiring sums in ``bench/wiring.py`` and the VCE
+decks in ``bench/vce_deck.py``. They are tested by
+``python3 -m pytest tests/test_rate.py tests/test_wiring.py tests/test_vce.py``.
+The VCE tests run the generated decks in ngspice against stand-in cells with
+known maxima, and compare ``vce_tail`` of zi_cmp_ref at tt with the tail
+devices' collector-emitter voltages from ``.op`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -454,12 +709,18 @@ by ``python3 -m pytest tests/test_rate.py``.
    * - Command
      - ngspice runs
      - Time on this machine
-   * - ``python3 bench/study.py rate``
+   * - ``python3 bench/study.py rate --wiring build/extracted``
      - 144
-     - 11 minutes
-   * - ``python3 bench/study.py op --rl 350``
+     - 13 minutes
+   * - ``python3 bench/study.py rate --rl 350 --extracted build/extracted``
+     - 48
+     - 10 minutes
+   * - ``python3 bench/study.py op --rl 350 --wiring build/extracted``
      - 20
-     - 1 minute
+     - 30 seconds
    * - ``python3 bench/study.py ft``
      - 1
+     - under 1 second
+   * - ``python3 bench/vce_deck.py``
+     - none
      - under 1 second

@@ -41,7 +41,8 @@ and the part stands in ``signoff/pending`` until it is built.
      - The keep-alive source is cascoded.
      - Keep-alive group of the operating-point table in the comparator guide,
        for I1 = 0, 50 and 100 uA, after a long track phase and in steady
-       clocking (``bench/``, schematic).
+       clocking (schematic), and the ``vce`` and ``vce_ref`` rows of
+       ``signoff/zi_lib.toml`` on the extracted netlists.
    * - DR-4
      - high
      - A single master stage reached a higher clock rate without I1 than with
@@ -50,8 +51,11 @@ and the part stands in ``signoff/pending`` until it is built.
      - A schematic study of RL and I1 at tt and ss before layout. The rate
        test runs at such a clock only if one exists. Otherwise its fault is a
        listed miss, and a latch VBE row holds the keep-alive function.
-     - Keep-alive study in the comparator guide (schematic rate bisection).
-       The fault entries wait for the characterisation issue (pending).
+     - Keep-alive study in the comparator guide (schematic rate bisection,
+       with estimated and with extracted wiring). It found no such clock. The
+       ``latch_vbe`` row holds the keep-alive function, and the fault entry
+       ``i1_cut_latch_vbe`` fails it. The rate-test row and its fault wait for
+       the characterisation issue (pending).
    * - DR-5
      - high
      - Sign-off takes a row cell's supply ports as joined and ptap1 as a wire,
@@ -73,8 +77,10 @@ and the part stands in ``signoff/pending`` until it is built.
        34 GHz with no wiring and 19 GHz at ss.
      - Planning targets of 25 GHz at tt and 18 GHz at ss, replaced by limits
        from the schematic study with wiring loads estimated from the layout.
-     - Keep-alive study in the comparator guide. The rate rows wait for the
-       characterisation issue (pending).
+     - Keep-alive study in the comparator guide, which gives 16.1 GHz at tt
+       and 12.2 GHz at ss with wiring from the layout
+       (``python3 bench/study.py rate --wiring build/extracted``). The rate
+       rows wait for the characterisation issue (pending).
    * - DR-8
      - medium
      - Kit fill taps both wells at every site, so a bare variant built with
@@ -131,9 +137,10 @@ The cases below came from a second reading of the plan and the specification.
        degeneration reaches 1.755 V at 3.465 V and 125 C.
      - Follower sinks are cascoded, and the operating-point table is also
        run at VCC = 3.465 V at -40 C and 125 C.
-     - Operating-point table in the comparator guide. The signed-off VCE and
-       thin-oxide gate rows at these points wait for the characterisation
-       issue (pending).
+     - Operating-point table in the comparator guide, and the
+       ``vce_high_vcc`` and ``vce_high_vcc_ref`` rows of
+       ``signoff/zi_lib.toml`` at 3.465 V, -40 C and 125 C. The thin-oxide
+       gate row waits for the CMOS output stage (pending).
    * - R2-2
      - A tap column fed from the noisy row VSS, close to the HBTs, can raise
        the substrate voltage at the HBTs above an empty footprint.
