@@ -25,7 +25,7 @@ xdut_i100 INP INN CKP CKN QP_i100 QN_i100 IBT_i100 IBK_i100 VCC VSS zi_cmp_ms
 
 .control
 set num_threads=1
-tran 1p 10.5n 0 10p
+tran 1p 10.5n 0 2p
 let latch_i0 = max(v(xdut_i0.op_m), v(xdut_i0.on_m)) - v(xdut_i0.l_m)
 let latch_i50 = max(v(xdut_i50.op_m), v(xdut_i50.on_m)) - v(xdut_i50.l_m)
 let latch_i100 = max(v(xdut_i100.op_m), v(xdut_i100.on_m)) - v(xdut_i100.l_m)
