@@ -660,6 +660,240 @@ long phases and the first clock periods, which the operating-point bench
 leaves out. Their group figures can therefore be higher than the table of
 that bench (input group 1.08 V against 0.96 V at tt).
 
+Characterisation in sign-off
+----------------------------
+
+Sign-off measures the comparator on the netlist that ``signoff extract``
+writes, at tt and ss. The plain decks are written from ``zi::cmp_intent`` by
+``python3 bench/char_deck.py``, so their port lists follow the intent, and you
+should rerun the generator rather than edit a deck. The searches are commands
+of ``bench/char_search.py``, which include the header and netlist that sign-off
+hands over and run each ngspice run in the bench's own folder. Every clocked
+bench runs at 140 ps with edges of 35 ps, and QP and QN each drive 8 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Bench
+     - Source
+     - Sequence and figure
+   * - ``swing``
+     - ``bench/swing.sp``
+     - 0.5 ns latched, 0.5 ns track and 1 ns hold at +100 mV, then the same at
+       −100 mV. ``swing`` is the least of QP high less QP low and QN high less
+       QN low, over I1 = 0, 50 and 100 uA.
+   * - ``current``
+     - ``bench/current.sp``
+     - Alternating 10 mV input. ``current`` is the mean VCC current in mA of
+       zi_cmp_ms at I1 = 100 uA with IBT and IBK drawn from its own VCC source,
+       over 16 periods after 3.
+   * - ``delay``
+     - ``bench/delay.sp``
+     - Alternating 10 mV input. From the falling CKP crossing (CKP = CKN) to the
+       QP − QN crossing of decision 4 (rising) and decision 5 (falling).
+       ``delay`` is the larger of the two in ps, at I1 = 100 uA.
+   * - ``sense``
+     - ``bench/sense.sp``
+     - Inputs + − + + − − +, decisions 2 to 6 judged as in the rate bench.
+       ``sense`` is 1 when every decision carries its input's sign by at least
+       100 mV, else 0.
+   * - ``max_rate``
+     - ``python3 bench/char_search.py max_rate``
+     - The search of the keep-alive study at I1 = 100 uA. ``max_rate`` is the
+       inverse of the shortest passing period, in GHz.
+   * - ``offset``
+     - ``python3 bench/char_search.py offset``
+     - Three periods of a ±10 mV prior decision, then the tested input, judged
+       one period later. Six instances (I1 = 0, 50 and 100 uA, each prior sign)
+       are searched together over 127 inputs from −12.6 mV to 12.6 mV in
+       0.2 mV steps, so the search takes exactly 7 runs. The threshold is the
+       midpoint between the last input that decides − and the first that
+       decides +. ``offset`` is the larger shift at I1 = 100 uA against I1 = 0
+       over both prior signs, in mV. A threshold outside the list stops the
+       bench with an error.
+   * - ``rate_test``
+     - ``python3 bench/char_search.py rate_test``
+     - One rate run at I1 = 100 uA at 78 ps (tt) or 104 ps (ss), the shortest
+       passing periods of the study on the extracted netlist. ``rate_test`` is
+       1 when all 64 decisions are right.
+
+The swing bench drives 100 mV because, at ss with I1 = 0, a 10 mV input after
+the 1 ns hold left QP and QN unchanged. The bench measures levels, so a
+decision error would hide the swing. The ``latch_vbe`` deck is written by the
+same generator and keeps its own sequence. The decks of zi_cmp_ref
+(``swing_ref``, ``current_ref`` and ``delay_ref``) have no rows and are run
+for the table below.
+
+Sign-off rows
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - Status
+   * - swing
+     - at least 0.25 V
+     - 0.305 V
+     - 0.276 V
+     - met
+   * - current
+     - at most 6 mA
+     - 4.47 mA
+     - 3.69 mA
+     - met
+   * - delay
+     - at most 15 ps, tt only
+     - 12.9 ps
+     - (24.8 ps)
+     - met
+   * - max_rate, max_rate_ss
+     - at least 25 GHz at tt, 18 GHz at ss
+     - 12.8 GHz
+     - 9.62 GHz
+     - missed
+   * - offset
+     - at most 1 mV
+     - 4.6 mV
+     - 5.6 mV
+     - missed
+   * - sense
+     - 1
+     - 1
+     - 1
+     - met
+   * - rate_test
+     - 1
+     - 1
+     - 1
+     - met
+
+The rate test catches the fault that cuts I1's source at ss, where the cut
+cell makes every second decision wrong at 104 ps. At tt the cut cell still
+passes at 78 ps. The fault that swaps INP and INN gives a sense of 0 at both
+corners.
+
+I1 sweep
+~~~~~~~~
+
+Made by ``signoff sim signoff/zi_lib.toml swing swing_ref current current_ref
+delay delay_ref max_rate offset --corner tt`` and again with ``--corner ss``.
+The maximum rate at I1 = 0, 50 uA and of zi_cmp_ref comes from the table of
+``python3 bench/study.py rate --rl 350 --extracted build/extracted`` above, and
+the sign-off search gives the same 78 ps and 104 ps at I1 = 100 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 16 16
+
+   * - Corner
+     - Figure
+     - I1 = 0
+     - I1 = 50 uA
+     - I1 = 100 uA
+     - zi_cmp_ref
+   * - tt
+     - swing
+     - 0.305 V
+     - 0.316 V
+     - 0.335 V
+     - 0.307 V
+   * - tt
+     - VCC current
+     - 4.28 mA
+     - 4.36 mA
+     - 4.47 mA
+     - 4.27 mA
+   * - tt
+     - delay
+     - 15.8 ps
+     - 14.2 ps
+     - 12.9 ps
+     - 15.5 ps
+   * - tt
+     - maximum rate
+     - 11.1 GHz
+     - 12.8 GHz
+     - 12.8 GHz
+     - 13.5 GHz
+   * - tt
+     - induced offset
+     - reference
+     - 2.4 mV
+     - 4.6 mV
+     - no I1
+   * - ss
+     - swing
+     - 0.276 V
+     - 0.286 V
+     - 0.304 V
+     - 0.278 V
+   * - ss
+     - VCC current
+     - 3.55 mA
+     - 3.61 mA
+     - 3.69 mA
+     - 3.54 mA
+   * - ss
+     - delay
+     - 37.5 ps
+     - 26.4 ps
+     - 24.8 ps
+     - 26.4 ps
+   * - ss
+     - maximum rate
+     - 7.35 GHz
+     - 9.26 GHz
+     - 9.62 GHz
+     - 10.0 GHz
+   * - ss
+     - induced offset
+     - reference
+     - 2.8 mV
+     - 5.6 mV
+     - no I1
+
+The VCC current includes the 100 uA of IBT and the IBK current. The delay is
+the larger of the two output edges, and at every setting the falling output is
+the slower one. The schematic of zi_cmp_ms at tt gives 8.5 ps at I1 = 100 uA,
+so the layout adds about half again.
+
+The thresholds behind the induced offset (mV, input at which the decision
+turns to +) lie well below zero, and lower after a + decision than after a −
+decision. I1 moves both towards zero, and it moves the threshold after a −
+decision most:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - I1 = 0, after +
+     - I1 = 0, after −
+     - 50 uA, after +
+     - 50 uA, after −
+     - 100 uA, after +
+     - 100 uA, after −
+   * - tt
+     - −7.3
+     - −5.1
+     - −5.1
+     - −2.7
+     - −4.5
+     - −0.5
+   * - ss
+     - −9.7
+     - −7.3
+     - −7.5
+     - −4.5
+     - −6.5
+     - −1.7
+
 fT of npn13G2
 -------------
 
@@ -697,10 +931,13 @@ most three runs going at a time (``--jobs`` sets fewer). ngspice needs
 extracted netlist stops the bench with an error. The search and judging rules
 live in ``bench/rate.py``, the wiring sums in ``bench/wiring.py`` and the VCE
 decks in ``bench/vce_deck.py``. They are tested by
-``python3 -m pytest tests/test_rate.py tests/test_wiring.py tests/test_vce.py``.
+``python3 -m pytest tests/test_rate.py tests/test_wiring.py tests/test_vce.py tests/test_char.py``.
 The VCE tests run the generated decks in ngspice against stand-in cells with
 known maxima, and compare ``vce_tail`` of zi_cmp_ref at tt with the tail
-devices' collector-emitter voltages from ``.op`` runs.
+devices' collector-emitter voltages from ``.op`` runs. The characterisation tests run the
+decks against stand-in cells with known swing, current, delay, decisions and
+thresholds, and compare the delay of the zi_cmp_ms schematic with the
+crossings of its written waveform.
 
 .. list-table::
    :header-rows: 1
@@ -722,5 +959,8 @@ devices' collector-emitter voltages from ``.op`` runs.
      - 1
      - under 1 second
    * - ``python3 bench/vce_deck.py``
+     - none
+     - under 1 second
+   * - ``python3 bench/char_deck.py``
      - none
      - under 1 second

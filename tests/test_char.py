@@ -1,0 +1,353 @@
+# Comparator characterisation decks and searches
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import char_deck  # noqa: E402
+import char_search  # noqa: E402
+import cmp  # noqa: E402
+import rate  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+HEADER = ".param vcc=3.3\n.param vdd=1.2\n.temp 25\n.option trtol=2\n"
+PERIOD = char_deck.PERIOD
+
+# Stand-in comparators. V(IBK) is 0, 0.5 and 1 V in the instances i0, i50 and i100
+# (IBK into 100 kOhm), and 0 V without an IBK pin, so a figure can differ by instance.
+# A lossless line delays 30 times the input by DELAY, so the decision read at
+# (n + 1.5) periods is the input of period n where the delay fits the period.
+DECIDING = """
+.subckt {cell} {ports}
+Rk kbias VSS 100k
+{ibk}
+Ein drive VSS value={{{gain} * (V(INP) - V(INN) - {offset} - {slope} * V(kbias))}}
+Rs drive sent 50
+T1 sent VSS late VSS Z0=50 TD={delay}
+Rl late VSS 50
+Bqp QP VSS V = V(VCC) - 0.82 + 0.15 * tanh(V(late) / 0.3)
+Bqn QN VSS V = V(VCC) - 0.82 - 0.15 * tanh(V(late) / 0.3)
+Rload VCC VSS {load}
+Rt IBT VSS 10k
+{extra}
+.ends
+"""
+
+
+def stand_in(cell="zi_cmp_ms", gain=30.0, offset=0.0, slope=0.0, delay="100p", load="1meg", extra=""):
+    ports = char_deck.ports_of(cell)
+    ibk = "Vk kbias IBK 0" if "IBK" in ports else "Vk kbias VSS 0"
+    return DECIDING.format(cell=cell, ports=" ".join(ports), ibk=ibk, gain=gain, offset=offset, slope=slope,
+                           delay=delay, load=load, extra=extra)
+
+
+def simulate(deck, folder, cells):
+    """Run a generated deck as sign-off does, with the header and cells ahead of its body."""
+    title, body = deck.split("\n", 1)
+    log = cmp.run(f"{title}\n{HEADER}{cells}\n{body}", folder, timeout=600)
+    return {name: float(value) for name, value in FIGURE.findall(log)}, log
+
+
+def search_bench(tmp_path, cells):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(cells)
+    return char_search.Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs")
+
+
+# Generated decks
+def test_committed_decks_match_generator(tmp_path):
+    print("regenerating every characterisation deck")
+    for fresh in char_deck.write(tmp_path):
+        committed = ROOT / "bench" / fresh.name
+        assert committed.read_text() == fresh.read_text(), f"{committed} is stale"
+
+
+@pytest.mark.parametrize("kind", sorted(char_deck.DECKS))
+def test_deck_follows_sign_off_rules(kind):
+    print(f"checking the form of {kind}.sp")
+    text = (ROOT / "bench" / f"{kind}.sp").read_text()
+    lines = text.splitlines()
+    assert lines[0].strip() and not lines[0].startswith("*")
+    assert lines[1] == char_deck.GENERATED
+    for forbidden in (".lib", ".include", ".param", ".temp", ".subckt"):
+        assert forbidden not in text.lower()
+    ports = char_deck.ports_of("zi_cmp_ms")
+    for line in lines:
+        if line.startswith("xdut_"):
+            assert len(line.split()) == len(ports) + 2
+
+
+def test_new_ports_follow_the_intent():
+    print("writing the decks for a port list with Q and VDD")
+    ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "Q", "IBT", "IBK", "VCC", "VDD", "VSS"]
+    for kind, (make, _) in char_deck.DECKS.items():
+        text = make("zi_cmp_ms", ports)
+        assert "Vdd VDD 0 {vdd}" in text, kind
+        instances = [line.split() for line in text.splitlines() if line.startswith("xdut_")]
+        assert instances, kind
+        for words in instances:
+            suffix = words[0].split("_", 1)[1]
+            own = {"VCC"} if kind == "current" else set()
+            assert words[1:-1] == [port if port in char_deck.SHARED and port not in own else f"{port}_{suffix}"
+                                   for port in ports]
+
+
+def test_latch_vbe_keeps_its_sequence():
+    print("checking the latch VBE sequence")
+    text = (ROOT / "bench" / "latch_vbe.sp").read_text()
+    assert "tran 1p 10.5n 0 2p" in text
+    assert "500p {vcc-0.45} 535p {vcc-0.85}" in text
+    assert "Vinp INP 0 {vcc-1.245}" in text and "Vinn INN 0 {vcc-1.255}" in text
+    assert text.count("at=10.45n") == 3
+
+
+# Swing
+@pytest.mark.parametrize("slope,least", [(0.02, "i0"), (-0.02, "i100")])
+def test_swing_takes_least_instance(tmp_path, slope, least):
+    print(f"swing of stand-ins whose amplitude changes by {slope} V per volt of IBK")
+    amplitude = f"(0.15 + {slope} * V(kbias))"
+    cells = stand_in(gain=300.0).replace("0.15 * tanh", f"{amplitude} * tanh")
+    figures, _ = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    swings = {name: figures[f"swing_{name}"] for name in ("i0", "i50", "i100")}
+    assert min(swings, key=swings.get) == least
+    assert figures["swing"] == pytest.approx(0.3 + 2 * min(0.0, slope), abs=2e-3)
+
+
+@pytest.mark.parametrize("order", ["qp", "qn"])
+def test_swing_takes_smaller_output(tmp_path, order):
+    print(f"swing of a stand-in whose {order.upper()} swings 2 mV under the 0.25 V limit")
+    sign = "+" if order == "qp" else "-"
+    cells = stand_in(gain=300.0).replace(f"{sign} 0.15 * tanh", f"{sign} 0.124 * tanh")
+    figures, _ = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    swings = {pin: figures[f"{pin}_high_i100"] - figures[f"{pin}_low_i100"] for pin in ("qp", "qn")}
+    assert min(swings, key=swings.get) == order
+    assert 0.245 < figures["swing"] < 0.25
+
+
+# Current
+def test_current_just_past_limit(tmp_path):
+    print("VCC current of a stand-in drawing 5.891 mA plus its 110 uA of fixtures")
+    cells = stand_in(load=f"{3.3 / 5.891e-3:.8g}")
+    figures, _ = simulate(char_deck.current_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    assert figures["current"] == pytest.approx(6.001, abs=2e-4)
+    assert figures["current"] > 6.0
+    assert figures["current_i0"] == pytest.approx(5.991, abs=2e-4)
+
+
+# Delay
+def delay_stand_in(rise, fall):
+    """QP - QN rises RISE after the falling CKP crossing of decision 4 and falls FALL after that of 5."""
+    crossing = [index * PERIOD + 0.625 * PERIOD for index in (char_deck.DELAY_RISE, char_deck.DELAY_FALL)]
+    points = [(0, -0.3), (crossing[0] + rise - 1e-12, -0.3), (crossing[0] + rise + 1e-12, 0.3),
+              (crossing[1] + fall - 1e-12, 0.3), (crossing[1] + fall + 1e-12, -0.3)]
+    wave = " ".join(f"{time * 1e12:.4f}p {value}" for time, value in points)
+    ports = char_deck.ports_of("zi_cmp_ms")
+    return (f".subckt zi_cmp_ms {' '.join(ports)}\nVout out VSS PWL({wave})\n"
+            "Bqp QP VSS V = V(VCC) - 0.82 + V(out) / 2\nBqn QN VSS V = V(VCC) - 0.82 - V(out) / 2\n"
+            "Rt IBT VSS 10k\nRk IBK VSS 100k\n.ends\n")
+
+
+@pytest.mark.parametrize("rise,fall", [(12e-12, 15.1e-12), (15.1e-12, 12e-12)])
+def test_delay_takes_larger_edge(tmp_path, rise, fall):
+    print(f"delay of a stand-in, rising output {rise * 1e12:g} ps and falling {fall * 1e12:g} ps")
+    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    figures, _ = simulate(deck, tmp_path / "run", delay_stand_in(rise, fall))
+    print(figures)
+    assert figures["delay_rise_i100"] == pytest.approx(rise, abs=0.05e-12)
+    assert figures["delay_fall_i100"] == pytest.approx(fall, abs=0.05e-12)
+    assert figures["delay"] == pytest.approx(15.1, abs=0.05)
+    assert figures["delay"] > 15
+
+
+def test_delay_without_crossing_gives_no_figure(tmp_path):
+    print("delay of a stand-in whose output never crosses")
+    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    figures, log = simulate(deck, tmp_path / "run", delay_stand_in(1.0, 1.0))
+    print(figures)
+    assert "delay" not in figures
+    assert re.search(r"(?im)^\s*error|failed", log)
+
+
+def crossing(time, values, start, falling):
+    """First crossing of zero after START in the given direction, by linear interpolation."""
+    for index in np.nonzero(time >= start)[0][:-1]:
+        low, high = values[index], values[index + 1]
+        if (low > 0 >= high) if falling else (low < 0 <= high):
+            return time[index] + (time[index + 1] - time[index]) * low / (low - high)
+    raise AssertionError(f"no crossing after {start:.4g} s")
+
+
+def test_delay_against_waveform_crossings(tmp_path):
+    print("delay of the zi_cmp_ms schematic at tt, by measure and from the written waveform")
+    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    deck = deck.replace(".endc", "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+                                 "wrdata wave.txt v(CKP) v(CKN) v(QP_i100) v(QN_i100)\n.endc")
+    models = ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n"
+    cells = models + f".include {ROOT / 'views/cdl/zi_cmp_ms.cdl'}"
+    figures, _ = simulate(deck, tmp_path / "run", cells)
+    print(figures)
+    table = rate.read_table(tmp_path / "run" / "wave.txt", ["v(ckp)", "v(ckn)", "v(qp_i100)", "v(qn_i100)"])
+    clock = table["v(ckp)"] - table["v(ckn)"]
+    output = table["v(qp_i100)"] - table["v(qn_i100)"]
+    delays = []
+    for index, falling in ((char_deck.DELAY_RISE, False), (char_deck.DELAY_FALL, True)):
+        start = index * PERIOD + PERIOD / 2
+        edge = crossing(table["time"], clock, start, falling=True)
+        assert edge == pytest.approx(index * PERIOD + 0.625 * PERIOD, abs=0.5e-12)
+        delays.append(crossing(table["time"], output, start, falling) - edge)
+    print(f"from the waveform: rise {delays[0] * 1e12:.2f} ps, fall {delays[1] * 1e12:.2f} ps")
+    assert 3 < figures["delay"] < 60
+    assert figures["delay"] == pytest.approx(max(delays) * 1e12, abs=0.3)
+
+
+# Sense
+@pytest.mark.parametrize("gain,sense", [(30.0, 1), (-30.0, 0), (0.2, 0)])
+def test_sense_judging(tmp_path, gain, sense):
+    print(f"sense of a stand-in with gain {gain}")
+    cells = stand_in(gain=gain)
+    figures, _ = simulate(char_deck.sense_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    assert figures["sense"] == sense
+
+
+def test_sense_catches_one_wrong_order(tmp_path):
+    print("sense of a stand-in that keeps + after + and never turns to -")
+    cells = stand_in(offset=-0.02)
+    figures, _ = simulate(char_deck.sense_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    assert figures["decision_2"] > 0.1 and figures["decision_3"] > 0.1
+    assert figures["sense"] == 0
+
+
+# Searches
+def test_rate_search_just_past_limit(tmp_path):
+    print("max_rate of a stand-in that passes from 42 ps")
+    bench = search_bench(tmp_path, stand_in(delay="52p"))
+    index = rate.search(rate.PERIODS, lambda period: not bench.decides("100", period))
+    print(rate.describe(rate.PERIODS, index))
+    assert rate.PERIODS[index] == pytest.approx(42e-12)
+    assert 1e-9 / rate.PERIODS[index] < 25
+
+
+def test_max_rate_command_prints_figure(tmp_path, capsys):
+    print("max_rate command on a stand-in")
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(stand_in(delay="49.5p"))
+    status = char_search.main(["max_rate", "--header", str(tmp_path / "header.spice"),
+                                    "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs")])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert re.search(r"(?m)^max_rate = 25\.0000$", printed)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("max_rate command without a netlist")
+    (tmp_path / "header.spice").write_text(HEADER)
+    status = char_search.main(["max_rate", "--header", str(tmp_path / "header.spice"),
+                                    "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path / "runs")])
+    assert status != 0
+    assert "max_rate =" not in capsys.readouterr().out
+
+
+def test_failing_simulation_raises(tmp_path):
+    print("a rate run whose cell is undefined")
+    bench = search_bench(tmp_path, "* no cells\n")
+    with pytest.raises((char_search.SearchError, rate.OutputError)):
+        bench.decides("100", 60e-12)
+
+
+def test_garbled_threshold_output_raises(tmp_path, monkeypatch):
+    print("a threshold run whose output lacks a column")
+    bench = search_bench(tmp_path, stand_in())
+    searches = [("i0p", 0.0, 1), ("i0n", 0.0, -1)]
+    original = bench.threshold_deck
+    monkeypatch.setattr(bench, "threshold_deck",
+                        lambda *args: original(*args).replace("v(QP_i0n) v(QN_i0n)", "v(QP_i0n)"))
+    with pytest.raises(rate.OutputError):
+        bench.tested_decisions(searches, [0.0, 0.0], 0)
+
+
+@pytest.mark.parametrize("slope", [1.2e-3, -1.2e-3])
+def test_threshold_search_just_past_limit(tmp_path, slope):
+    print(f"thresholds of stand-ins offset by {slope * 1e3:g} mV per volt of IBK")
+    bench = search_bench(tmp_path, stand_in(gain=300.0, offset=0.05e-3, slope=slope, delay="140p"))
+    searches = [(f"{label}{'p' if prior > 0 else 'n'}", ibk, prior)
+                for label, ibk in char_deck.SWEEP["zi_cmp_ms"] for prior in (1, -1)]
+    calls = []
+    indices = char_search.together(searches, char_search.THRESHOLDS,
+                                   lambda inputs, step: calls.append(step) or bench.tested_decisions(searches, inputs, step))
+    assert len(calls) == rate.run_count(len(char_search.THRESHOLDS))
+    found = {(name[:-1], prior): char_search.threshold(char_search.THRESHOLDS, index)
+             for (name, _, prior), index in zip(searches, indices)}
+    print(found)
+    for (label, _), expected in zip(char_deck.SWEEP["zi_cmp_ms"], (0.0, 0.5, 1.0)):
+        for prior in (1, -1):
+            assert found[(label, prior)] == pytest.approx(0.05e-3 + slope * expected, abs=0.1e-3 + 1e-9)
+    assert char_search.induced(found, "i100") == pytest.approx(1.2e-3, abs=1e-9)
+
+
+def test_together_matches_single_searches():
+    print("lockstep searches against one search each")
+    limits = [-3.05e-3, 0.15e-3, 4.95e-3, -0.05e-3]
+    steps = []
+
+    def batch(inputs, step):
+        steps.append(step)
+        return [value >= limit for value, limit in zip(inputs, limits)]
+
+    found = char_search.together([("a",), ("b",), ("c",), ("d",)], char_search.THRESHOLDS, batch)
+    alone = [rate.search(char_search.THRESHOLDS, lambda value, limit=limit: value >= limit) for limit in limits]
+    assert found == alone
+    assert steps == list(range(rate.run_count(len(char_search.THRESHOLDS))))
+
+
+def test_together_passes_failure_on():
+    print("a failing step stops every search")
+
+    def batch(inputs, step):
+        raise rate.OutputError("garbled")
+
+    with pytest.raises(rate.OutputError):
+        char_search.together([("a",), ("b",)], char_search.THRESHOLDS, batch)
+
+
+@pytest.mark.parametrize("after_positive,after_negative", [(0.3e-3, 0.8e-3), (0.8e-3, 0.3e-3)])
+def test_induced_takes_larger_shift(after_positive, after_negative):
+    print(f"shifts {after_positive * 1e3:g} and {after_negative * 1e3:g} mV")
+    thresholds = {("i0", 1): 0.1e-3, ("i0", -1): -0.1e-3,
+                  ("i100", 1): 0.1e-3 + after_positive, ("i100", -1): -0.1e-3 - after_negative}
+    assert char_search.induced(thresholds, "i100") == pytest.approx(0.8e-3)
+
+
+@pytest.mark.parametrize("index", [0, len(char_search.THRESHOLDS)])
+def test_threshold_beyond_list_fails(index):
+    print(f"threshold at search index {index}")
+    with pytest.raises(char_search.SearchError):
+        char_search.threshold(char_search.THRESHOLDS, index)
+
+
+def test_threshold_list_has_fixed_run_count():
+    print(f"{len(char_search.THRESHOLDS)} thresholds")
+    assert rate.run_count(len(char_search.THRESHOLDS)) == 7
+    assert char_search.THRESHOLDS == tuple(sorted(char_search.THRESHOLDS))
+
+
+def test_rate_test_needs_known_corner(tmp_path, capsys):
+    print("rate_test at a corner without a period")
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(stand_in())
+    status = char_search.main(["rate_test", "--header", str(tmp_path / "header.spice"),
+                                    "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs"),
+                                    "--corner", "ff"])
+    assert status != 0
+    assert "rate_test =" not in capsys.readouterr().out
