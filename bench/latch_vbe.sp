@@ -4,6 +4,7 @@ zi_cmp_ms latch VBE at the end of a long track phase
 
 * supplies and bias
 Vcc VCC 0 {vcc}
+Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibt_i0 VCC IBT_i0 100u
 Ibk_i0 VCC IBK_i0 0
@@ -19,9 +20,9 @@ Vinp INP 0 {vcc-1.245}
 Vinn INN 0 {vcc-1.255}
 
 * cells
-xdut_i0 INP INN CKP CKN QP_i0 QN_i0 IBT_i0 IBK_i0 VCC VSS zi_cmp_ms
-xdut_i50 INP INN CKP CKN QP_i50 QN_i50 IBT_i50 IBK_i50 VCC VSS zi_cmp_ms
-xdut_i100 INP INN CKP CKN QP_i100 QN_i100 IBT_i100 IBK_i100 VCC VSS zi_cmp_ms
+xdut_i0 INP INN CKP CKN QP_i0 QN_i0 Q_i0 IBT_i0 IBK_i0 VCC VDD VSS zi_cmp_ms
+xdut_i50 INP INN CKP CKN QP_i50 QN_i50 Q_i50 IBT_i50 IBK_i50 VCC VDD VSS zi_cmp_ms
+xdut_i100 INP INN CKP CKN QP_i100 QN_i100 Q_i100 IBT_i100 IBK_i100 VCC VDD VSS zi_cmp_ms
 
 .control
 set num_threads=1

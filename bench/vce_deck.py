@@ -24,7 +24,7 @@ INSTANCES = {
     "zi_cmp_ms": (("i0", 0.0), ("i50", 5e-6), ("i100", 10e-6)),
     "zi_cmp_ref": (("ref", None),),
 }
-GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "bias")
+GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "bias", "output")
 
 
 class DeckError(RuntimeError):
@@ -83,7 +83,7 @@ def probe(instance, ports, net):
 
 
 def outer_nets(cell_ports, instance):
-    shared = {"INP", "INN", "CKP", "CKN", "VCC", "VSS"}
+    shared = {"INP", "INN", "CKP", "CKN", "VCC", "VDD", "VSS"}
     return {port: port if port in shared else f"{port}_{instance}" for port in cell_ports}
 
 
@@ -106,7 +106,7 @@ def deck(cell, ports, devices):
     stop = start + PERIODS * PERIOD
 
     lines = [f"{cell} largest VCE", GENERATED, ""]
-    lines += ["* supplies and bias", "Vcc VCC 0 {vcc}", "Vss VSS 0 0"]
+    lines += ["* supplies and bias", "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     for instance, ibk in instances:
         lines.append(f"Ibt_{instance} VCC IBT_{instance} {cmp.IBT * 1e6:g}u")
         if ibk is not None:
@@ -130,6 +130,8 @@ def deck(cell, ports, devices):
         lines.append(f"xdut_{instance} " + " ".join(outer[instance][port] for port in ports) + f" {cell}")
         lines.append(f"Cqp_{instance} QP_{instance} 0 {cmp.OUTPUT_LOAD * 1e15:g}f")
         lines.append(f"Cqn_{instance} QN_{instance} 0 {cmp.OUTPUT_LOAD * 1e15:g}f")
+        if "Q" in ports:
+            lines.append(f"Cq_{instance} Q_{instance} 0 10f")
 
     lines += ["", ".control", "set num_threads=1",
               f"tran {seconds(PERIOD / 100)} {seconds(stop)} 0 {seconds(PERIOD / 50)}",

@@ -134,6 +134,77 @@ proc zi::cmp_follower {name stage in out current shift cascode} {
     return $devices
 }
 
+# CMOS output stage
+
+namespace eval zi {
+    variable output_defaults {
+        ishift 300e-6
+        drop 1.35
+        rclamp 7000
+        rbias 20000
+    }
+}
+
+proc zi::mos {name type d g s b w l {ng 1}} {
+    return [dict create name $name type $type nets [dict create d $d g $g s $s b $b] \
+                params [dict create w $w l $l ng $ng] group cmos stage o]
+}
+
+# Value of KEY from the comparator values, or the output stage default
+proc zi::output_value {values key} {
+    variable output_defaults
+    if {[dict exists $values $key]} {
+        return [dict get $values $key]
+    }
+    return [dict get $output_defaults $key]
+}
+
+# Devices from QP and QN to the rail-to-rail output Q
+proc zi::cmp_output {values} {
+    variable ibt
+
+    set ishift [zi::output_value $values ishift]
+    set drop [zi::output_value $values drop]
+    set rclamp [zi::output_value $values rclamp]
+    set rbias [zi::output_value $values rbias]
+
+    foreach side {P N} {
+        set lower [string tolower $side]
+
+        # shift from Q$side by a set current
+        lappend devices {*}[zi::rppd ROS$side output o Q$side x${lower}_o [expr {$drop / $ishift}] 1.0]
+        lappend devices [zi::npn QOC$side output o x${lower}_o va oc${lower}_o 1]
+        lappend devices [zi::npn QOS$side output o oc${lower}_o bt os${lower}_o 1]
+        lappend devices {*}[zi::rppd ROD$side output o os${lower}_o VSS \
+                             [zi::mirror_ohms 0.3 $ibt 1 $ishift 1] 1.0]
+
+        # Hold the collector on VDD, so the base-collector junction clamps the
+        # gate node to VDD whenever the sink above is off.
+        lappend devices [zi::npn QOL$side output o VDD x${lower}_o y${lower}_o 1]
+        lappend devices {*}[zi::rppd ROL$side output o y${lower}_o VSS $rclamp 0.5]
+    }
+
+    # Bias the CMOS stage from VDD through a resistor rather than from bt. A
+    # collector on pb_o coupled bt's rise during a 1 us VCC ramp onto the idle
+    # diode and lifted pb_o 70 mV above VDD.
+    lappend devices {*}[zi::rppd ROB output o pb_o VSS $rbias 0.5]
+    lappend devices [zi::mos MP0 sg13_lv_pmos pb_o pb_o VDD VDD 4.0 0.26 2]
+    lappend devices [zi::mos MP1 sg13_lv_pmos t_o pb_o VDD VDD 8.0 0.26 4]
+
+    # differential stage, out_o high when yp_o is above yn_o
+    lappend devices [zi::mos MP2 sg13_lv_pmos d_o yp_o t_o VDD 2.0 0.13]
+    lappend devices [zi::mos MP3 sg13_lv_pmos out_o yn_o t_o VDD 2.0 0.13]
+    lappend devices [zi::mos MN1 sg13_lv_nmos d_o d_o VSS VSS 1.0 0.26]
+    lappend devices [zi::mos MN2 sg13_lv_nmos out_o d_o VSS VSS 1.0 0.26]
+
+    # inverters to Q
+    lappend devices [zi::mos MN3 sg13_lv_nmos qb_o out_o VSS VSS 0.74 0.13]
+    lappend devices [zi::mos MP4 sg13_lv_pmos qb_o out_o VDD VDD 1.12 0.13]
+    lappend devices [zi::mos MN4 sg13_lv_nmos Q qb_o VSS VSS 1.48 0.13]
+    lappend devices [zi::mos MP5 sg13_lv_pmos Q qb_o VDD VDD 2.24 0.13]
+    return $devices
+}
+
 # Circuit intent of zi_cmp_ms (I1 above zero) or zi_cmp_ref (I1 = 0)
 proc zi::cmp_intent {args} {
     set values [zi::parse_args zi::cmp_intent {
@@ -175,6 +246,9 @@ proc zi::cmp_intent {args} {
     lappend devices {*}[zi::cmp_follower P s op_s QP $iout 0 IBT]
     lappend devices {*}[zi::cmp_follower N s on_s QN $iout 0 IBT]
 
+    # CMOS output in the VDD domain
+    lappend devices {*}[zi::cmp_output $values]
+
     # tail bias diode and cascode lines
     lappend devices [zi::npn QB bias b bt bt be 1]
     lappend devices {*}[zi::rppd RB degeneration b be VSS [expr {0.3 / $ibt}] 0.5]
@@ -188,21 +262,22 @@ proc zi::cmp_intent {args} {
         lappend devices {*}[zi::rppd RBK degeneration b bke VSS [expr {0.2 / $ibk}] 0.5]
     }
 
-    set ports {INP INN CKP CKN QP QN IBT}
+    set ports {INP INN CKP CKN QP QN Q IBT}
     if {$keep} { lappend ports IBK }
-    lappend ports VCC VSS
+    lappend ports VCC VDD VSS
     set inputs [expr {$keep ? {INP INN CKP CKN IBT IBK} : {INP INN CKP CKN IBT}}]
 
     return [dict create \
         cell [expr {$keep ? "zi_cmp_ms" : "zi_cmp_ref"}] \
         ports $ports \
-        supplies {VCC VSS} \
-        directions [list input $inputs output {QP QN} inout {VCC VSS}] \
+        supplies {VCC VDD VSS} \
+        directions [list input $inputs output {QP QN Q} inout {VCC VDD VSS}] \
         behaviour {
             reg decision = 1'b0;
             always @(negedge CKP) decision <= INP;
             assign QP = decision;
             assign QN = ~decision;
+            assign Q = decision;
         } \
         values $values \
         devices $devices]
@@ -214,10 +289,11 @@ proc zi::cmp_floorplan {intent} {
     set names [lmap device [dict get $intent devices] { dict get $device name }]
     set plan {
         {RTM RKM QK1M RFSPM QFSPM RFSNM QFSNM QFSNS RFSNS QFSPS RFSPS QK1S RKS RTS}
-        {QTM QK2M QFCPM QFCNM QTS QK2S QFCNS QFCPS}
-        {Q1M Q2M RB QB RBA RBB RBC Q1S Q2S RBK QBK}
+        {RODP QOSP QOCP QTM QK2M QFCPM QFCNM QTS QK2S QFCNS QFCPS QOCN QOSN RODN}
+        {Q1M Q2M RB QB RBA RBB RBC Q1S Q2S RBK QBK ROB}
         {Q3M Q4M QK3M Q6M Q5M RSHPM RSHNM Q5S Q6S QK3S Q4S Q3S}
         {RL1M Q7M Q8M RL2M QFPM QFNM QFPS RL1S Q7S Q8S RL2S QFNS}
+        {ROSP QOLP ROLP MP0 MP1 MP2 MP3 MN1 MN2 MN3 MP4 MN4 MP5 ROLN QOLN ROSN}
     }
     set rows {}
     foreach row $plan {
@@ -240,7 +316,7 @@ proc zi::cmp_floorplan {intent} {
 
     # Mirror the right half of every matched pair
     set orient {}
-    foreach name {Q2M Q5M Q6M Q8M RL2M QFNM QFSNM QFCNM RSHNM Q1S Q3S Q4S Q8S RL2S QFNS QFSPS QFCPS QK1S QK2S QK3S QTS} {
+    foreach name {Q2M Q5M Q6M Q8M RL2M QFNM QFSNM QFCNM RSHNM Q1S Q3S Q4S Q8S RL2S QFNS QFSPS QFCPS QK1S QK2S QK3S QTS QOCN QOSN RODN QOLN ROLN ROSN} {
         if {$name in $names} {
             dict set orient $name h
         }

@@ -1,10 +1,11 @@
 // zi_cmp_ms, written by zi::views from the generator's intent
 `timescale 1ns/1ps
-module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, IBT, IBK);
+module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, Q, IBT, IBK);
   input INP, INN, CKP, CKN, IBT, IBK;
-  output QP, QN;
+  output QP, QN, Q;
   reg decision = 1'b0;
   always @(negedge CKP) decision <= INP;
   assign QP = decision;
   assign QN = ~decision;
+  assign Q = decision;
 endmodule

@@ -1,10 +1,11 @@
 // zi_cmp_ref, written by zi::views from the generator's intent
 `timescale 1ns/1ps
-module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, IBT);
+module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, Q, IBT);
   input INP, INN, CKP, CKN, IBT;
-  output QP, QN;
+  output QP, QN, Q;
   reg decision = 1'b0;
   always @(negedge CKP) decision <= INP;
   assign QP = decision;
   assign QN = ~decision;
+  assign Q = decision;
 endmodule
