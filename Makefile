@@ -12,7 +12,7 @@ CELLS = zi_cmp_ms zi_cmp_ref
 NX = 1 2 3 4 5 6 7 8 9 10
 STAMP = tclsh scripts/stage.tcl
 
-.PHONY: all lib npn cells views test ci signoff pending clean
+.PHONY: all lib liberty npn cells views cell-views test ci signoff pending clean
 
 all: lib
 
@@ -32,10 +32,27 @@ cells: npn
 	cd build/mag && ZI_VIEWS=$(CURDIR)/build/views $(MAGIC) $(CURDIR)/scripts/build_cells.tcl </dev/null
 	@$(STAMP) end cells
 
-lib: cells
+# extracted netlists and Liberty of one corner
+LIB_CORNER ?= tt
+liberty: cells
+	@$(STAMP) start liberty
+	signoff extract signoff/zi_lib.toml $(CELLS)
+	for cell in $(CELLS); do \
+	    tclsh char/characterise.tcl $$cell $(LIB_CORNER) build/extracted/$$cell.spice build/char/$(LIB_CORNER) || exit 1; \
+	done
+	tclsh char/write_lib.tcl $(LIB_CORNER) build/views/lib/zi_rowguard_$(LIB_CORNER).lib build/views/lef \
+	    $(foreach cell,$(CELLS),build/char/$(LIB_CORNER)/$(cell).facts)
+	@$(STAMP) end liberty
+
+lib: liberty
 
 # refresh the committed views from a fresh build
-views: cells
+views: liberty cell-views
+	mkdir -p views/lib
+	cp build/views/lib/* views/lib/
+
+# layout views alone, which the fault runs rebuild
+cell-views: cells
 	for kind in mag cdl lef verilog; do cp build/views/$$kind/* views/$$kind/; done
 
 test:

@@ -32,8 +32,9 @@ and the part stands in ``signoff/pending`` until it is built.
        of 2.1 V at tt and 2.47 V at ff.
      - The CMOS output stage uses one follower and then about 1 V of shift in
        a resistor with a set current.
-     - Output path group of the operating-point bench, with the CMOS output
-       stage (pending, characterisation issue).
+     - Output group of the ``vce`` and ``vce_high_vcc`` rows of
+       ``signoff/zi_lib.toml``, which holds the shift sinks and clamp
+       followers of the CMOS output stage.
    * - DR-3
      - high
      - The keep-alive source's collector sits on node L. A degenerated 10:1
@@ -109,7 +110,9 @@ and the part stands in ``signoff/pending`` until it is built.
      - With the bias off, the output stage's level-shifted node reaches
        2.01 V at tt and 2.28 V at ss on a thin-oxide gate.
      - The last shift has a bias-free resistor sink and a clamp to VDD.
-     - Start-up bench row of zi_cmp_bias (pending).
+     - The clamp follower (QOLP, QOLN) has its collector on VDD and a
+       resistor sink. The start-up bench of zi_cmp_bias, which prints the
+       highest thin-oxide gate, waits for the bias cell (pending).
    * - DR-12
      - low
      - Equation (1) takes four times the step that node L really falls, and

@@ -36,6 +36,32 @@ proc zi::strip_timestamps {path} {
     zi::write_file $path [join $kept \n]
 }
 
+# Typical Liberty whose delays the Verilog views take
+proc zi::typical_liberty {} {
+    return [file join $zi::root views lib zi_rowguard_tt.lib]
+}
+
+# Middle entry of a Liberty table of one cell's pin, by table kind
+proc zi::liberty_middle {path cell pin kind} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0} { return "" }
+    set start [string first "pin ($pin)" $text $start]
+    if {$start < 0} { return "" }
+    set start [string first "$kind (" $text $start]
+    if {$start < 0} { return "" }
+    set values [string first "values (" $text $start]
+    set end [string first ");" $text $values]
+    set rows [regexp -all -inline {"[^"]*"} [string range $text $values $end]]
+    if {[llength $rows] == 0} {
+        error "$path: no values in $kind of $cell/$pin"
+    }
+    set row [split [string trim [lindex $rows [expr {[llength $rows] / 2}]] {"}] ,]
+    return [string trim [lindex $row [expr {[llength $row] / 2}]]]
+}
+
 # Verilog model from the intent's behaviour
 proc zi::verilog_text {intent} {
     set cell [dict get $intent cell]
@@ -55,6 +81,17 @@ proc zi::verilog_text {intent} {
     }
     foreach line [split [string trim [dict get $intent behaviour]] \n] {
         lappend lines "  [string trim $line]"
+    }
+
+    # clock-to-Q delay from the middle of the typical Liberty tables
+    set liberty [zi::typical_liberty]
+    if {"Q" in $signals && [file exists $liberty]} {
+        set rise [zi::liberty_middle $liberty $cell Q cell_rise]
+        set fall [zi::liberty_middle $liberty $cell Q cell_fall]
+        if {$rise ne "" && $fall ne ""} {
+            lset lines 0 "[lindex $lines 0], delays from views/lib/zi_rowguard_tt.lib"
+            lappend lines "  specify" "    (negedge CKP => (Q +: INP)) = ($rise, $fall);" "  endspecify"
+        }
     }
     lappend lines "endmodule"
     return "[join $lines \n]\n"

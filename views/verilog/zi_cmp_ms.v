@@ -1,4 +1,4 @@
-// zi_cmp_ms, written by zi::views from the generator's intent
+// zi_cmp_ms, written by zi::views from the generator's intent, delays from views/lib/zi_rowguard_tt.lib
 `timescale 1ns/1ps
 module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, Q, IBT, IBK);
   input INP, INN, CKP, CKN, IBT, IBK;
@@ -8,4 +8,7 @@ module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, Q, IBT, IBK);
   assign QP = decision;
   assign QN = ~decision;
   assign Q = decision;
+  specify
+    (negedge CKP => (Q +: INP)) = (0.420738, 0.365259);
+  endspecify
 endmodule

@@ -1,4 +1,4 @@
-// zi_cmp_ref, written by zi::views from the generator's intent
+// zi_cmp_ref, written by zi::views from the generator's intent, delays from views/lib/zi_rowguard_tt.lib
 `timescale 1ns/1ps
 module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, Q, IBT);
   input INP, INN, CKP, CKN, IBT;
@@ -8,4 +8,7 @@ module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, Q, IBT);
   assign QP = decision;
   assign QN = ~decision;
   assign Q = decision;
+  specify
+    (negedge CKP => (Q +: INP)) = (0.439324, 0.37754);
+  endspecify
 endmodule

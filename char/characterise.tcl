@@ -1,0 +1,78 @@
+# Comparator characterisation
+#   tclsh char/characterise.tcl CELL CORNER NETLIST FOLDER
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here corners.tcl]
+source [file join $here measure.tcl]
+source [file join $here liberty.tcl]
+
+namespace eval zi::char {
+    # CML levels below VCC and the decision input
+    variable clock_high 0.45
+    variable clock_low 0.85
+    variable input_cm 1.25
+    variable input_step 0.01
+    variable ibt 100e-6
+    variable ibk 10e-6
+
+    # table of the CKP to Q arc: 20-80 % clock transition (ns) by Q load (pF)
+    variable transitions {0.01 0.04}
+    variable loads {0.002 0.01 0.03}
+    variable period 1.2e-9
+}
+
+proc zi::char::main {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: tclsh char/characterise.tcl CELL CORNER NETLIST FOLDER"
+    }
+    lassign $arguments cell corner netlist folder
+    corner $corner
+    if {![file exists $netlist]} {
+        error "netlist $netlist is missing; run signoff extract first"
+    }
+    set netlist [file normalize $netlist]
+    set ports [subckt_ports $netlist $cell]
+    puts "characterising $cell at $corner from $netlist"
+
+    set decks [dict create]
+    foreach pin [input_pins $ports] {
+        foreach partner {low high} {
+            dict set decks cap_${pin}_$partner [capacitance_deck $cell $corner $netlist $ports $pin $partner]
+        }
+    }
+    set clocked [expr {"Q" in $ports}]
+    if {$clocked} {
+        foreach transition [set zi::char::transitions] {
+            foreach load [set zi::char::loads] {
+                dict set decks arc_${transition}_$load [arc_deck $cell $corner $netlist $ports $transition $load]
+            }
+        }
+    }
+    set results [run_decks $decks [file join $folder runs $cell]]
+
+    set facts [dict create cell $cell corner $corner ports $ports]
+    foreach pin [input_pins $ports] {
+        set values [lmap partner {low high} { pin_capacitance [dict get $results cap_${pin}_$partner] $pin }]
+        dict set facts capacitance $pin [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
+    }
+    if {$clocked} {
+        foreach transition [set zi::char::transitions] {
+            foreach load [set zi::char::loads] {
+                dict set facts arc $transition $load [arc_figures [dict get $results arc_${transition}_$load]]
+            }
+        }
+    }
+    set path [file join $folder $cell.facts]
+    file mkdir $folder
+    set handle [open $path w]
+    puts $handle $facts
+    close $handle
+    puts "wrote $path"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {zi::char::main $argv} message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

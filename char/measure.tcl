@@ -1,0 +1,214 @@
+# Measurement decks and their results
+
+# Ports of a subcircuit, in order
+proc zi::char::subckt_ports {netlist cell} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "no .subckt $cell in $netlist"
+}
+
+# Inputs whose capacitance the Liberty view carries
+proc zi::char::input_pins {ports} {
+    return [lmap port $ports { expr {$port in {INP INN CKP CKN} ? $port : [continue]} }]
+}
+
+# Deck lines shared by every measurement
+proc zi::char::deck_head {title corner netlist} {
+    return [join [list "* $title" [models $corner] ".include $netlist" \
+        "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
+        "Ibt VCC IBT [set zi::char::ibt]" "Ibk VCC IBK [set zi::char::ibk]"] \n]
+}
+
+# Instance line; every port is driven by the net of its own name
+proc zi::char::instance {cell ports} {
+    return "xdut [join $ports] $cell"
+}
+
+proc zi::char::level {offset} {
+    return [format "{vcc-%g}" $offset]
+}
+
+# Charge that a pin takes over its swing, ramped up and down, with its
+# partner of the differential pair held at PARTNER (low or high)
+proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
+    variable clock_high
+    variable clock_low
+    variable input_cm
+    variable input_step
+    set input_low [expr {$input_cm + $input_step * 5}]
+    set input_high [expr {$input_cm - $input_step * 5}]
+    set levels [dict create INP [list $input_low $input_high] INN [list $input_low $input_high] \
+                    CKP [list $clock_low $clock_high] CKN [list $clock_low $clock_high]]
+    set pairs [dict create INP INN INN INP CKP CKN CKN CKP]
+    set lines [list [deck_head "$cell $pin capacitance at $corner, partner $partner" $corner $netlist]]
+    foreach other {INP INN CKP CKN} {
+        if {$other eq $pin || $other ni $ports} { continue }
+        lassign [dict get $levels $other] low high
+        if {$other eq [dict get $pairs $pin]} {
+            set held [expr {$partner eq "high" ? $high : $low}]
+        } else {
+            set held [expr {$other in {INN CKN} ? $high : $low}]
+        }
+        lappend lines "V$other $other 0 [level $held]"
+    }
+    lassign [dict get $levels $pin] low high
+    lappend lines "V$pin $pin 0 PWL(0 [level $low] 1n [level $low] 1.02n [level $high] 2n [level $high] 2.02n [level $low] 3n [level $low])"
+    lappend lines "Vmeter $pin ${pin}_dut 0"
+    set dut_ports [lmap port $ports { expr {$port eq $pin ? "${pin}_dut" : $port} }]
+    lappend lines "xdut [join $dut_ports] $cell"
+    lappend lines ".control" "tran 0.5p 3n 0 2p" \
+        "meas tran high avg i(vmeter) from=1.8n to=1.99n" \
+        "meas tran low avg i(vmeter) from=2.8n to=2.99n" \
+        "meas tran rise integ i(vmeter) from=0.99n to=1.3n" \
+        "meas tran fall integ i(vmeter) from=1.99n to=2.3n" \
+        "echo swing = [expr {abs($high - $low)}]" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# CKP falling to Q, rising at the third decision and falling at the fourth
+proc zi::char::arc_deck {cell corner netlist ports transition load} {
+    variable clock_high
+    variable clock_low
+    variable input_cm
+    variable input_step
+    variable period
+    set ramp [expr {$transition * 1e-9 / 0.6}]
+    set half [expr {$period / 2.0}]
+    set lines [list [deck_head "$cell CKP to Q at $corner, $transition ns, $load pF" $corner $netlist]]
+    set width [expr {$half - $ramp}]
+    lappend lines [format "Vckp CKP 0 PULSE(%s %s %.6g %.6g %.6g %.6g %.6g)" \
+        [level $clock_high] [level $clock_low] $half $ramp $ramp $width $period]
+    lappend lines [format "Vckn CKN 0 PULSE(%s %s %.6g %.6g %.6g %.6g %.6g)" \
+        [level $clock_low] [level $clock_high] $half $ramp $ramp $width $period]
+
+    # decisions negative, negative, positive, negative at the logic levels
+    # (100 mV), each settled a quarter period before its edge; the first two
+    # only settle Q
+    set low [expr {$input_cm + $input_step * 5}]
+    set high [expr {$input_cm - $input_step * 5}]
+    set rise_at [expr {$period * 1.75}]
+    set fall_at [expr {$period * 2.75}]
+    set points [list 0 [level $low] $rise_at [level $low] [expr {$rise_at + 10e-12}] [level $high] \
+                    $fall_at [level $high] [expr {$fall_at + 10e-12}] [level $low]]
+    lappend lines "Vinp INP 0 PWL([join $points])"
+    set points [list 0 [level $high] $rise_at [level $high] [expr {$rise_at + 10e-12}] [level $low] \
+                    $fall_at [level $low] [expr {$fall_at + 10e-12}] [level $high]]
+    lappend lines "Vinn INN 0 PWL([join $points])"
+    lappend lines "Cload Q 0 ${load}p" [instance $cell $ports]
+
+    # Measure levels are numbers, because .control cannot read .param values
+    set facts [corner $corner]
+    set vdd [dict get $facts vdd]
+    set middle [expr {[dict get $facts vcc] - ($clock_high + $clock_low) / 2.0}]
+    set half [expr {0.5 * $vdd}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    lappend lines ".control" [format "tran 1p %.6g 0 4p" [expr {4.5 * $period}]] \
+        "meas tran delay_rise trig v(ckp) val=$middle fall=3 targ v(q) val=$half rise=last" \
+        "meas tran delay_fall trig v(ckp) val=$middle fall=4 targ v(q) val=$half fall=last" \
+        "meas tran transition_rise trig v(q) val=$low rise=last targ v(q) val=$high rise=last" \
+        "meas tran transition_fall trig v(q) val=$high fall=last targ v(q) val=$low fall=last" \
+        "print delay_rise delay_fall transition_rise transition_fall" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Run every deck in its own folder, a job pool as wide as the machine
+proc zi::char::run_decks {decks folder} {
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set init [spiceinit]
+    set list {}
+    dict for {name text} $decks {
+        set run [file join $folder $name]
+        file mkdir $run
+        foreach {file content} [list deck.sp "$text\n" .spiceinit $init] {
+            set handle [open [file join $run $file] w]
+            puts -nonewline $handle $content
+            close $handle
+        }
+        lappend list $run
+    }
+    set jobs [expr {[info exists ::env(ZI_JOBS)] ? $::env(ZI_JOBS) : [exec nproc]}]
+    set handle [open [file join $folder runs.txt] w]
+    puts $handle [join $list \n]
+    close $handle
+    puts "running [llength $list] ngspice decks, $jobs at a time"
+    set command "xargs -P $jobs -I RUN sh -c 'cd RUN && ngspice -b deck.sp > ngspice.log 2>&1' < runs.txt"
+    exec sh -c "cd [list $folder] && $command"
+
+    set results [dict create]
+    foreach run $list {
+        dict set results [file tail $run] [read_figures [file join $run ngspice.log]]
+    }
+    return $results
+}
+
+# Figures printed as "name = number"; an ngspice error or no figure at all fails
+proc zi::char::read_figures {path} {
+    if {![file exists $path]} {
+        error "no ngspice log at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?in)^\s*error} {(?i)aborted} {(?i)timestep too small}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported a failure in $path"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set figures [string tolower $name] $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "no figure in $path"
+    }
+    return $figures
+}
+
+# One figure of a run, which must be there
+proc zi::char::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name is missing"
+    }
+    return [dict get $figures $name]
+}
+
+# Pin capacitance in pF: the charge of each ramp less the DC current's share,
+# over the swing, averaged over both ramps
+proc zi::char::pin_capacitance {figures pin} {
+    set swing [figure $figures swing]
+    if {$swing <= 0} {
+        error "pin $pin has no swing"
+    }
+    set window 0.31e-9
+    set rise [expr {[figure $figures rise] - [figure $figures high] * $window}]
+    set fall [expr {[figure $figures fall] - [figure $figures low] * $window}]
+    return [expr {abs($rise - $fall) / (2.0 * $swing) * 1e12}]
+}
+
+# Delays and transitions of one table point in ns
+proc zi::char::arc_figures {figures} {
+    set result [dict create]
+    foreach name {delay_rise delay_fall transition_rise transition_fall} {
+        set value [figure $figures $name]
+        if {$value <= 0} {
+            error "$name is not positive: $value"
+        }
+        dict set result $name [expr {$value * 1e9}]
+    }
+    return $result
+}

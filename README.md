@@ -11,12 +11,14 @@ procedures are the source and every view is rebuilt from them.
 
 | cell | what it is | size (um) |
 |---|---|---|
-| zi_cmp_ms | master-slave npn13G2 comparator with keep-alive current I1 = 100 uA per stage | 79.9 by 56.7 |
-| zi_cmp_ref | the same comparator without the keep-alive devices | 69.3 by 52.92 |
+| zi_cmp_ms | master-slave npn13G2 comparator with keep-alive current I1 = 100 uA per stage, CML outputs QP and QN and a CMOS output Q in the VDD domain | 105.6 by 71.82 |
+| zi_cmp_ref | the same comparator without the keep-alive devices | 91.0 by 68.04 |
 
 Both are LEF blocks (CLASS BLOCK) whose height is a whole number of 3.78 um
 rows, with VCC, VSS and every signal pin on Metal3. The sizes are those of the
-LEF views that `make lib` writes. Their circuit, pin levels and schematic
+LEF views that `make lib` writes. Their Liberty views, one file per corner in
+`views/lib/`, carry the pin capacitances and the CKP-to-Q arc, so that OpenSTA
+can time the flip-flops that capture Q. Their circuit, pin levels and schematic
 study are in `doc/comparator.rst`. The bias cell and the row cells follow in
 later releases, and `signoff/pending` lists every part that is not built yet.
 
@@ -50,9 +52,12 @@ make lib
 ```
 
 builds every cell into `build/`: the kit's npn13G2 PCells are written by
-KLayout into `build/npn13g2/`, and Magic generates each cell and writes its
-views into `build/views/`. `make views` copies a fresh build over the
-committed views in `views/`.
+KLayout into `build/npn13g2/`, Magic generates each cell and writes its
+views into `build/views/`, `signoff extract` writes the extracted netlists,
+and `char/characterise.tcl` runs ngspice on them and writes the typical
+Liberty file. `make LIB_CORNER=ss liberty` writes the slow one. `make views`
+copies a fresh build over the committed views in `views/`. The Verilog views
+take their CKP-to-Q delay from the committed typical Liberty file.
 
 You can also call the generators by hand. Start Magic with the kit's set-up:
 
