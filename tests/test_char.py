@@ -191,7 +191,7 @@ def test_delay_against_waveform_crossings(tmp_path):
     deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
     deck = deck.replace(".endc", "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
                                  "wrdata wave.txt v(CKP) v(CKN) v(QP_i100) v(QN_i100)\n.endc")
-    models = ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n"
+    models = ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerMOSlv.lib mos_tt\n"
     cells = models + f".include {ROOT / 'views/cdl/zi_cmp_ms.cdl'}"
     figures, _ = simulate(deck, tmp_path / "run", cells)
     print(figures)

@@ -52,11 +52,12 @@ def fake_devices(order, keep):
 
 
 def simulate(deck, folder, vcc, corner="tt", cells=""):
-    """Run a sign-off deck in ngspice as sign-off does, with models, cells, .param vcc and .temp."""
+    """Run a sign-off deck in ngspice as sign-off does, with models, cells, .param vcc, vdd and .temp."""
     models, _, temp = cmp.CORNERS[corner]
     title, body = deck.split("\n", 1)
     text = (f"{title}\n.lib cornerHBT.lib hbt_{models}\n.lib cornerRES.lib res_{models}\n"
-            f"{cells}\n.param vcc={vcc}\n.temp {temp}\n{body}")
+            f".lib cornerMOSlv.lib mos_{cmp.MOS[models]}\n"
+            f"{cells}\n.param vcc={vcc} vdd=1.2\n.temp {temp}\n{body}")
     log = cmp.run(text, folder, timeout=600)
     return {name: float(value) for name, value in FIGURE.findall(log)}
 
@@ -164,10 +165,11 @@ def test_tail_against_operating_point(tmp_path):
     for phase, half, take in (("master", 0.005, "qtm"), ("slave", 0.1, "qts")):
         op = "\n".join([
             f"* zi_cmp_ref operating point, {phase} tail",
-            ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", cells, ".temp 25",
-            "Vcc VCC 0 3.3", "Ibt VCC IBT 100u", "Vckp CKP 0 2.85", "Vckn CKN 0 2.45",
+            ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".lib cornerMOSlv.lib mos_tt",
+            cells, ".temp 25",
+            "Vcc VCC 0 3.3", "Vdd VDD 0 1.2", "Ibt VCC IBT 100u", "Vckp CKP 0 2.85", "Vckn CKN 0 2.45",
             f"Vinp INP 0 {2.05 + half}", f"Vinn INN 0 {2.05 - half}",
-            "xdut INP INN CKP CKN QP QN IBT VCC 0 zi_cmp_ref",
+            "xdut INP INN CKP CKN QP QN Q IBT VCC VDD 0 zi_cmp_ref",
             ".control", "op",
             "let qtm = v(xdut.tail_m) - v(xdut.te_m)", "let qts = v(xdut.tail_s) - v(xdut.te_s)",
             f"print {take}", ".endc", ".end", ""])
