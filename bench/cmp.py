@@ -19,6 +19,9 @@ CORNERS = {
     "hv_hot": ("typ", 3.465, 125.0),
 }
 
+# MOS corner that goes with each HBT and resistor library
+MOS = {"typ": "tt", "wcs": "ss", "bcs": "ff"}
+
 # Levels below VCC
 CLOCK_HIGH = 0.45
 CLOCK_LOW = 0.85
@@ -100,6 +103,7 @@ def header(title, corner):
     return (f"{title}\n"
             f".lib cornerHBT.lib hbt_{models}\n"
             f".lib cornerRES.lib res_{models}\n"
+            f".lib cornerMOSlv.lib mos_{MOS[models]}\n"
             f".temp {temp}\n"
             ".options savecurrents=0\n"), vcc
 

@@ -78,6 +78,11 @@ Q5 reached 1.57 V VCE at tt.
      - output
      - high about VCC − 0.82 V, 0.28 V to 0.36 V lower when low
      - decision after the falling edge of CKP, held for one period
+   * - Q
+     - output
+     - CMOS, 0 V and VDD
+     - decision after the falling edge of CKP, for kit logic, up to the
+       Q rate given under CMOS output
    * - IBT
      - input
      - 100 uA, pin at 2.10 V to 2.31 V
@@ -90,6 +95,10 @@ Q5 reached 1.57 V VCE at tt.
      - power
      - 3.3 V ± 5 %
      - core supply
+   * - VDD
+     - power
+     - 1.2 V (1.08 V at ss, 1.32 V at ff)
+     - CMOS output supply
    * - VSS
      - ground
      - 0 V
@@ -660,6 +669,423 @@ long phases and the first clock periods, which the operating-point bench
 leaves out. Their group figures can therefore be higher than the table of
 that bench (input group 1.08 V against 0.96 V at tt).
 
+CMOS output
+-----------
+
+Q carries the decision in the VDD domain, so kit flip-flops can capture it.
+``zi::cmp_output`` adds the stage to both cells. Each side takes QP (or QN)
+down through a 4.5 kΩ rppd that carries 0.3 mA from a cascoded, degenerated
+npn sink on bt and va, a shift of about 1.35 V. A second npn (QOLP, QOLN)
+follows the shifted node with its collector on VDD and a 7 kΩ resistor to
+VSS, and its emitter is the gate node (yp_o, yn_o). When the sink carries no
+current, the base-collector junction of that device clamps the gate node to
+about VDD. A PMOS pair with an NMOS mirror load turns yp_o and yn_o into one
+node, and two inverters drive Q. The pair's tail is mirrored from a PMOS
+diode with a 20 kΩ resistor to VSS, so the CMOS part needs no bias line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 30 36
+
+   * - Devices
+     - Type
+     - Size
+     - Nets (c b e, or d g s b)
+   * - ROSP, ROSN
+     - rppd
+     - 4.5 kΩ, 4 × w 1 um l 4.08 um
+     - QP to xp_o, QN to xn_o
+   * - QOCP, QOCN
+     - npn13G2
+     - Nx = 1
+     - xp_o va ocp_o (and N)
+   * - QOSP, QOSN
+     - npn13G2
+     - Nx = 1
+     - ocp_o bt osp_o (and N)
+   * - RODP, RODN
+     - rppd
+     - w 1 um l 3.23 um
+     - osp_o to VSS (and N)
+   * - QOLP, QOLN
+     - npn13G2
+     - Nx = 1
+     - VDD xp_o yp_o (and N)
+   * - ROLP, ROLN
+     - rppd
+     - 7 kΩ, 3 × w 0.5 um l 4.27 um
+     - yp_o to VSS (and N)
+   * - ROB
+     - rppd
+     - 20 kΩ, 9 × w 0.5 um l 4.05 um
+     - pb_o to VSS
+   * - MP0
+     - sg13_lv_pmos
+     - w 4 um l 0.26 um, 2 fingers
+     - pb_o pb_o VDD VDD
+   * - MP1
+     - sg13_lv_pmos
+     - w 8 um l 0.26 um, 4 fingers
+     - t_o pb_o VDD VDD
+   * - MP2, MP3
+     - sg13_lv_pmos
+     - w 2 um l 0.13 um
+     - d_o yp_o t_o VDD, out_o yn_o t_o VDD
+   * - MN1, MN2
+     - sg13_lv_nmos
+     - w 1 um l 0.26 um
+     - d_o d_o VSS VSS, out_o d_o VSS VSS
+   * - MN3, MP4
+     - sg13_lv_nmos, sg13_lv_pmos
+     - w 0.74 um, 1.12 um, l 0.13 um
+     - qb_o from out_o
+   * - MN4, MP5
+     - sg13_lv_nmos, sg13_lv_pmos
+     - w 1.48 um, 2.24 um, l 0.13 um
+     - Q from qb_o
+
+The bipolar devices belong to the output group of the VCE tables, and the MOS
+devices to the cmos group.
+
+Output testbench
+~~~~~~~~~~~~~~~~
+
+``bench/outstage.py`` builds the schematic from ``zi::cmp_intent`` with the
+floorplan wiring estimate, adds 2 fF to 5 fF on each output-stage net, and
+loads Q with the D pin of an sg13g2_dfrbp_1 and 10 fF. IBT and IBK come from
+ideal sources on a 5 V node of their own, so the VCC current excludes them.
+Every figure below is for zi_cmp_ms at I1 = 100 uA. A run that stalls,
+crashes or writes a short or garbled output is reported as not run and makes
+the command exit non-zero. It is never judged.
+
+Levels
+~~~~~~
+
+The operating-point run holds each stage in track for 2 ns, clocks 16 periods
+of 80 ps, then four periods of 2 ns with the input alternating. The levels are
+read 0.1 ns before the end of each slow period and sorted by the state of Q.
+Made by ``python3 bench/outstage.py op`` (volts, Q = 1 / Q = 0):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Net
+     - tt
+     - ss
+     - ff
+     - hv_cold
+     - hv_hot
+     - Note
+   * - QP
+     - 2.441 / 2.106
+     - 2.358 / 2.060
+     - 2.562 / 2.229
+     - 2.552 / 2.195
+     - 2.695 / 2.386
+     -
+   * - xp_o
+     - 1.286 / 0.952
+     - 1.345 / 1.047
+     - 1.407 / 1.074
+     - 1.313 / 0.955
+     - 1.639 / 1.330
+     - after the shift
+   * - yp_o
+     - 0.503 / 0.195
+     - 0.650 / 0.374
+     - 0.561 / 0.246
+     - 0.468 / 0.137
+     - 0.937 / 0.644
+     - PMOS gate
+   * - t_o
+     - 1.088 / 0.951
+     - 1.063 / 1.006
+     - 1.157 / 1.004
+     - 1.086 / 0.925
+     - 1.184 / 1.157
+     - pair tail
+   * - out_o
+     - 1.050 / 0.007
+     - 1.049 / 0.006
+     - 1.113 / 0.006
+     - 1.053 / 0.002
+     - 1.150 / 0.014
+     - pair output
+   * - Q
+     - 1.200 / 0.000
+     - 1.079 / 0.000
+     - 1.320 / 0.000
+     - 1.200 / 0.000
+     - 1.199 / 0.000
+     -
+
+yn_o and xn_o mirror yp_o and xp_o. The gate nodes sit between 0.14 V and
+0.94 V, and the difference between them is 0.27 V to 0.33 V at every point.
+At hv_hot the gate nodes sit highest and t_o comes within 16 mV to 43 mV of
+VDD, so MP1 works in its linear region there.
+
+The same run prints the largest VCE of every group, taken over the end of
+each long phase, the fast clocking and the slow clocking (volts):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 13 13 13 15
+
+   * - Group
+     - tt
+     - ss
+     - ff
+     - hv_cold
+     - hv_hot
+     - Worst device
+   * - output
+     - 1.028
+     - 0.830
+     - 1.103
+     - 1.090
+     - 1.135
+     - QOLP, or QOCN at ss and hv_hot
+   * - every group
+     - 1.473
+     - 1.374
+     - 1.524
+     - 1.535
+     - 1.508
+     - steering, or sink at hv_hot
+
+Every VCE stays below 1.6 V, and the output group keeps at least 0.46 V of
+margin.
+
+Supply current
+~~~~~~~~~~~~~~
+
+Made by ``python3 bench/outstage.py op``. The VCC current is the mean over
+the fast clocking, and the VDD current is the mean over the slow clocking
+(Q toggling every 2 ns) and over the long phases (Q still).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Current
+     - tt
+     - ss
+     - ff
+     - hv_cold
+     - hv_hot
+   * - VCC
+     - 4.78 mA
+     - 3.84 mA
+     - 5.23 mA
+     - 5.14 mA
+     - 4.34 mA
+   * - VDD, Q toggling
+     - 192 uA
+     - 184 uA
+     - 255 uA
+     - 179 uA
+     - 284 uA
+   * - VDD, Q still
+     - 173 uA
+     - 163 uA
+     - 235 uA
+     - 161 uA
+     - 260 uA
+
+From the levels above, about 100 uA of the VDD current at tt flows in the
+7 kΩ resistors of QOLP and QOLN, about 30 uA in the bias diode and about
+60 uA in the pair's tail.
+
+Start-up
+~~~~~~~~
+
+The start-up run ramps VCC from 0 V to its corner value in 1 us or 1 ms
+while VDD stays at its corner value. The clock and input pins follow VCC at
+their usual offsets, clipped at 0 V. IBT and IBK stay at 0 during the ramp
+and are switched on afterwards over a tenth of the ramp (at 2 us and 1.1 ms).
+In the IBT-open case only IBK is switched on. The highest voltage is taken
+over the gate nodes of the output stage (yp_o, yn_o, pb_o, d_o, out_o,
+qb_o). A node of the inverters sits on VDD, so a gate passes at up to
+1.32 V plus 1 mV of numerical overshoot. When a whole run stalls, the bench
+reruns the case up to the bias start and reports the bias start as not run.
+Made by ``python3 bench/outstage.py ramp`` (volts):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 16 18 14 14 12
+
+   * - Corner
+     - Case
+     - Highest gate, ramp
+     - Highest gate, with bias start
+     - yp_o, yn_o
+     - xp_o, xn_o
+     - Output VCE
+   * - tt
+     - 1 us
+     - 1.200 (qb_o)
+     - not run
+     - 1.181
+     - 2.139
+     - 2.119
+   * - tt
+     - 1 ms
+     - 1.200 (qb_o)
+     - not run
+     - 1.181
+     - 2.140
+     - 2.114
+   * - tt
+     - 1 us, IBT open
+     - 1.200 (qb_o)
+     - 1.200 (qb_o)
+     - 1.181
+     - 2.139
+     - 2.129
+   * - tt
+     - 1 ms, IBT open
+     - 1.200 (qb_o)
+     - not run
+     - 1.181
+     - 2.140
+     - 2.114
+   * - ss
+     - 1 us
+     - 1.080 (qb_o)
+     - not run
+     - 1.063
+     - 1.946
+     - 1.920
+   * - ss
+     - 1 ms
+     - 1.080 (qb_o)
+     - not run
+     - 1.063
+     - 1.946
+     - 1.944
+   * - ss
+     - 1 us, IBT open
+     - 1.080 (qb_o)
+     - 1.080 (qb_o)
+     - 1.063
+     - 1.946
+     - 1.926
+   * - ss
+     - 1 ms, IBT open
+     - 1.080 (qb_o)
+     - not run
+     - 1.063
+     - 1.946
+     - 1.944
+   * - ff
+     - every case
+     - 1.320 (qb_o)
+     - 1.320 (qb_o)
+     - 1.301
+     - 2.307
+     - 2.296
+
+Every gate that was simulated stays at or below VDD, and the clamp holds
+yp_o and yn_o 17 mV to 19 mV below VDD with the bias off. Six bias starts did not
+run: at tt and ss, every case except the 1 us ramp with IBT open stalled
+in ngspice within 0.1 ms of the bias start (timestep below 1e-18 s in Q1M or
+QTM), so the table has no figure for the bias start there.
+
+Note that with the bias off the shifted nodes xp_o and xn_o rise to about
+VCC − 1.2 V, and QOCP and QOCN then see a VCE of 1.92 V to 2.30 V while
+their sinks are off. The 1.6 V VCE limit of the operating-point tables is
+not held during start-up, and this is not judged by the start-up run.
+
+Q rate and delay
+~~~~~~~~~~~~~~~~
+
+The delay is measured from the CKP falling crossing (CKP equal to CKN) to Q
+crossing VDD/2, at a 2 ns clock with edges of a quarter period, averaged
+over three rising and two falling crossings of Q. The rate search bisects a fixed list
+of 63 periods from 20 ps to 1.26 ns in 20 ps steps, so each search takes
+exactly 6 runs. The list spans the rate limit of the core (about 60 ps at
+tt in the keep-alive study) and periods several times the Q delay. The input is 10 mV differential and changes sign every
+period, as in the keep-alive study. Decision n is read from Q at the CKP
+falling crossing of period n plus the larger slow-clock delay plus half a
+period, which is the middle of the interval that Q holds it. It must lie at
+least 0.3 VDD beyond VDD/2 on the correct side (above 0.8 VDD or below
+0.2 VDD). A run passes when decisions 2 to 65 (64 decisions) all do. Made by
+``python3 bench/outstage.py qrate``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 26 24
+
+   * - Corner
+     - Q rise delay
+     - Q fall delay
+     - Shortest passing period
+     - Highest Q rate
+   * - tt
+     - 334 ps
+     - 278 ps
+     - 220 ps
+     - 4.5 GHz
+   * - ss
+     - 556 ps
+     - 558 ps
+     - 400 ps
+     - 2.5 GHz
+
+The core decides correctly far above these rates, so the CMOS stage sets the
+Q rate. At shorter periods some decisions miss the 0.3 VDD margin at their
+judging instant, and near the boundary these are single decisions (at ss,
+one decision of 64 failed at 360 ps and at 380 ps). Above the Q rate, use QP
+and QN. The mean VDD current at the 2 ns clock is 193 uA at tt and 184 uA
+at ss.
+
+Gate voltage in sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/gate_ms.sp`` prints ``gate_max``, the highest voltage on any
+thin-oxide gate node of the output stage of zi_cmp_ms over the run after
+the first 100 ps. It takes VCC from ``{vcc}`` and VDD from ``{vdd}``, with
+IBT at 100 uA and IBK at 10 uA from VCC, and follows the sequence of the
+largest-VCE decks. The specification rows ``gate`` and ``gate_high_vcc``
+hold it at most 1.32 V at every corner, and again at VCC = 3.465 V,
+−40 °C and 125 °C.
+
+A scratch sign-off configuration with the corners, library, cells and
+[spice] settings of the library's own, this deck as its one bench and the
+two rows was run with ``make cells`` and then ``signoff run`` with
+``--only spec`` on the extracted netlist. Both rows were met (volts):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Point
+     - gate_max
+     - Limit
+   * - tt
+     - 1.210
+     - 1.32
+   * - ss
+     - 1.088
+     - 1.32
+   * - tt, 3.465 V, −40 °C
+     - 1.212
+     - 1.32
+   * - tt, 3.465 V, 125 °C
+     - 1.204
+     - 1.32
+   * - ss, 3.465 V, −40 °C
+     - 1.101
+     - 1.32
+   * - ss, 3.465 V, 125 °C
+     - 1.084
+     - 1.32
+
+The maximum lies 3.5 mV to 21 mV above VDD. The
+sign-off corners stop at VDD = 1.2 V, so the row does not cover ff, where
+VDD itself is 1.32 V.
+
 fT of npn13G2
 -------------
 
@@ -698,6 +1124,9 @@ extracted netlist stops the bench with an error. The search and judging rules
 live in ``bench/rate.py``, the wiring sums in ``bench/wiring.py`` and the VCE
 decks in ``bench/vce_deck.py``. They are tested by
 ``python3 -m pytest tests/test_rate.py tests/test_wiring.py tests/test_vce.py``.
+``bench/outstage.py`` keeps at most two runs going, in
+``build/outstage_runs/``, and its judging and measurement rules are tested
+by ``python3 -m pytest tests/test_outstage.py``.
 The VCE tests run the generated decks in ngspice against stand-in cells with
 known maxima, and compare ``vce_tail`` of zi_cmp_ref at tt with the tail
 devices' collector-emitter voltages from ``.op`` runs.
@@ -724,3 +1153,12 @@ devices' collector-emitter voltages from ``.op`` runs.
    * - ``python3 bench/vce_deck.py``
      - none
      - under 1 second
+   * - ``python3 bench/outstage.py op``
+     - 5
+     - 6 minutes
+   * - ``python3 bench/outstage.py ramp``
+     - 12, and a rerun for each stalled case
+     - 3 minutes
+   * - ``python3 bench/outstage.py qrate``
+     - 14
+     - 7 minutes
