@@ -75,6 +75,19 @@ def npn_devices(devices):
     return chosen
 
 
+def gate_nets(devices):
+    """Nets that drive a thin-oxide gate, in the order first met."""
+    nets = []
+    for device in devices:
+        if device.get("type") in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            gate = device.get("nets", {}).get("g")
+            if not gate:
+                raise DeckError(f"device {device.get('name')}: no gate net")
+            if gate not in nets:
+                nets.append(gate)
+    return nets
+
+
 def probe(instance, ports, net):
     """Voltage of NET of one instance, by its outer net where it is a port."""
     if net in ports:
@@ -156,6 +169,18 @@ def deck(cell, ports, devices):
         lines += largest(f"vce_{group}", groups[group])
     lines += largest("vce_max", [f"vce_{group}" for group in present])
     lines += [f"print {name}" for name in ["vce_max", *(f"vce_{group}" for group in present)]]
+
+    gates = gate_nets(devices)
+    if gates:
+        lines += ["", "* highest thin-oxide gate voltage"]
+        names = []
+        for instance, _ in instances:
+            for net in gates:
+                name = f"gate_{net.lower()}_{instance}"
+                lines.append(f"let {name} = vecmax({probe(instance, outer[instance], net)} * late - 10 * early)")
+                names.append(name)
+        lines += largest("gate_max", names)
+        lines.append("print gate_max")
 
     lines += ["", "* latch VBE at the end of the master's long track phase"]
     for instance, _ in instances:

@@ -791,10 +791,12 @@ I1 sweep
 ~~~~~~~~
 
 Made by ``signoff sim signoff/zi_lib.toml swing swing_ref current current_ref
-delay delay_ref max_rate offset --corner tt`` and again with ``--corner ss``.
-The maximum rate at I1 = 0, 50 uA and of zi_cmp_ref comes from the table of
-``python3 bench/study.py rate --rl 350 --extracted build/extracted`` above, and
-the sign-off search gives the same 78 ps and 104 ps at I1 = 100 uA.
+delay delay_ref max_rate offset --corner tt`` and again with ``--corner ss``,
+on the extracted netlists of the cells with their CMOS output stage. The
+``max_rate`` search runs at I1 = 100 uA only, so the maximum rate at I1 = 0,
+50 uA and of zi_cmp_ref is quoted from the table of ``python3 bench/study.py
+rate --rl 350 --extracted build/extracted`` above, which ran on the layout
+before the CMOS output stage was added.
 
 .. list-table::
    :header-rows: 1
@@ -808,52 +810,52 @@ the sign-off search gives the same 78 ps and 104 ps at I1 = 100 uA.
      - zi_cmp_ref
    * - tt
      - swing
-     - 0.305 V
-     - 0.316 V
-     - 0.335 V
-     - 0.307 V
+     - 0.303 V
+     - 0.317 V
+     - 0.336 V
+     - 0.302 V
    * - tt
      - VCC current
-     - 4.28 mA
-     - 4.36 mA
-     - 4.47 mA
-     - 4.27 mA
+     - 4.72 mA
+     - 4.80 mA
+     - 4.90 mA
+     - 4.73 mA
    * - tt
      - delay
-     - 15.8 ps
-     - 14.2 ps
-     - 12.9 ps
-     - 15.5 ps
+     - 18.3 ps
+     - 16.8 ps
+     - 15.6 ps
+     - 14.5 ps
    * - tt
      - maximum rate
      - 11.1 GHz
      - 12.8 GHz
-     - 12.8 GHz
+     - 13.2 GHz
      - 13.5 GHz
    * - tt
      - induced offset
      - reference
-     - 2.4 mV
-     - 4.6 mV
+     - 2.2 mV
+     - 4.2 mV
      - no I1
    * - ss
      - swing
-     - 0.276 V
-     - 0.286 V
-     - 0.304 V
-     - 0.278 V
+     - 0.270 V
+     - 0.281 V
+     - 0.299 V
+     - 0.268 V
    * - ss
      - VCC current
-     - 3.55 mA
-     - 3.61 mA
-     - 3.69 mA
-     - 3.54 mA
+     - 3.83 mA
+     - 3.88 mA
+     - 3.96 mA
+     - 3.83 mA
    * - ss
      - delay
-     - 37.5 ps
-     - 26.4 ps
-     - 24.8 ps
-     - 26.4 ps
+     - 29.0 ps
+     - 27.3 ps
+     - 26.5 ps
+     - 23.0 ps
    * - ss
      - maximum rate
      - 7.35 GHz
@@ -863,19 +865,20 @@ the sign-off search gives the same 78 ps and 104 ps at I1 = 100 uA.
    * - ss
      - induced offset
      - reference
-     - 2.8 mV
+     - 2.6 mV
      - 5.6 mV
      - no I1
 
-The VCC current includes the 100 uA of IBT and the IBK current. The delay is
-the larger of the two output edges, and at every setting the falling output is
-the slower one. The schematic of zi_cmp_ms at tt gives 8.5 ps at I1 = 100 uA,
-so the layout adds about half again.
+The VCC current includes the 100 uA of IBT, the IBK current and the output
+stage's shift sinks. The delay is the larger of the two output edges, and at
+every setting of zi_cmp_ms the falling output is the slower one. The delay at
+tt was 12.9 ps at I1 = 100 uA before the output stage loaded QP and QN, and
+it now misses the 15 ps limit. The schematic of zi_cmp_ms at tt gives 8.5 ps.
 
 The thresholds behind the induced offset (mV, input at which the decision
 turns to +) lie well below zero, and lower after a + decision than after a −
 decision. I1 moves both towards zero, and it moves the threshold after a −
-decision most:
+decision most. They come from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -890,18 +893,18 @@ decision most:
      - 100 uA, after −
    * - tt
      - −7.3
-     - −5.1
-     - −5.1
+     - −4.9
+     - −5.3
      - −2.7
-     - −4.5
-     - −0.5
+     - −4.3
+     - −0.7
    * - ss
      - −9.7
-     - −7.3
-     - −7.5
+     - −7.1
+     - −7.7
      - −4.5
      - −6.5
-     - −1.7
+     - −1.5
 
 CMOS output
 -----------

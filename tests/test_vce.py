@@ -94,6 +94,47 @@ def test_maxima_across_instances(tmp_path, order):
         assert figures[f"vbe_latch_{instance}"] == pytest.approx(0.8, abs=2e-3)
 
 
+GATE_STAND_IN = """
+.subckt zi_cmp_ref INP INN CKP CKN QP QN IBT VCC VSS
+Vd1 n1 VSS 0.5
+Vg1 g1 VSS PWL(0 0.6 90p 0.6 99.5p 1.5 99.9p 0.6 3n 0.6 3.1n 1.1 3.2n 0.6)
+Vg2 g2 VSS PWL(0 0.6 4.4n 0.6 4.5n 1.25 4.6n 0.6)
+Vop op_m VSS 3.3
+Von on_m VSS 2.95
+Vl L_m VSS 2.5
+Rt IBT VSS 1k
+Rqp QP VSS 1k
+Rqn QN VSS 1k
+.ends
+"""
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_gate_maximum(tmp_path, order):
+    print(f"highest gate voltage of a stand-in cell, gates in {order} order")
+    ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
+    devices = [
+        {"name": "D1", "type": "npn13G2", "group": "input", "nets": {"c": "n1", "e": "VSS"}},
+        {"name": "M1", "type": "sg13_lv_pmos", "group": "cmos", "nets": {"d": "x", "g": "g1", "s": "y", "b": "VDD"}},
+        {"name": "M2", "type": "sg13_lv_nmos", "group": "cmos", "nets": {"d": "x", "g": "g2", "s": "VSS", "b": "VSS"}},
+        {"name": "M3", "type": "sg13_lv_nmos", "group": "cmos", "nets": {"d": "x", "g": "g1", "s": "VSS", "b": "VSS"}},
+    ]
+    if order == "reverse":
+        devices = devices[::-1]
+    deck = vce_deck.deck("zi_cmp_ref", ports, devices)
+    assert deck.count("let gate_g1_ref") == 1
+    figures = simulate(deck, tmp_path / "run", 3.3, cells=GATE_STAND_IN)
+    print(figures)
+    assert figures["gate_max"] == pytest.approx(1.25, abs=2e-3)
+
+
+def test_gate_without_net_is_refused():
+    devices = [{"name": "D1", "type": "npn13G2", "group": "input", "nets": {"c": "n1", "e": "VSS"}},
+               {"name": "M1", "type": "sg13_lv_nmos", "group": "cmos", "nets": {"d": "x", "s": "VSS"}}]
+    with pytest.raises(vce_deck.DeckError):
+        vce_deck.deck("zi_cmp_ref", ["INP", "VCC", "VSS"], devices)
+
+
 def test_committed_decks_match_generator(tmp_path):
     print("regenerating vce_ms.sp and vce_ref.sp")
     for cell in vce_deck.INSTANCES:
@@ -118,7 +159,10 @@ def test_deck_follows_sign_off_rules(name):
     assert all(line.split()[-1] == cell for line in instances)
     cdl, devices = cmp.intent(100e-6 if cell == "zi_cmp_ms" else 0.0)
     npns = [device for device in devices if device["type"] == "npn13G2"]
-    assert len([line for line in lines if "vecmax(" in line]) == len(npns) * len(instances)
+    gates = vce_deck.gate_nets(devices)
+    assert gates
+    assert len([line for line in lines if "vecmax(" in line and "let gate_" not in line]) == len(npns) * len(instances)
+    assert len([line for line in lines if line.startswith("let gate_") and "vecmax(" in line]) == len(gates) * len(instances)
 
 
 def test_device_without_emitter_refused():
