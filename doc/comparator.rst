@@ -737,6 +737,12 @@ for the table below.
 Sign-off rows
 ~~~~~~~~~~~~~
 
+The figures below are those of ``signoff run signoff/zi_lib.toml`` on the
+cells with their CMOS output stage. The ``gate`` rows take ``gate_max`` from
+the VCE deck (``python3 bench/vce_deck.py``), which reads every thin-oxide
+gate of the output stage, and the ``gate_high_vcc`` row repeats them at
+VCC = 3.465 V at −40 °C and 125 °C (1.21 V at tt, 1.10 V at ss).
+
 .. list-table::
    :header-rows: 1
    :widths: 16 24 20 20 20
@@ -748,27 +754,27 @@ Sign-off rows
      - Status
    * - swing
      - at least 0.25 V
-     - 0.305 V
-     - 0.276 V
+     - 0.303 V
+     - 0.270 V
      - met
    * - current
      - at most 6 mA
-     - 4.47 mA
-     - 3.69 mA
+     - 4.90 mA
+     - 3.96 mA
      - met
    * - delay
      - at most 15 ps, tt only
-     - 12.9 ps
-     - (24.8 ps)
-     - met
+     - 15.6 ps
+     - (26.5 ps)
+     - missed
    * - max_rate, max_rate_ss
      - at least 25 GHz at tt, 18 GHz at ss
-     - 12.8 GHz
+     - 13.2 GHz
      - 9.62 GHz
      - missed
    * - offset
      - at most 1 mV
-     - 4.6 mV
+     - 4.2 mV
      - 5.6 mV
      - missed
    * - sense
@@ -781,11 +787,22 @@ Sign-off rows
      - 1
      - 1
      - met
+   * - latch_vbe
+     - at least 0.65 V
+     - 0.787 V
+     - 0.683 V
+     - met
+   * - gate, gate_high_vcc
+     - at most 1.32 V
+     - 1.21 V
+     - 1.09 V
+     - met
 
-The rate test catches the fault that cuts I1's source at ss, where the cut
-cell makes every second decision wrong at 104 ps. At tt the cut cell still
-passes at 78 ps. The fault that swaps INP and INN gives a sense of 0 at both
-corners.
+The fault that swaps INP and INN gives a sense of 0 at both corners, and the
+fault that cuts I1's source fails ``latch_vbe``. The same cut does not fail
+``rate_test``: the cut cell still decides every input right at 78 ps (tt) and
+104 ps (ss). No clock exists where zi_cmp_ms decides and zi_cmp_ref does not,
+so this fault is a listed miss in ``signoff/pending``.
 
 I1 sweep
 ~~~~~~~~

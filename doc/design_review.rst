@@ -55,8 +55,9 @@ and the part stands in ``signoff/pending`` until it is built.
      - Keep-alive study in the comparator guide (schematic rate bisection,
        with estimated and with extracted wiring). It found no such clock. The
        ``latch_vbe`` row holds the keep-alive function, and the fault entry
-       ``i1_cut_latch_vbe`` fails it. The rate-test row and its fault wait for
-       the characterisation issue (pending).
+       ``i1_cut_latch_vbe`` fails it. The ``rate_test`` row runs at
+       zi_cmp_ms's own shortest period, where the fault ``i1_cut_rate`` is not
+       caught, and that miss is listed in ``signoff/pending``.
    * - DR-5
      - high
      - Sign-off takes a row cell's supply ports as joined and ptap1 as a wire,
@@ -80,8 +81,10 @@ and the part stands in ``signoff/pending`` until it is built.
        from the schematic study with wiring loads estimated from the layout.
      - Keep-alive study in the comparator guide, which gives 16.1 GHz at tt
        and 12.2 GHz at ss with wiring from the layout
-       (``python3 bench/study.py rate --wiring build/extracted``). The rate
-       rows wait for the characterisation issue (pending).
+       (``python3 bench/study.py rate --wiring build/extracted``). The
+       ``max_rate`` rows hold the planning targets on the extracted netlist
+       and miss them (13.2 GHz at tt, 9.6 GHz at ss), as listed in
+       ``signoff/pending``.
    * - DR-8
      - medium
      - Kit fill taps both wells at every site, so a bare variant built with
