@@ -929,7 +929,8 @@ CMOS output
 Q carries the decision in the VDD domain, so kit flip-flops can capture it.
 ``zi::cmp_output`` adds the stage to both cells. Each side takes QP (or QN)
 down through a 4.5 kΩ rppd that carries 0.3 mA from a cascoded, degenerated
-npn sink on bt and va, a shift of about 1.35 V. A second npn (QOLP, QOLN)
+npn sink on bt and va. The sink is set for 0.3 mA, but it runs below that, so
+the shift is 1.15 V at tt and 1.01 V at ss (levels below). A second npn (QOLP, QOLN)
 follows the shifted node with its collector on VDD and a 7 kΩ resistor to
 VSS, and its emitter is the gate node (yp_o, yn_o). When the sink carries no
 current, the base-collector junction of that device clamps the gate node to
