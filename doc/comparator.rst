@@ -192,6 +192,10 @@ You can print the full device list with its nets by::
 Keep-alive study
 ----------------
 
+The study and the operating points below ran on the comparator before the
+CMOS output stage was added. That stage loads QP and QN through 4.5 kΩ, and
+the sign-off rows further down ran on the cells with it.
+
 The study asks whether I1 raises the maximum clock rate. Each entry below is
 the shortest passing period of a bisection over a fixed list of 63 periods
 (20 ps to 144 ps in 2 ps steps), so each search takes exactly 6 runs. The
