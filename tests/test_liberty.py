@@ -123,9 +123,11 @@ def test_middle_of_table_is_read(tmp_path):
 """)
     script = (f"source {ROOT / 'tcl' / 'zi' / 'views.tcl'}\n"
               f"puts \"MIDDLE<[zi::liberty_middle {liberty} zi_cell Q cell_rise] "
-              f"[zi::liberty_middle {liberty} zi_cell Q cell_fall] "
-              f"[zi::liberty_middle {liberty} zi_other Q cell_rise]>\"\n")
+              f"[zi::liberty_middle {liberty} zi_cell Q cell_fall]>\"\n"
+              f"if {{[catch {{zi::liberty_middle {liberty} zi_other Q cell_rise}} message]}} "
+              f"{{ puts \"MISSING<$message>\" }}\n")
     text = f"namespace eval zi {{ variable root {ROOT} }}\n{script}"
     result = subprocess.run(["tclsh"], input=text, capture_output=True, text=True, timeout=60)
     middle = result.stdout.split("MIDDLE<", 1)[1].split(">", 1)[0].split()
     assert middle == ["0.5", "0.45"]
+    assert "no cell_rise table of zi_other/Q" in result.stdout

@@ -47,11 +47,11 @@ proc zi::liberty_middle {path cell pin kind} {
     set text [read $handle]
     close $handle
     set start [string first "cell ($cell)" $text]
-    if {$start < 0} { return "" }
-    set start [string first "pin ($pin)" $text $start]
-    if {$start < 0} { return "" }
-    set start [string first "$kind (" $text $start]
-    if {$start < 0} { return "" }
+    if {$start >= 0} { set start [string first "pin ($pin)" $text $start] }
+    if {$start >= 0} { set start [string first "$kind (" $text $start] }
+    if {$start < 0} {
+        error "$path: no $kind table of $cell/$pin"
+    }
     set values [string first "values (" $text $start]
     set end [string first ");" $text $values]
     set rows [regexp -all -inline {"[^"]*"} [string range $text $values $end]]
@@ -84,14 +84,15 @@ proc zi::verilog_text {intent} {
     }
 
     # clock-to-Q delay from the middle of the typical Liberty tables
-    set liberty [zi::typical_liberty]
-    if {"Q" in $signals && [file exists $liberty]} {
+    if {"Q" in $signals} {
+        set liberty [zi::typical_liberty]
+        if {![file exists $liberty]} {
+            error "zi::views: $liberty is missing, so $cell's Verilog has no delay"
+        }
         set rise [zi::liberty_middle $liberty $cell Q cell_rise]
         set fall [zi::liberty_middle $liberty $cell Q cell_fall]
-        if {$rise ne "" && $fall ne ""} {
-            lset lines 0 "[lindex $lines 0], delays from views/lib/zi_rowguard_tt.lib"
-            lappend lines "  specify" "    (negedge CKP => (Q +: INP)) = ($rise, $fall);" "  endspecify"
-        }
+        lset lines 0 "[lindex $lines 0], delays from views/lib/zi_rowguard_tt.lib"
+        lappend lines "  specify" "    (negedge CKP => (Q +: INP)) = ($rise, $fall);" "  endspecify"
     }
     lappend lines "endmodule"
     return "[join $lines \n]\n"
