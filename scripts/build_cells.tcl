@@ -6,7 +6,7 @@ lappend auto_path [file join $root tcl]
 set status [catch {
     package require zi
     foreach {cell call} {
-        zi_cmp_ms  {zi::cmp -ibias 1.0m -ikeep 100u}
+        zi_cmp_ms  {zi::cmp -ibias 2.0m -ikeep 100u}
         zi_cmp_ref {zi::cmp -ikeep 0}
     } {
         puts "building $cell: $call"

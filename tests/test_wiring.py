@@ -40,10 +40,10 @@ def write(tmp_path, text, name="cell.spice"):
 def test_sums_every_capacitor_on_each_net(tmp_path):
     print("summing capacitors per net, coupling counted on both nets")
     totals = wiring.net_capacitance(write(tmp_path, EXTRACTED))
-    assert totals["a_int"] == pytest.approx(3.5e-15)
-    assert totals["l_m"] == pytest.approx(4.5e-15)
-    assert totals["b"] == pytest.approx(0.25e-15)
-    assert totals["vcc"] == pytest.approx(0.25e-15)
+    assert totals["a_int"] == pytest.approx(3.5e-15, rel=1e-9, abs=0)
+    assert totals["l_m"] == pytest.approx(4.5e-15, rel=1e-9, abs=0)
+    assert totals["b"] == pytest.approx(0.25e-15, rel=1e-9, abs=0)
+    assert totals["vcc"] == pytest.approx(0.25e-15, rel=1e-9, abs=0)
     assert "net_1" not in totals
 
 
@@ -71,7 +71,7 @@ def test_value_just_past_each_limit(tmp_path, value, accepted):
     print(f"capacitor of {value} F")
     path = write(tmp_path, f".subckt c a VSS\nC1 a VSS {value}\n.ends\n")
     if accepted:
-        assert wiring.net_capacitance(path)["a"] == pytest.approx(float(value))
+        assert wiring.net_capacitance(path)["a"] == pytest.approx(float(value), rel=1e-9, abs=0)
     else:
         with pytest.raises(wiring.WiringError):
             wiring.net_capacitance(path)
@@ -101,7 +101,7 @@ def test_garbled_netlist_raises(tmp_path, text):
                                         ("4.7e-15", 4.7e-15), ("1.5fF", 1.5e-15)])
 def test_spice_numbers(text, farad):
     print(f"parsing {text}")
-    assert wiring.number(text) == pytest.approx(farad)
+    assert wiring.number(text) == pytest.approx(farad, rel=1e-9, abs=0)
 
 
 def test_sizes_match_across_cdl_and_extraction(tmp_path):

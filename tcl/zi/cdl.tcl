@@ -17,6 +17,12 @@ proc zi::cdl_device {device} {
             set l [zi::um [dict get $params l]]
             return "X$name [join $pins] $type w=$w l=$l m=1 b=0"
         }
+        cap_cmim {
+            set pins [list [dict get $nets 1] [dict get $nets 2]]
+            set w [zi::um [dict get $params w]]
+            set l [zi::um [dict get $params l]]
+            return "X$name [join $pins] cap_cmim w=$w l=$l m=1"
+        }
         sg13_lv_nmos - sg13_lv_pmos {
             set pins [list [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b]]
             if {$type eq "sg13_lv_nmos" && [dict get $nets b] ne "VSS"} {

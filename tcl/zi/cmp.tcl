@@ -39,10 +39,26 @@ proc zi::npn {name group stage c b e nx} {
                 params [dict create Nx $nx] group $group stage $stage]
 }
 
+# Narrowest width from W up, in 0.5 um steps, at which an rppd of OHMS is at
+# least LEAST um long; low values are widened rather than drawn below the
+# generator's 0.5 um
+proc zi::rppd_width {ohms w {least 0.5}} {
+    for {set step 0} {$step < 16} {incr step} {
+        set width [expr {$w + 0.5 * $step}]
+        if {![catch {zi::rppd_length $ohms $width} l] && $l >= $least} {
+            return $width
+        }
+    }
+    error "zi::rppd_width: $ohms ohm has no width up to [expr {$w + 7.5}] um with l of at least $least um"
+}
+
 # One rppd, or a series string of equal segments where it would be longer than
-# fits between the VSS rails of an npn13G2 row
-proc zi::rppd {name group stage a b ohms w} {
+# fits between the VSS rails of an npn13G2 row. W is the least width.
+proc zi::rppd {name group stage a b ohms w {least 0.5}} {
     variable rppd_longest
+    if {[catch {zi::rppd_length $ohms $w} l] || $l < $least} {
+        set w [zi::rppd_width $ohms $w $least]
+    }
     set pieces 1
     while {[zi::rppd_length [expr {$ohms / $pieces}] $w] > $rppd_longest} {
         incr pieces
@@ -70,7 +86,7 @@ proc zi::cmp_stage {stage values inp inn track latch} {
     set ibias [dict get $values ibias]
     set ikeep [dict get $values ikeep]
     set nin [dict get $values nin]
-    set rl [dict get $values rl]
+    set rl [dict get $values [expr {$stage eq "m" ? "rl" : "rls"}]]
     variable ibt
     variable ibk
 
@@ -88,15 +104,16 @@ proc zi::cmp_stage {stage values inp inn track latch} {
     lappend devices [zi::npn Q7$tag latch $stage on$s op$s L$s 1]
     lappend devices [zi::npn Q8$tag latch $stage op$s on$s L$s 1]
 
-    # loads
-    lappend devices {*}[zi::rppd RL1$tag load $stage VCC op$s $rl 1.0]
-    lappend devices {*}[zi::rppd RL2$tag load $stage VCC on$s $rl 1.0]
+    # loads, at least 1 um long so that the contact heads do not set their value
+    lappend devices {*}[zi::rppd RL1$tag load $stage VCC op$s $rl 1.0 1.0]
+    lappend devices {*}[zi::rppd RL2$tag load $stage VCC on$s $rl 1.0 1.0]
 
-    # tail source
+    # tail source, its degeneration split in two halves that sit either side of the axis
     set nx [dict get $values ntail]
     lappend devices [zi::npn QT$tag tail $stage tail$s bt te$s $nx]
-    lappend devices {*}[zi::rppd RT$tag degeneration $stage te$s VSS \
-                         [zi::mirror_ohms 0.3 $ibt 1 $ibias $nx] 1.0]
+    set degeneration [expr {2 * [zi::mirror_ohms 0.3 $ibt 1 $ibias $nx]}]
+    lappend devices {*}[zi::rppd RTP$tag degeneration $stage te$s VSS $degeneration 1.0]
+    lappend devices {*}[zi::rppd RTN$tag degeneration $stage te$s VSS $degeneration 1.0]
 
     # keep-alive source, lower device and two cascodes
     if {$ikeep > 0} {
@@ -111,7 +128,7 @@ proc zi::cmp_stage {stage values inp inn track latch} {
 
 # Emitter follower with a cascoded, degenerated sink
 #   OUT is the follower's emitter, or the far end of the shift resistor.
-proc zi::cmp_follower {name stage in out current shift cascode} {
+proc zi::cmp_follower {name stage in out current shift cascode {bypass 0}} {
     set tag [string toupper $stage]
     set s _$stage
     variable ibt
@@ -122,6 +139,9 @@ proc zi::cmp_follower {name stage in out current shift cascode} {
         set emitter f$lower$s
         lappend devices [zi::npn QF$name$tag follower $stage VCC $in $emitter 1]
         lappend devices {*}[zi::rppd RSH$name$tag shift $stage $emitter $out [expr {$shift / $current}] 1.0]
+        if {$bypass > 0} {
+            lappend devices [zi::cmim CSH$name$tag shift $stage $emitter $out $bypass]
+        }
     } else {
         lappend devices [zi::npn QF$name$tag follower $stage VCC $in $out 1]
     }
@@ -143,6 +163,14 @@ namespace eval zi {
         rclamp 7000
         rbias 20000
     }
+}
+
+# A square cap_cmim of C farad, from the kit's 1.5 fF/um2 and 0.19 fF/um
+proc zi::cmim {name group stage top bottom farad} {
+    set side [expr {(-4 * 0.19 + sqrt(16 * 0.19 * 0.19 + 4 * 1.5 * $farad * 1e15)) / (2 * 1.5)}]
+    set side [expr {max(2.0, round($side * 20) / 20.0)}]
+    return [dict create name $name type cap_cmim nets [dict create 1 $top 2 $bottom] \
+                params [dict create w $side l $side] group $group stage $stage]
 }
 
 proc zi::mos {name type d g s b w l {ng 1}} {
@@ -208,14 +236,17 @@ proc zi::cmp_output {values} {
 # Circuit intent of zi_cmp_ms (I1 above zero) or zi_cmp_ref (I1 = 0)
 proc zi::cmp_intent {args} {
     set values [zi::parse_args zi::cmp_intent {
-        -ibias   {1.0m positive}
+        -ibias   {2.0m positive}
         -ikeep   {100u nonneg}
-        -rl      {350 positive}
+        -rl      {140 positive}
+        -rls     {195 positive}
         -nin     {1 int}
         -ntail   {4 int}
-        -ifollow {0.9m positive}
-        -iout    {0.5m positive}
+        -ifollow {0.5m positive}
+        -iout    {0.3m positive}
         -shift   {0.3 nonneg}
+        -bypass  {0 nonneg}
+        -ishift  {300u positive}
     } $args]
     dict for {key value} $values {
         dict set values $key [zi::si $value]
@@ -238,8 +269,9 @@ proc zi::cmp_intent {args} {
     # master followers with level shift
     set ifollow [dict get $values ifollow]
     set shift [dict get $values shift]
-    lappend devices {*}[zi::cmp_follower P m op_m ip_s $ifollow $shift vb]
-    lappend devices {*}[zi::cmp_follower N m on_m in_s $ifollow $shift vb]
+    set bypass [dict get $values bypass]
+    lappend devices {*}[zi::cmp_follower P m op_m ip_s $ifollow $shift vb $bypass]
+    lappend devices {*}[zi::cmp_follower N m on_m in_s $ifollow $shift vb $bypass]
 
     # output followers
     set iout [dict get $values iout]
@@ -283,18 +315,21 @@ proc zi::cmp_intent {args} {
         devices $devices]
 }
 
-# Rows of the layout from the bottom, by device name; a resistor split into
-# segments takes its name's place
-proc zi::cmp_floorplan {intent} {
-    set names [lmap device [dict get $intent devices] { dict get $device name }]
+# Rows of the bias and output parts from the bottom, by device name; a
+# resistor split into segments takes its name's place, and a name the intent
+# lacks is left out
+proc zi::cmp_aux_floorplan {devices} {
     set plan {
-        {RTM RKM QK1M RFSPM QFSPM RFSNM QFSNM QFSNS RFSNS QFSPS RFSPS QK1S RKS RTS}
-        {RODP QOSP QOCP QTM QK2M QFCPM QFCNM QTS QK2S QFCNS QFCPS QOCN QOSN RODN}
-        {Q1M Q2M RB QB RBA RBB RBC Q1S Q2S RBK QBK ROB}
-        {Q3M Q4M QK3M Q6M Q5M RSHPM RSHNM Q5S Q6S QK3S Q4S Q3S}
-        {RL1M Q7M Q8M RL2M QFPM QFNM QFPS RL1S Q7S Q8S RL2S QFNS}
-        {ROSP QOLP ROLP MP0 MP1 MP2 MP3 MN1 MN2 MN3 MP4 MN4 MP5 ROLN QOLN ROSN}
+        {MP0 MP1 MP2 MP3 MN1 MN2 MN3 MP4 MN4 MP5}
+        {ROLP ROB ROLN}
+        {QOLP QOCP QOSP RODP}
+        {RODN QOSN QOCN QOLN}
+        {ROSP RB RBA RBB RBC ROSN}
+        {QB QBK QK2M QK1M}
+        {QK2S QK1S RKM RKS}
+        {RBK}
     }
+    set names [dict keys $devices]
     set rows {}
     foreach row $plan {
         set kept {}
@@ -305,34 +340,575 @@ proc zi::cmp_floorplan {intent} {
                 }
             }
         }
-        lappend rows $kept
+        if {[llength $kept]} { lappend rows $kept }
     }
     set placed [concat {*}$rows]
-    foreach name $names {
+    dict for {name entry} $devices {
         if {$name ni $placed} {
-            error "zi::cmp_floorplan: device $name has no place"
+            error "zi::cmp_aux_floorplan: device $name has no place"
         }
     }
-
-    # Mirror the right half of every matched pair
-    set orient {}
-    foreach name {Q2M Q5M Q6M Q8M RL2M QFNM QFSNM QFCNM RSHNM Q1S Q3S Q4S Q8S RL2S QFNS QFSPS QFCPS QK1S QK2S QK3S QTS QOCN QOSN RODN QOLN ROLN ROSN} {
-        if {$name in $names} {
-            dict set orient $name h
-        }
-    }
-    return [dict create rows $rows orient $orient]
+    return [dict create rows $rows]
 }
 
-# Build zi_cmp_ms, or zi_cmp_ref when -ikeep is 0
+# Build zi_cmp_ms, or zi_cmp_ref when -ikeep is 0: the mirror-symmetric core
+# on top, the bias and output parts in rows below it
 proc zi::cmp {args} {
+    variable mirror_map
+    variable mirror_dx
+    variable mirror_dy
+    variable mirror_places
+    variable cmp_pairs
+    variable draw_offset
+    variable intents
+    variable wire
     set intent [zi::cmp_intent {*}$args]
-    set floorplan [zi::cmp_floorplan $intent]
     set cell [dict get $intent cell]
+    setup
     if {[cellname list exists $cell] ne 0} {
         cellname delete $cell
     }
-    zi::block $intent $floorplan
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set intents($cell) $intent
+    set devices [intent_devices $intent]
+    set pairs $cmp_pairs
+    foreach name [dict keys $devices] {
+        if {[regexp {^ROSP(_[0-9]+)?$} $name -> index]} {
+            lappend pairs $name ROSN$index [string tolower $name] [string tolower ROSN$index]
+        }
+    }
+    set mirror_map [mirror_pairs [concat $pairs xp_o xn_o]]
+    set mirror_places [dict create]
+    set axis 17.6
+    set gap 3.0
+
+    # bias and output rows, their interface tracks reaching the core's trunks
+    set core_names {Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 RL1 RL2 QT RTP RTN QK3 QFP QFN RSHP RSHN CSHP CSHN QFCP QFCN QFSP QFSN RFSP RFSN}
+    set aux [dict create]
+    dict for {name entry} $devices {
+        if {[regexp {^(.*)[MS]$} $name -> base] && $base in $core_names} { continue }
+        if {[regexp {^ROS[PN](_[0-9]+)?$} $name]} { continue }
+        dict set aux $name $entry
+    }
+    set reach [dict create]
+    foreach net {bt IBT vb k2_m k2_s} {
+        if {$net in {k2_m k2_s} && ![dict exists $devices QK3M]} { continue }
+        dict set reach $net [expr {$axis + [trunk_x $net]}]
+    }
+    dict set reach xp_o [expr {$axis - 13.2}]
+    dict set reach xn_o [expr {$axis + 13.2}]
+    set aux_ports [lmap port [dict get $intent ports] { expr {$port in {INP INN CKP CKN QP QN VCC} ? [continue] : $port} }]
+    set draw_offset {0 0}
+    set drawn [block_draw $aux [cmp_aux_floorplan $aux] $aux_ports $reach]
+    set aux_top [dict get $drawn top]
+
+    # core above it
+    set mirror_dx $axis
+    set mirror_dy [expr {$aux_top + $gap - [cmp_core_bottom $devices]}]
+    set core [cmp_core_draw $devices]
+
+
+    # interface nets down from the core to the rows' tracks
+    dict for {net x} $reach {
+        lassign [block_track $drawn $net] -> -> track_y
+        if {$net eq "xn_o"} {
+            lassign [dict get $core leaving xp_o] from_x from_y
+            set from_x [expr {-$from_x}]
+        } else {
+            lassign [dict get $core leaving $net] from_x from_y
+        }
+        if {$net in {xp_o xn_o}} {
+            stack m2 m4 $from_x $from_y 0
+        }
+        vwire m4 $from_x $from_y [expr {$track_y - $mirror_dy}] 0
+        stack m3 m4 $from_x [expr {$track_y - $mirror_dy}] 0
+    }
+
+    # VSS: the rows' spine up into the gap, across it, and up to the core's lowest ring
+    set spine [dict get $drawn spine]
+    set gap_y [expr {$aux_top + $gap / 2.0}]
+    set ring_y [expr {[core_row 12] + 0.25 + $mirror_dy}]
+    set ring_x [expr {$axis - 5.8}]
+    paint_rect m1 [rect [expr {$spine - 0.25}] [dict get $drawn spine_top] [expr {$spine + 0.25}] [expr {$gap_y + 0.15}]]
+    paint_rect m1 [rect [expr {$spine - 0.25}] [expr {$gap_y - 0.15}] [expr {$ring_x + 0.15}] [expr {$gap_y + 0.15}]]
+    paint_rect m1 [rect [expr {$ring_x - 0.15}] [expr {$gap_y - 0.15}] [expr {$ring_x + 0.15}] $ring_y]
+
+    # VCC on Metal5, a strap down each side joined over the top
+    set top_y -0.6
+    foreach point [dict get $core vcc] {
+        lassign $point x y
+        if {abs($x + 9.45) > 1e-6} {
+            hwire m5 $y $x -9.45 1 0.4
+        }
+        lappend vcc_ys $y
+    }
+    vwire m5 -9.45 [tcl::mathfunc::min {*}$vcc_ys] $top_y 1 0.6
+    hwire m5 $top_y -9.45 0 1 0.6
+
+    # ports: core pins at the core's edges and trunks, the rest on the rows' tracks
+    set directions [dict create]
+    foreach {direction names} [dict get $intent directions] {
+        foreach name $names { dict set directions $name $direction }
+    }
+    set number 0
+    foreach name [dict get $intent ports] {
+        incr number
+        set class [expr {[dict exists $directions $name] ? [dict get $directions $name] : "inout"}]
+        switch -- $name {
+            INP - INN {
+                lassign [dict get $core leaving INP] x y
+                set x1 [expr {$name eq "INP" ? $x : -$x - 1.0}]
+                port_label $name $number metal3 [shifted [rect $x1 [expr {$y - $wire / 2.0}] [expr {$x1 + 1.0}] [expr {$y + $wire / 2.0}]]] $class
+            }
+            CKP - CKN {
+                set x [trunk_x $name]
+                set y [lindex [dict get $core master clocks] [expr {$name eq "CKN" ? 0 : 1}]]
+                port_label $name $number metal4 [shifted [rect [expr {$x - 0.1}] [expr {$y - 1.0}] [expr {$x + 0.1}] [expr {$y + 1.0}]]] $class
+            }
+            QP - QN {
+                lassign [dict get $core leaving QP] x y
+                set x1 [expr {$name eq "QP" ? $x + 0.5 : -$x - 1.5}]
+                port_label $name $number metal3 [shifted [rect $x1 [expr {$y - $wire / 2.0}] [expr {$x1 + 1.0}] [expr {$y + $wire / 2.0}]]] $class
+            }
+            VCC {
+                port_label $name $number metal5 [shifted [rect -3.0 [expr {$top_y - 0.3}] 3.0 [expr {$top_y + 0.3}]]] $class
+            }
+            default {
+                lassign [block_track $drawn $name] x1 x2 y
+                port_label $name $number metal3 [rect $x1 [expr {$y - $wire / 2.0}] $x2 [expr {$y + $wire / 2.0}]] $class
+            }
+        }
+    }
+
+    # outline on whole rows
+    set width [snap [expr {max([dict get $drawn right] + 1.0, 2 * $axis)}]]
+    foreach x [dict values [dict get $drawn columns]] {
+        set width [snap [expr {max($width, $x + 1.0)}]]
+    }
+    set top [expr {$mirror_dy + 0.4}]
+    set height [snap [expr {ceil($top / 3.78 - 1e-9) * 3.78}]]
+    outline $width $height
     property LEFclass BLOCK
     return $cell
+}
+
+# Mirror-symmetric core
+
+namespace eval zi {
+    # P/N partners of the latch stages and followers
+    variable cmp_pairs {
+        Q1M Q2M Q3M Q5M Q4M Q6M Q7M Q8M RL1M RL2M
+        QFPM QFNM RSHPM RSHNM CSHPM CSHNM QFCPM QFCNM QFSPM QFSNM RFSPM RFSNM RTPM RTNM
+        Q1S Q2S Q3S Q5S Q4S Q6S Q7S Q8S RL1S RL2S
+        QFPS QFNS QFCPS QFCNS QFSPS QFSNS RFSPS RFSNS RTPS RTNS
+        op_m on_m c1p_m c1n_m fp_m fn_m ip_s in_s fcp_m fcn_m fsp_m fsn_m
+        op_s on_s c1p_s c1n_s QP QN fcp_s fcn_s fsp_s fsn_s INP INN
+    }
+}
+
+# Bottom of the ring of core row R, counted down from the top
+proc zi::core_row {row} {
+    variable ring_pitch_y
+    return [expr {-$ring_pitch_y * $row - 6.71}]
+}
+
+# Draw one latch stage about the axis, its rows from ROW down: tail, input
+# pair, latch steering, track steering, latch pair, keep-alive cascode. NAMES
+# gives the left half's devices (input latch_steer track_steer latch load
+# follower) and the axis devices (tail keep); the right half is their mirror.
+proc zi::cmp_stage_draw {devices names row} {
+    foreach key {input latch_steer track_steer latch load follower tail keep} {
+        set $key [dict get $names $key]
+    }
+    set inner -2.9
+    set outer -8.7
+    set y0 [core_row $row]
+    set y1 [core_row [expr {$row + 1}]]
+    set y2 [core_row [expr {$row + 2}]]
+    set y3 [core_row [expr {$row + 3}]]
+    set y4 [core_row [expr {$row + 4}]]
+    set y5 [core_row [expr {$row + 5}]]
+
+    # devices; the latch steering collectors face the latch pair, so that node L
+    # spans two rows
+    mring $devices $tail 0 $y0 v
+    mring $devices $input $inner $y1 v
+    mring $devices $latch_steer $inner $y2 v
+    mring $devices $track_steer $inner $y3 v
+    mring $devices $latch $inner $y4 0
+    mring $devices $follower $outer $y4 v
+    if {$keep ne ""} {
+        mring $devices $keep 0 $y5 0
+    }
+    lassign [device_size $devices $load] load_width load_height
+    mdevice $devices $load $outer [expr {$y3 + 1.1}] 0
+
+    # tail: input emitters to the tail collector
+    set tail_y [expr {$y1 + 3.6}]
+    tap $input e $inner $tail_y m3
+    tap $tail c -1.5 $tail_y m3
+    hwire m3 $tail_y $inner -1.5
+
+    # input base out to the side
+    set input_y [expr {$y0 - 0.55}]
+    tap $input b -3.4 $input_y m3
+
+    # steering emitters to the input collector, on a Metal4 column
+    set c1_x -3.4
+    lassign [pad_centre $input c] -> input_c
+    lassign [pad_centre $latch_steer e] -> latch_e
+    lassign [pad_centre $track_steer e] -> track_e
+    tap $input c $c1_x $input_c m4
+    tap $latch_steer e $c1_x $latch_e m4
+    tap $track_steer e $c1_x $track_e m4
+    vwire m4 $c1_x $input_c $track_e
+
+    # clocks: latch steering bases over the ring above them, track steering
+    # bases over the ring below
+    set latch_clock_y [expr {$y1 - 0.6}]
+    set track_clock_y [expr {$y2 - 0.35}]
+    tap $latch_steer b -2.4 $latch_clock_y m3
+    tap $track_steer b -2.4 $track_clock_y m3
+
+    # outputs: track steering and latch collectors meet over the ring
+    set out_y [expr {$y3 + 0.25}]
+    set out_x -3.5
+    tap $track_steer c $out_x $out_y m3
+    tap $latch c $out_x $out_y m3
+    lassign [pad_centre $follower b] follower_x
+    tap $follower b [expr {$follower_x + 0.5}] $out_y m3
+    lassign [pin_rect $load 2] lx1 ly1 lx2 ly2
+    set load_x [expr {($lx1 + $lx2) / 2.0}]
+    tap $load 2 $load_x $out_y m3
+    hwire m3 $out_y $load_x $out_x
+
+    # node L: an axis riser from the keep-alive collector to the latch
+    # steering collectors, with the latch emitters on the way. It runs on
+    # Metal4, because the ring strip on the axis puts VSS Metal1 right below.
+    set latch_e_y [expr {$y4 + 3.1}]
+    set latch_steer_c_y [expr {$y2 + 1.2}]
+    set keep_y $latch_e_y
+    if {$keep ne ""} {
+        lassign [pad_centre $keep c] -> keep_y
+        tap $keep c 0 $keep_y m4
+    }
+    vwire m4 0 $keep_y $latch_steer_c_y
+    stack m3 m4 0 $latch_e_y
+    tap $latch e $inner $latch_e_y m3
+    hwire m3 $latch_e_y $inner 0
+    stack m3 m4 0 $latch_steer_c_y
+    tap $latch_steer c -2.4 $latch_steer_c_y m3
+    hwire m3 $latch_steer_c_y -2.4 0
+
+    return [dict create out_y $out_y clocks [list $latch_clock_y $track_clock_y] input_y $input_y \
+                tail_y $tail_y latch_e_y $latch_e_y rows [list $y0 $y1 $y2 $y3 $y4 $y5]]
+}
+
+# Cross the latch outputs to the opposite latch bases below the latch pair.
+# LEFT is the left output net's latch device, RIGHT the right one's; the left
+# net drops at -4.3 and crosses at the lower height.
+proc zi::cmp_cross {stage_rows left_latch right_latch} {
+    set y4 [lindex $stage_rows 4]
+    set y3 [lindex $stage_rows 3]
+    set out_y [expr {$y3 + 0.25}]
+    set high [expr {$y4 + 1.1}]
+    set low [expr {$y4 + 0.6}]
+
+    # right output: down at +4.3, across to the left latch base
+    vwire m2 4.3 $out_y $high 0
+    stack m2 m3 4.3 $out_y 0
+    stack m2 m3 4.3 $high 0
+    hwire m3 $high 4.3 -2.4 0
+    tap $left_latch b -2.4 $high m3 0
+
+    # left output: down at -4.3, across lower to the right latch base
+    vwire m2 -4.3 $out_y $low 0
+    stack m2 m3 -4.3 $out_y 0
+    stack m2 m3 -4.3 $low 0
+    hwire m3 $low -4.3 2.4 0
+    tap $right_latch b 2.4 $low m3 0
+}
+
+# Ring Metal1 and substrate contacts of every placed npn13G2, so that the
+# abutting rings form the VSS mesh of the core
+proc zi::ring_ties {} {
+    variable mirror_places
+    dict for {name where} $mirror_places {
+        if {[dict get $where ring] eq {}} { continue }
+        lassign [dict get $where ring outer] ox1 oy1 ox2 oy2
+        lassign [dict get $where ring inner] ix1 iy1 ix2 iy2
+        spaint m1 [rect $ox1 $oy1 $ox2 $iy1]
+        spaint m1 [rect $ox1 $iy2 $ox2 $oy2]
+        spaint m1 [rect $ox1 $oy1 $ix1 $oy2]
+        spaint m1 [rect $ix2 $oy1 $ox2 $oy2]
+        foreach y [list [expr {($oy1 + $iy1) / 2.0}] [expr {($oy2 + $iy2) / 2.0}]] {
+            spaint psc [rect [expr {$ox1 + 0.25}] [expr {$y - 0.08}] [expr {$ox2 - 0.25}] [expr {$y + 0.08}]]
+        }
+    }
+}
+
+# Join a resistor's Metal1 head to the ring mesh at x
+proc zi::head_to_ring {name term x} {
+    lassign [pin_rect $name $term] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    mpaint m1 [rect [expr {min($x1, $x)}] [expr {$y - 0.15}] [expr {max($x2, $x)}] [expr {$y + 0.15}]]
+}
+
+# Lowest point of the core in its own coordinates: the last sink row, or the
+# output stage's level-shift string below QP
+proc zi::cmp_core_bottom {devices} {
+    set bottom [expr {[core_row 12] - 0.2}]
+    set top [expr {[core_row 10] - 0.4}]
+    dict for {name entry} $devices {
+        if {[regexp {^ROSP(_[0-9]+)?$} $name]} {
+            lassign [device_size $devices $name] -> height
+            set top [expr {$top - $height - 0.4}]
+        }
+    }
+    return [expr {min($bottom, $top)}]
+}
+
+# Edge trunks on Metal4, left side; the right side is their mirror
+namespace eval zi {
+    variable cmp_trunks {CKP -12.6 CKN -13.2 bt -13.8 IBT -14.4 vb -15.0 k2_m -15.6 k2_s -16.2}
+}
+
+# Metal4 of the least area where a trunk's track ends on the side that has no riser
+proc zi::trunk_pad {net y} {
+    set x [trunk_x $net]
+    mpaint m4 [rect [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]]
+}
+
+proc zi::trunk_x {net} {
+    variable cmp_trunks
+    return [dict get $cmp_trunks $net]
+}
+
+# Draw the mirror-symmetric core of the comparator: both latch stages, their
+# followers and sinks. Returns the heights of the nets that leave the core.
+proc zi::cmp_core_draw {devices} {
+    set keep [dict exists $devices QK3M]
+    set master [cmp_stage_draw $devices [list input Q1M latch_steer Q4M track_steer Q3M latch Q7M \
+        load RL2M follower QFNM tail QTM keep [expr {$keep ? "QK3M" : ""}]] 0]
+    set slave [cmp_stage_draw $devices [list input Q2S latch_steer Q6S track_steer Q5S latch Q8S \
+        load RL1S follower QFPS tail QTS keep [expr {$keep ? "QK3S" : ""}]] 6]
+    cmp_cross [dict get $master rows] Q7M Q8M
+    cmp_cross [dict get $slave rows] Q8S Q7S
+    foreach row {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { lappend y [core_row $row] }
+    set edge [expr {[trunk_x k2_s] - 0.6}]
+    set leaving [dict create]
+
+    # master tail degeneration either side of the tail device
+    mdevice $devices RTNM -7.6 [expr {[lindex $y 0] + 3.0}] 0
+    set te_y [lindex [pad_centre RTNM 1] 1]
+    tap QTM e -3.0 $te_y m3
+    tap RTNM 1 -7.6 $te_y m3
+    hwire m3 $te_y -3.0 -7.6
+    head_to_ring RTNM 2 -5.9
+
+    # master tail bias above
+    set bt_top [expr {[lindex $y 0] + 5.6}]
+    tap QTM b -2.0 $bt_top m3
+    hwire m3 $bt_top -2.0 [trunk_x bt]
+    stack m3 m4 [trunk_x bt] $bt_top
+
+    # master inputs out to the sides
+    set input_y [dict get $master input_y]
+    hwire m3 $input_y -3.4 $edge
+    dict set leaving INP [list $edge $input_y]
+
+    # clocks: each stage's pair of tracks out to the trunks
+    foreach stage [list $master $slave] clocks {{CKN CKP} {CKP CKN}} {
+        foreach height [dict get $stage clocks] net $clocks {
+            hwire m3 $height 0 [trunk_x $net]
+            stack m3 m4 [trunk_x $net] $height
+            dict lappend trunk_ends $net $height
+        }
+    }
+
+    # master keep-alive cascode: base on IBT, emitter out to k2_m
+    set y5 [lindex $y 5]
+    if {$keep} {
+        set ibt_m [expr {$y5 + 1.2}]
+        tap QK3M b 0.5 $ibt_m m3
+        hwire m3 $ibt_m 0 [trunk_x IBT]
+        stack m3 m4 [trunk_x IBT] $ibt_m
+        dict lappend trunk_ends IBT $ibt_m
+        set k2_m [expr {$y5 + 3.1}]
+        tap QK3M e 0.5 $k2_m m3
+        hwire m3 $k2_m 0 [trunk_x k2_m]
+        stack m3 m4 [trunk_x k2_m] $k2_m
+        trunk_pad k2_m $k2_m
+        dict set leaving k2_m [list [trunk_x k2_m] $k2_m]
+    }
+
+    # master followers: collector on VCC, emitter down to the shift resistor
+    set y4 [lindex $y 4]
+    lassign [pad_centre QFNM c] -> follower_c
+    tap QFNM c -9.45 $follower_c m5
+    lappend vcc_points [list -9.45 $follower_c]
+    mdevice $devices RSHNM -10.3 [expr {$y5 + 1.3}] 0
+    lassign [pad_centre RSHNM 1] -> shift_top
+    lassign [pad_centre RSHNM 2] -> shift_bottom
+    set follower_e [expr {$y4 + 3.6}]
+    tap QFNM e -8.2 $follower_e m4
+    vwire m4 -8.2 $follower_e $shift_top
+    hwire m4 $shift_top -8.2 -10.3
+    tap RSHNM 1 -10.3 $shift_top m4
+
+    # slave tail, its degeneration above it beside the master cascode
+    set y6 [lindex $y 6]
+    mdevice $devices RTNS -5.2 [expr {$y5 + 1.9}] v
+    lassign [pad_centre RTNS 1] -> rts_low
+    set te_s [expr {$y6 + 3.6}]
+    tap QTS e -3.4 $te_s m3
+    hwire m3 $te_s -3.4 -5.2
+    stack m3 m4 -5.2 $te_s
+    vwire m4 -5.2 $te_s $rts_low
+    tap RTNS 1 -5.2 $rts_low m4
+    lassign [pin_rect RTNS 2] hx1 hy1 hx2 hy2
+    mpaint m1 [rect $hx1 $hy1 $hx2 [expr {$y5 + 6.21 + 0.4}]]
+
+    # slave tail bias over the ring between the stages, clear of the slave input below
+    set bt_mid [expr {$y5 + 0.5}]
+    tap QTS b -1.0 $bt_mid m3
+    hwire m3 $bt_mid -1.0 [trunk_x bt]
+    stack m3 m4 [trunk_x bt] $bt_mid
+
+    # master sink cascode on vb, and the slave input from the shift resistor
+    ring_place $devices QFCNM -8.575 $y6 0
+    ring_place $devices QFCPM 8.575 $y6 h
+    set input_s [expr {$y5 - 0.6}]
+    tap RSHNM 2 -10.3 $input_s m3
+    tap QFCNM c -8.1 $input_s m3
+    hwire m3 $input_s -10.3 -6.0
+    stack m3 m4 -6.0 $input_s
+    set slave_in [dict get $slave input_y]
+    vwire m4 -6.0 $input_s $slave_in
+    stack m3 m4 -6.0 $slave_in
+    hwire m3 $slave_in -6.0 -3.4
+    set vb_y [expr {$y6 + 1.2}]
+    tap QFCNM b -8.1 $vb_y m3
+    hwire m3 $vb_y 0 [trunk_x vb]
+    stack m3 m4 [trunk_x vb] $vb_y
+    trunk_pad vb $vb_y
+
+    # master sink below the cascode, and its degeneration
+    set y7 [lindex $y 7]
+    ring_place $devices QFSNM -8.7 $y7 0
+    ring_place $devices QFSPM 8.7 $y7 h
+    set sink_c [expr {$y6 - 1.0}]
+    tap QFCNM e -9.0 [expr {$y6 + 3.1}] m4
+    vwire m4 -9.0 [expr {$y6 + 3.1}] $sink_c
+    tap QFSNM c -9.0 $sink_c m4
+    set bt_sink_m [expr {$y7 + 1.2}]
+    tap QFSNM b -8.2 $bt_sink_m m3
+    hwire m3 $bt_sink_m -8.2 [trunk_x bt]
+    stack m3 m4 [trunk_x bt] $bt_sink_m
+    mdevice $devices RFSNM -8.7 [expr {$y7 - 4.5}] 0
+    lassign [pad_centre RFSNM 1] -> rfs_top
+    tap QFSNM e -9.2 [expr {$y7 + 3.1}] m4
+    vwire m4 -9.2 [expr {$y7 + 3.1}] $rfs_top
+    tap RFSNM 1 -8.7 $rfs_top m4
+    hwire m4 $rfs_top -9.2 -8.7
+    head_to_ring RFSNM 2 -6.0
+
+    # loads: their tops on VCC
+    foreach load {RL2M RL1S} {
+        lassign [pad_centre $load 1] load_x load_y
+        tap $load 1 $load_x $load_y m5
+        lappend vcc_points [list $load_x $load_y]
+    }
+
+    # slave followers drive QP and QN; their sinks sit beside the slave cascode
+    set y10 [lindex $y 10]
+    set y11 [lindex $y 11]
+    set y12 [lindex $y 12]
+    lassign [pad_centre QFPS c] -> follower_c
+    tap QFPS c -9.45 $follower_c m5
+    lappend vcc_points [list -9.45 $follower_c]
+    ring_place $devices QFCPS -5.8 $y11 0
+    ring_place $devices QFCNS 5.8 $y11 h
+    set output_y [expr {$y10 - 0.9}]
+    tap QFPS e -8.2 $output_y m3
+    tap QFCPS c -5.3 $output_y m3
+    hwire m3 $output_y -5.3 -13.2
+    dict set leaving QP [list -13.2 $output_y]
+
+    # output stage level shift as a string of segments down from QP, so that
+    # only the slow shifted node travels to the output rows
+    set segments [lsort -dictionary [lmap name [dict keys $devices] {
+        expr {[regexp {^ROSP(_[0-9]+)?$} $name] ? $name : [continue]}
+    }]]
+    set top [expr {$output_y + 0.5}]
+    set previous ""
+    foreach name $segments {
+        lassign [device_size $devices $name] -> height
+        mdevice $devices $name -13.2 [expr {$top - $height}] 0
+        if {$previous eq ""} {
+            tap $name 1 -13.2 $output_y m3
+        } else {
+            lassign [pin_rect $previous 2] x1 -> x2 y2
+            lassign [pin_rect $name 1] -> -> -> y1
+            mpaint m2 [rect $x1 $y1 $x2 $y2]
+        }
+        set previous $name
+        set top [expr {$top - $height - 0.4}]
+    }
+    lassign [pad_centre $previous 2] -> shifted
+    dict set leaving xp_o [list -13.2 $shifted]
+
+    # slave keep-alive cascode and the follower cascodes share IBT
+    set ibt_s [expr {$y11 + 1.2}]
+    tap QFCPS b -6.3 $ibt_s m3
+    if {$keep} {
+        tap QK3S b 0.5 $ibt_s m3
+    }
+    hwire m3 $ibt_s 0 [trunk_x IBT]
+    stack m3 m4 [trunk_x IBT] $ibt_s
+    dict lappend trunk_ends IBT $ibt_s
+    if {$keep} {
+        set k2_s [expr {$y11 + 2.6}]
+        tap QK3S e 0.5 $k2_s m3
+        hwire m3 $k2_s 0 [trunk_x k2_s]
+        stack m3 m4 [trunk_x k2_s] $k2_s
+        trunk_pad k2_s $k2_s
+        dict set leaving k2_s [list [trunk_x k2_s] $k2_s]
+    }
+
+    # slave follower sinks
+    ring_place $devices QFSPS -5.8 $y12 0
+    ring_place $devices QFSNS 5.8 $y12 h
+    set sink_c [expr {$y11 - 1.0}]
+    tap QFCPS e -6.3 [expr {$y11 + 3.5}] m4
+    vwire m4 -6.3 [expr {$y11 + 3.5}] $sink_c
+    tap QFSPS c -6.3 $sink_c m4
+    set bt_sink_s [expr {$y12 + 1.2}]
+    tap QFSPS b -6.3 $bt_sink_s m3
+    hwire m3 $bt_sink_s -6.3 [trunk_x bt]
+    stack m3 m4 [trunk_x bt] $bt_sink_s
+    mdevice $devices RFSPS -10.0 [expr {$y12 + 2.0}] 0
+    lassign [pad_centre RFSPS 1] -> rfs_top
+    tap QFSPS e -6.3 [expr {$y12 + 3.5}] m3
+    hwire m3 [expr {$y12 + 3.5}] -6.3 -10.0
+    tap RFSPS 1 -10.0 [expr {$y12 + 3.5}] m3
+    head_to_ring RFSPS 2 -8.95
+
+    # trunks: clocks, bias lines and the keep-alive cascode emitters
+    vwire m4 [trunk_x CKP] [tcl::mathfunc::min {*}[dict get $trunk_ends CKP]] [tcl::mathfunc::max {*}[dict get $trunk_ends CKP]]
+    vwire m4 [trunk_x CKN] [tcl::mathfunc::min {*}[dict get $trunk_ends CKN]] [tcl::mathfunc::max {*}[dict get $trunk_ends CKN]]
+    vwire m4 [trunk_x bt] $bt_top $bt_sink_s
+    dict set leaving bt [list [trunk_x bt] $bt_sink_s]
+    dict set leaving vb [list [trunk_x vb] $vb_y]
+    dict set leaving IBT [list [trunk_x IBT] [tcl::mathfunc::min {*}[dict get $trunk_ends IBT]]]
+    if {[llength [dict get $trunk_ends IBT]] > 1} {
+        vwire m4 [trunk_x IBT] {*}[dict get $trunk_ends IBT]
+    } else {
+        trunk_pad IBT [dict get $trunk_ends IBT]
+    }
+    ring_ties
+    return [dict create leaving $leaving vcc $vcc_points master $master slave $slave \
+                bottom [lindex $y 13] edge $edge]
 }

@@ -128,7 +128,7 @@ proc zi::plan_terminals {devices rows} {
 }
 
 # Pick an x for the Metal4 column of each net that reaches more than one channel
-proc zi::plan_columns {terminals} {
+proc zi::plan_columns {terminals {reserved {}}} {
     variable track_pitch
     set channels [dict create]
     set xs [dict create]
@@ -138,14 +138,17 @@ proc zi::plan_columns {terminals} {
         dict lappend channels $net [dict get $terminal channel]
         dict lappend xs $net [lindex [dict get $terminal at] 0]
     }
+    variable edge
+    variable spine_width
+    set least [expr {2 * $edge + $spine_width}]
     set columns [dict create]
-    set taken {}
+    set taken $reserved
     dict for {net list} $channels {
         if {[llength [lsort -unique $list]] < 2} { continue }
         set values [dict get $xs $net]
         set x [snap [expr {round([tcl::mathop::+ {*}$values] / [llength $values] / 0.05) * 0.05}]]
         set step 0
-        while {[crowded $x $taken]} {
+        while {[crowded $x $taken] || $x < $least} {
             incr step
             set x [snap [expr {$x + ($step % 2 ? 1 : -1) * $step * $track_pitch}]]
         }
@@ -225,7 +228,7 @@ proc zi::by_left {spans a b} {
 }
 
 # Collect the spans and pins of each channel's nets, and give them tracks
-proc zi::plan_channels {terminals columns count spine} {
+proc zi::plan_channels {terminals columns count spine {outside {}}} {
     variable least_track
     variable cut
     variable endcap
@@ -248,6 +251,9 @@ proc zi::plan_channels {terminals columns count spine} {
             }
             if {$net eq "VSS"} {
                 lappend xs $spine
+            }
+            if {[dict exists $outside $net]} {
+                lappend xs [dict get $outside $net]
             }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
@@ -285,10 +291,7 @@ proc zi::draw_ties {name where} {
 # and optionally orient (name: 0, h, v or 180), gap (um between devices in a
 # row) and channel (least um between rows).
 proc zi::block {intent floorplan} {
-    variable track_pitch
-    variable track_margin
     variable spine_width
-    variable rail_height
     variable edge
     variable wire
     setup
@@ -304,15 +307,90 @@ proc zi::block {intent floorplan} {
     variable intents
     set intents($cell) $intent
 
-    # Plan rows, terminals, columns and tracks
     set devices [intent_devices $intent]
+    set drawn [block_draw $devices $floorplan [dict get $intent ports]]
+    foreach key {channels track_y placed_terminals spine spine_bottom spine_top columns right top placed} {
+        set $key [dict get $drawn $key]
+    }
+
+    # Label the ports on their metal in this cell
+    set classes [dict create]
+    if {[dict exists $intent directions]} {
+        foreach {direction names} [dict get $intent directions] {
+            foreach name $names { dict set classes $name $direction }
+        }
+    }
+    set number 0
+    foreach name [dict get $intent ports] {
+        incr number
+        set longest ""
+        if {$name eq "VSS"} {
+            set reach 0
+            foreach plan $channels ys $track_y {
+                if {![dict exists $plan spans VSS]} { continue }
+                lassign [dict get $plan spans VSS] x1 x2
+                if {$x2 - $x1 > $reach} {
+                    set reach [expr {$x2 - $x1}]
+                    set ty [lindex [lsort -real $ys] [dict get $plan tracks VSS]]
+                    set longest [rect $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
+                }
+            }
+        }
+
+        # VSS takes its longest Metal3 track, so that the block's grid meets it above Metal1
+        if {$name eq "VSS" && $longest ne ""} {
+            set shape $longest
+            set layer metal3
+        } elseif {$name eq "VSS"} {
+            set shape [rect [expr {$spine - $spine_width / 2.0}] $spine_bottom [expr {$spine + $spine_width / 2.0}] $spine_top]
+            set layer metal1
+        } else {
+            set channel [lindex [lmap terminal $placed_terminals {
+                expr {[dict get $terminal net] eq $name ? [dict get $terminal channel] : [continue]}
+            }] 0]
+            set plan [lindex $channels $channel]
+            set ty [lindex [lsort -real [lindex $track_y $channel]] [dict get $plan tracks $name]]
+            lassign [dict get $plan spans $name] x1 x2
+            set shape [rect $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
+            set layer metal3
+        }
+        set class [expr {[dict exists $classes $name] ? [dict get $classes $name] : "inout"}]
+        port_label $name $number $layer $shape $class
+    }
+
+    # Size the outline to a whole number of 3.78 um rows
+    set width [snap [expr {$right + $edge}]]
+    foreach x [dict values $columns] {
+        set width [snap [expr {max($width, $x + $edge)}]]
+    }
+    set rows_high [expr {int(ceil($top / 3.78 - 1e-9))}]
+    set height [snap [expr {$rows_high * 3.78}]]
+    outline $width $height
+    return [dict create cell $cell width $width height $height devices $placed channels $channels \
+        columns $columns track_y $track_y terminals $placed_terminals]
+}
+
+# Place and route DEVICES on FLOORPLAN into the current cell, shifted by
+# draw_offset. PORTS must each reach a terminal, VSS aside. REACH extends the
+# tracks of a net to an x where a wire from outside meets them, and no Metal4
+# column is put at such an x.
+proc zi::block_draw {devices floorplan ports {reach {}}} {
+    variable track_pitch
+    variable track_margin
+    variable spine_width
+    variable rail_height
+    variable edge
+    variable wire
+    setup
+
+    # Plan rows, terminals, columns and tracks
     set rows [plan_rows $devices $floorplan]
     set terminals [plan_terminals $devices $rows]
     set right [tcl::mathfunc::max {*}[lmap row $rows { dict get $row right }]]
     set spine [snap [expr {$edge + $spine_width / 2.0}]]
-    set columns [plan_columns $terminals]
-    set channels [plan_channels $terminals $columns [llength $rows] $spine]
-    foreach name [dict get $intent ports] {
+    set columns [plan_columns $terminals [dict values $reach]]
+    set channels [plan_channels $terminals $columns [llength $rows] $spine $reach]
+    foreach name $ports {
         if {$name ni [lmap terminal $terminals { dict get $terminal net }] && $name ne "VSS"} {
             error "port $name reaches no terminal"
         }
@@ -443,61 +521,27 @@ proc zi::block {intent floorplan} {
     }
     paint_rect m1 [rect [expr {$spine - $spine_width / 2.0}] $spine_bottom [expr {$spine + $spine_width / 2.0}] $spine_top]
 
-    # Label the ports on their metal in this cell
-    set classes [dict create]
-    if {[dict exists $intent directions]} {
-        foreach {direction names} [dict get $intent directions] {
-            foreach name $names { dict set classes $name $direction }
-        }
-    }
-    set number 0
-    foreach name [dict get $intent ports] {
-        incr number
-        set longest ""
-        if {$name eq "VSS"} {
-            set reach 0
-            foreach plan $channels ys $track_y {
-                if {![dict exists $plan spans VSS]} { continue }
-                lassign [dict get $plan spans VSS] x1 x2
-                if {$x2 - $x1 > $reach} {
-                    set reach [expr {$x2 - $x1}]
-                    set ty [lindex [lsort -real $ys] [dict get $plan tracks VSS]]
-                    set longest [rect $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
-                }
-            }
-        }
+    return [dict create channels $channels track_y $track_y placed_terminals $placed_terminals \
+                spine $spine spine_bottom $spine_bottom spine_top $spine_top columns $columns \
+                right $right top $top placed $placed]
+}
 
-        # VSS takes its longest Metal3 track, so that the block's grid meets it above Metal1
-        if {$name eq "VSS" && $longest ne ""} {
-            set shape $longest
-            set layer metal3
-        } elseif {$name eq "VSS"} {
-            set shape [rect [expr {$spine - $spine_width / 2.0}] $spine_bottom [expr {$spine + $spine_width / 2.0}] $spine_top]
-            set layer metal1
-        } else {
-            set channel [lindex [lmap terminal $placed_terminals {
-                expr {[dict get $terminal net] eq $name ? [dict get $terminal channel] : [continue]}
-            }] 0]
-            set plan [lindex $channels $channel]
-            set ty [lindex [lsort -real [lindex $track_y $channel]] [dict get $plan tracks $name]]
-            lassign [dict get $plan spans $name] x1 x2
-            set shape [rect $x1 [expr {$ty - $wire / 2.0}] $x2 [expr {$ty + $wire / 2.0}]]
-            set layer metal3
+# Longest Metal3 track of NET in a drawn block, as x1 x2 y in the block's own um
+proc zi::block_track {drawn net} {
+    set best {}
+    set reach -1
+    foreach plan [dict get $drawn channels] ys [dict get $drawn track_y] {
+        if {![dict exists $plan spans $net]} { continue }
+        lassign [dict get $plan spans $net] x1 x2
+        if {$x2 - $x1 > $reach} {
+            set reach [expr {$x2 - $x1}]
+            set best [list $x1 $x2 [lindex [lsort -real $ys] [dict get $plan tracks $net]]]
         }
-        set class [expr {[dict exists $classes $name] ? [dict get $classes $name] : "inout"}]
-        port_label $name $number $layer $shape $class
     }
-
-    # Size the outline to a whole number of 3.78 um rows
-    set width [snap [expr {$right + $edge}]]
-    foreach x [dict values $columns] {
-        set width [snap [expr {max($width, $x + $edge)}]]
+    if {$best eq {}} {
+        error "the block has no track of net $net"
     }
-    set rows_high [expr {int(ceil($top / 3.78 - 1e-9))}]
-    set height [snap [expr {$rows_high * 3.78}]]
-    outline $width $height
-    return [dict create cell $cell width $width height $height devices $placed channels $channels \
-        columns $columns track_y $track_y terminals $placed_terminals]
+    return $best
 }
 
 # Label a port on a shape, with its use for supplies

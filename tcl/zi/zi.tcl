@@ -70,7 +70,7 @@ foreach file {cdl.tcl cmp.tcl} {
     set path [file join $zi::home $file]
     if {[file exists $path]} { source $path }
 }
-foreach file {devices.tcl route.tcl views.tcl} {
+foreach file {devices.tcl route.tcl mirror.tcl views.tcl} {
     set path [file join $zi::home $file]
     if {[file exists $path] && [info commands magic::*] ne ""} { source $path }
 }

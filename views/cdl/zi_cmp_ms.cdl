@@ -8,10 +8,11 @@ XQ5M op_m CKP c1n_m VSS npn13G2 Nx=1
 XQ6M L_m CKN c1n_m VSS npn13G2 Nx=1
 XQ7M on_m op_m L_m VSS npn13G2 Nx=1
 XQ8M op_m on_m L_m VSS npn13G2 Nx=1
-XRL1M VCC op_m VSS rppd w=1u l=1.08u m=1 b=0
-XRL2M VCC on_m VSS rppd w=1u l=1.08u m=1 b=0
+XRL1M VCC op_m VSS rppd w=2.5u l=1.08u m=1 b=0
+XRL2M VCC on_m VSS rppd w=2.5u l=1.08u m=1 b=0
 XQTM tail_m bt te_m VSS npn13G2 Nx=4
-XRTM te_m VSS VSS rppd w=1u l=0.8u m=1 b=0
+XRTPM te_m VSS VSS rppd w=1u l=0.73u m=1 b=0
+XRTNM te_m VSS VSS rppd w=1u l=0.73u m=1 b=0
 XQK1M k1_m IBK ke_m VSS npn13G2 Nx=2
 XQK2M k2_m va k1_m VSS npn13G2 Nx=1
 XQK3M L_m IBT k2_m VSS npn13G2 Nx=1
@@ -24,32 +25,33 @@ XQ5S op_s CKN c1n_s VSS npn13G2 Nx=1
 XQ6S L_s CKP c1n_s VSS npn13G2 Nx=1
 XQ7S on_s op_s L_s VSS npn13G2 Nx=1
 XQ8S op_s on_s L_s VSS npn13G2 Nx=1
-XRL1S VCC op_s VSS rppd w=1u l=1.08u m=1 b=0
-XRL2S VCC on_s VSS rppd w=1u l=1.08u m=1 b=0
+XRL1S VCC op_s VSS rppd w=2u l=1.23u m=1 b=0
+XRL2S VCC on_s VSS rppd w=2u l=1.23u m=1 b=0
 XQTS tail_s bt te_s VSS npn13G2 Nx=4
-XRTS te_s VSS VSS rppd w=1u l=0.8u m=1 b=0
+XRTPS te_s VSS VSS rppd w=1u l=0.73u m=1 b=0
+XRTNS te_s VSS VSS rppd w=1u l=0.73u m=1 b=0
 XQK1S k1_s IBK ke_s VSS npn13G2 Nx=2
 XQK2S k2_s va k1_s VSS npn13G2 Nx=1
 XQK3S L_s IBT k2_s VSS npn13G2 Nx=1
 XRKS ke_s VSS VSS rppd w=0.5u l=2.81u m=1 b=0
 XQFPM VCC op_m fp_m VSS npn13G2 Nx=1
-XRSHPM fp_m ip_s VSS rppd w=1u l=1.02u m=1 b=0
+XRSHPM fp_m ip_s VSS rppd w=1u l=2.05u m=1 b=0
 XQFCPM ip_s vb fcp_m VSS npn13G2 Nx=1
-XQFSPM fcp_m bt fsp_m VSS npn13G2 Nx=2
-XRFSPM fsp_m VSS VSS rppd w=1u l=0.85u m=1 b=0
+XQFSPM fcp_m bt fsp_m VSS npn13G2 Nx=1
+XRFSPM fsp_m VSS VSS rppd w=1u l=1.73u m=1 b=0
 XQFNM VCC on_m fn_m VSS npn13G2 Nx=1
-XRSHNM fn_m in_s VSS rppd w=1u l=1.02u m=1 b=0
+XRSHNM fn_m in_s VSS rppd w=1u l=2.05u m=1 b=0
 XQFCNM in_s vb fcn_m VSS npn13G2 Nx=1
-XQFSNM fcn_m bt fsn_m VSS npn13G2 Nx=2
-XRFSNM fsn_m VSS VSS rppd w=1u l=0.85u m=1 b=0
+XQFSNM fcn_m bt fsn_m VSS npn13G2 Nx=1
+XRFSNM fsn_m VSS VSS rppd w=1u l=1.73u m=1 b=0
 XQFPS VCC op_s QP VSS npn13G2 Nx=1
 XQFCPS QP IBT fcp_s VSS npn13G2 Nx=1
 XQFSPS fcp_s bt fsp_s VSS npn13G2 Nx=1
-XRFSPS fsp_s VSS VSS rppd w=1u l=1.73u m=1 b=0
+XRFSPS fsp_s VSS VSS rppd w=1u l=3.23u m=1 b=0
 XQFNS VCC on_s QN VSS npn13G2 Nx=1
 XQFCNS QN IBT fcn_s VSS npn13G2 Nx=1
 XQFSNS fcn_s bt fsn_s VSS npn13G2 Nx=1
-XRFSNS fsn_s VSS VSS rppd w=1u l=1.73u m=1 b=0
+XRFSNS fsn_s VSS VSS rppd w=1u l=3.23u m=1 b=0
 XROSP_1 QP rosp_1 VSS rppd w=1u l=4.08u m=1 b=0
 XROSP_2 rosp_1 rosp_2 VSS rppd w=1u l=4.08u m=1 b=0
 XROSP_3 rosp_2 rosp_3 VSS rppd w=1u l=4.08u m=1 b=0
