@@ -27,7 +27,13 @@ SWING_HOLD = 1e-9
 READ_BEFORE = 50e-12
 SWING_INPUT = 0.1
 
-# Decision index of the rising and the falling output of the delay bench
+# Hold and track of the latch VBE bench. VBE at I1 = 100 uA still creeps up during the
+# track, so the read after 3 ns lies under the one after 10 ns (by 3.1 mV at tt, 2.4 mV at ss).
+LATCH_HOLD = 0.5e-9
+LATCH_TRACK = 3e-9
+
+# Decision index of the rising and the falling output of the delay measure. A largest
+# step of a fiftieth of the period moved the delay by 0.05 ps against a two-hundredth.
 DELAY_RISE = 4
 DELAY_FALL = 5
 
@@ -216,58 +222,51 @@ def swing_deck(cell, ports):
     lines += ["", "* least swing of any output and instance"]
     lines += least("swing", swings)
     lines += [f"print {name}" for name in ("swing", *swings)]
+
+    # master outputs, latched and settled at both reads
+    masters = []
+    lines += ["", "* master swing, op_m - on_m while the master holds each decision"]
+    for instance, _ in instances:
+        op, on = probe(nets[instance], instance, "op_m"), probe(nets[instance], instance, "on_m")
+        lines += [f"let master_{instance} = {op} - {on}",
+                  f"meas tran master_high_{instance} find master_{instance} at={seconds(reads[0])}",
+                  f"meas tran master_low_{instance} find master_{instance} at={seconds(reads[1])}",
+                  f"let master_low_{instance} = -master_low_{instance}"]
+        lines += least(f"master_swing_{instance}", [f"master_high_{instance}", f"master_low_{instance}"])
+        masters.append(f"master_swing_{instance}")
+    lines += least("master_swing", masters)
+    lines += [f"print {name}" for name in ("master_swing", *masters)]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
-# Current
-def current_deck(cell, ports):
-    instances = SWEEP[cell]
+# Current and delay
+def clocked_deck(cell, ports):
+    """VCC current over 16 periods after 3, and the delay of decisions 4 and 5, from one run."""
+    instance = SIGNED[cell]
+    ibk = dict(SWEEP[cell])[instance]
     stop = (SETTLE + AVERAGED) * PERIOD
-    lines = title(cell, "VCC current with the bias fixtures, clocked")
-    lines += supplies(ports, instances, split=True) + [""]
+    lines = title(cell, "VCC current and clock-to-output delay, clocked")
+    lines += supplies(ports, [(instance, ibk)], split=True) + [""]
     lines += clock_pulse() + [""] + alternating_input() + [""]
-    body, nets = instances_of(cell, ports, instances, split=True)
+    body, nets = instances_of(cell, ports, [(instance, ibk)], split=True)
     lines += body + [""]
     lines += transient(stop, PERIOD / 50)
-    lines += ["", f"* mean over {AVERAGED} periods after {SETTLE}, in mA"]
-    names = []
-    for instance, _ in instances:
-        lines += [f"meas tran supply_{instance} avg i(Vcc_{instance}) "
-                  f"from={seconds(SETTLE * PERIOD)} to={seconds(stop)}",
-                  f"let current_{instance} = -1e3 * supply_{instance}"]
-        names.append(f"current_{instance}")
-    lines += [f"let current = current_{SIGNED[cell]}"]
-    lines += [f"print {name}" for name in ("current", *names)]
-    lines += [".endc", "", ".end", ""]
-    return "\n".join(lines)
 
+    lines += ["", f"* mean VCC current over {AVERAGED} periods after {SETTLE}, in mA",
+              f"meas tran supply avg i(Vcc_{instance}) from={seconds(SETTLE * PERIOD)} to={seconds(stop)}",
+              "let current = -1e3 * supply"]
 
-# Delay
-def delay_deck(cell, ports):
-    instances = SWEEP[cell]
-    stop = (DELAY_FALL + 2) * PERIOD
-    lines = title(cell, "clock-to-output delay, 10 mV input")
-    lines += supplies(ports, instances) + [""]
-    lines += clock_pulse() + [""] + alternating_input() + [""]
-    body, nets = instances_of(cell, ports, instances)
-    lines += body + [""]
-    lines += transient(stop, PERIOD / 200)
     lines += ["", "* falling CKP crossing to the QP - QN crossing, in ps",
               "let clock = v(CKP) - v(CKN)"]
-    names = []
-    for instance, _ in instances:
-        qp, qn = probe(nets[instance], instance, "QP"), probe(nets[instance], instance, "QN")
-        lines.append(f"let out_{instance} = {qp} - {qn}")
-        for edge, index in (("rise", DELAY_RISE), ("fall", DELAY_FALL)):
-            start = seconds(index * PERIOD + PERIOD / 2)
-            lines.append(f"meas tran delay_{edge}_{instance} trig clock val=0 fall=1 td={start} "
-                         f"targ out_{instance} val=0 {edge}=1 td={start}")
-        lines += largest(f"delay_{instance}", [f"delay_rise_{instance}", f"delay_fall_{instance}"])
-        lines.append(f"let delay_{instance} = 1e12 * delay_{instance}")
-        names.append(f"delay_{instance}")
-    lines += [f"let delay = delay_{SIGNED[cell]}"]
-    lines += [f"print {name}" for name in ("delay", *names)]
+    qp, qn = probe(nets[instance], instance, "QP"), probe(nets[instance], instance, "QN")
+    lines.append(f"let out = {qp} - {qn}")
+    for edge, index in (("rise", DELAY_RISE), ("fall", DELAY_FALL)):
+        start = seconds(index * PERIOD + PERIOD / 2)
+        lines.append(f"meas tran delay_{edge} trig clock val=0 fall=1 td={start} "
+                     f"targ out val=0 {edge}=1 td={start}")
+    lines += largest("delay", ["delay_rise", "delay_fall"])
+    lines += ["let delay = 1e12 * delay", "print current", "print delay"]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -302,38 +301,39 @@ def sense_deck(cell, ports):
 
 # Latch VBE
 def latch_vbe_deck(cell, ports):
-    """The master latches for 0.5 ns, then tracks +10 mV for 10 ns.
+    """The master latches, then tracks +10 mV; VBE is read just before the end.
 
     A larger largest step than 2 ps stalled ngspice at ss at the clock edge.
     """
-    instances = SWEEP[cell]
+    instance = SIGNED[cell]
+    ibk = dict(SWEEP[cell])[instance]
     half = rate.INPUT / 2
     high, low = level(cmp.CLOCK_HIGH), level(cmp.CLOCK_LOW)
+    edge = LATCH_HOLD + 35e-12
+    stop = LATCH_HOLD + LATCH_TRACK
     lines = title(cell, "latch VBE at the end of a long track phase")
-    lines += supplies(ports, instances) + [""]
+    lines += supplies(ports, [(instance, ibk)]) + [""]
     lines += ["* clock and input",
-              f"Vckp CKP 0 PWL(0 {low} 500p {low} 535p {high})",
-              f"Vckn CKN 0 PWL(0 {high} 500p {high} 535p {low})",
+              f"Vckp CKP 0 PWL(0 {low} {seconds(LATCH_HOLD)} {low} {seconds(edge)} {high})",
+              f"Vckn CKN 0 PWL(0 {high} {seconds(LATCH_HOLD)} {high} {seconds(edge)} {low})",
               f"Vinp INP 0 {level(cmp.INPUT_CM - half)}",
               f"Vinn INN 0 {level(cmp.INPUT_CM + half)}", ""]
-    body, nets = instances_of(cell, ports, instances)
+    body, nets = instances_of(cell, ports, [(instance, ibk)])
     lines += [line for line in body if not line.startswith(("Cqp", "Cqn"))] + [""]
-    lines += [".control", "set num_threads=1", "tran 1p 10.5n 0 2p",
-              "", "* higher latch output less node L"]
-    for instance, _ in instances:
-        high_out = probe(nets[instance], instance, "op_m")
-        low_out = probe(nets[instance], instance, "on_m")
-        emitter = probe(nets[instance], instance, "l_m")
-        lines += [f"let latch_{instance} = max({high_out}, {low_out}) - {emitter}",
-                  f"meas tran vbe_latch_{instance} find latch_{instance} at=10.45n"]
+    lines += transient(stop, 2e-12)
+    high_out = probe(nets[instance], instance, "op_m")
+    low_out = probe(nets[instance], instance, "on_m")
+    emitter = probe(nets[instance], instance, "l_m")
+    lines += ["", "* higher latch output less node L",
+              f"let latch_{instance} = max({high_out}, {low_out}) - {emitter}",
+              f"meas tran vbe_latch_{instance} find latch_{instance} at={seconds(stop - READ_BEFORE)}"]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
 DECKS = {
     "swing": (swing_deck, ("zi_cmp_ms", "zi_cmp_ref")),
-    "current": (current_deck, ("zi_cmp_ms", "zi_cmp_ref")),
-    "delay": (delay_deck, ("zi_cmp_ms", "zi_cmp_ref")),
+    "clocked": (clocked_deck, ("zi_cmp_ms", "zi_cmp_ref")),
     "sense": (sense_deck, ("zi_cmp_ms",)),
     "latch_vbe": (latch_vbe_deck, ("zi_cmp_ms",)),
 }

@@ -18,13 +18,26 @@ import char_deck  # noqa: E402
 import cmp  # noqa: E402
 import rate  # noqa: E402
 
-# Differential inputs of the threshold search, -12.6 mV to +12.6 mV in 0.2 mV steps. The
-# list is wider than the 10 mV input because thresholds near -6 mV were found at tt.
-THRESHOLDS = tuple(round((-12.6 + 0.2 * index) * 1e-3, 7) for index in range(127))
+# Differential inputs of the threshold search, -3.1 mV to +3.1 mV in 0.1 mV steps. The
+# thresholds of the extracted layout lie between -1 mV and +1.5 mV at tt and ss.
+THRESHOLDS = tuple(round((-3.1 + 0.1 * index) * 1e-3, 7) for index in range(63))
 
-# Prior decisions and the tested one of the threshold search
+# Prior decisions and the tested one of the threshold search. Fewer priors move the
+# thresholds, because the memory of a decision still builds up over three of them. Keep
+# the I1 = 50 uA instances too: without them the operating point at ss did not converge.
 PRIOR = 3
 TESTED = PRIOR
+
+# Clock periods of the max_rate search at each corner, 15 entries for 4 runs. The shortest
+# passing periods of the extracted layout are 32 ps (tt) and 48 ps (ss). The middle entry is
+# the row's limit, so the first run decides the row and a miss still gets a figure. At ss it
+# is 55.5 ps, not 1/18 GHz, because at 55.5556 ps the clock and input edges met within
+# rounding and ngspice stopped with a timestep too small.
+RATE_PERIODS = {
+    "tt": tuple(round((26 + 2 * index) * 1e-12, 15) for index in range(15)),
+    "ss": (*(round((42 + 2 * index) * 1e-12, 15) for index in range(7)), 55.5e-12,
+           *(round((58 + 2 * index) * 1e-12, 15) for index in range(7))),
+}
 
 # Shortest passing period of zi_cmp_ms at I1 = 100 uA on the extracted netlist, from
 # python3 bench/study.py rate --rl 350 --extracted build/extracted
@@ -110,19 +123,19 @@ class Bench:
                   f"Vinn INN 0 PULSE({negative} {positive} {change})", ""]
         body, _ = char_deck.instances_of(cell, self.ports[cell], [(name, ibk)])
         lines += body + ["", ".control", "set num_threads=1",
-                         f"tran {seconds(period / 200)} {seconds(rate.stop_time(period))} 0 {seconds(period / 100)}",
+                         f"tran {seconds(period / 200)} {seconds(rate.stop_time(period))} 0 {seconds(period / 50)}",
                          "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                          f"wrdata out.txt v(QP_{name}) v(QN_{name})", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def decides(self, variant, period):
         """Errors among the judged decisions at one period, and the smallest |QP - QN|."""
-        folder = self.folder / f"rate_{variant}_{period * 1e12:.0f}ps"
+        folder = self.folder / f"rate_{variant}_{period * 1e12:g}ps"
         ngspice(self.rate_deck(variant, period), folder)
         names = [f"v(qp_v{variant})", f"v(qn_v{variant})"]
         table = rate.read_table(folder / "out.txt", names)
         errors, smallest = rate.judge(table["time"], table[names[0]] - table[names[1]], period)
-        log(f"  I1 variant {variant}, {period * 1e12:.0f} ps: "
+        log(f"  I1 variant {variant}, {period * 1e12:g} ps: "
             f"{'pass' if not errors else f'{len(errors)} wrong decisions'}, "
             f"smallest |QP-QN| {smallest * 1e3:.0f} mV")
         return errors
@@ -143,7 +156,7 @@ class Bench:
         probes = " ".join(f"v(QP_{name}) v(QN_{name})" for name, _, _ in searches)
         lines += [""] + body + ["", ".control", "set num_threads=1",
                                 f"tran {char_deck.seconds(char_deck.PERIOD / 200)} {char_deck.seconds(stop)} 0 "
-                                f"{char_deck.seconds(char_deck.PERIOD / 100)}",
+                                f"{char_deck.seconds(char_deck.PERIOD / 50)}",
                                 "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                                 f"wrdata out.txt {probes}", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -217,15 +230,22 @@ def induced(thresholds, label, reference="i0"):
 
 
 def command_max_rate(bench, arguments):
+    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    if corner not in RATE_PERIODS:
+        raise SearchError(f"no max_rate periods for corner {corner}")
+    periods = RATE_PERIODS[corner]
     for variant in arguments.variant:
-        log(f"max_rate, I1 variant {variant}: {rate.run_count(len(rate.PERIODS))} runs over "
-            f"{rate.PERIODS[0] * 1e12:g} to {rate.PERIODS[-1] * 1e12:g} ps")
-        index = rate.search(rate.PERIODS, lambda period: not bench.decides(variant, period))
-        if index >= len(rate.PERIODS):
-            raise SearchError(f"I1 variant {variant}: {rate.describe(rate.PERIODS, index)}")
-        gigahertz = 1e-9 / rate.PERIODS[index]
+        log(f"max_rate at {corner}, I1 variant {variant}: {rate.run_count(len(periods))} runs over "
+            f"{periods[0] * 1e12:g} to {periods[-1] * 1e12:g} ps")
+        index = rate.search(periods, lambda period: not bench.decides(variant, period))
+
+        # stop at either end, where the boundary may lie outside the list
+        if index == 0 or index >= len(periods):
+            raise SearchError(f"I1 variant {variant} at {corner}: {rate.describe(periods, index)}, "
+                              "move the period list")
+        gigahertz = 1e-9 / periods[index]
         name = "max_rate" if variant == arguments.variant[0] else f"max_rate_{variant}"
-        log(f"I1 variant {variant}: shortest passing period {rate.describe(rate.PERIODS, index)}")
+        log(f"I1 variant {variant}: shortest passing period {rate.describe(periods, index)}")
         print(f"{name} = {gigahertz:.4f}", flush=True)
     return 0
 

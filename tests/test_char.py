@@ -1,5 +1,6 @@
 # Comparator characterisation decks and searches
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -68,6 +69,14 @@ def test_committed_decks_match_generator(tmp_path):
         assert committed.read_text() == fresh.read_text(), f"{committed} is stale"
 
 
+def test_no_stale_decks(tmp_path):
+    print("looking for generated decks that the generator no longer writes")
+    written = {path.name for path in char_deck.write(tmp_path)}
+    for path in (ROOT / "bench").glob("*.sp"):
+        if char_deck.GENERATED in path.read_text().splitlines()[:2]:
+            assert path.name in written, f"{path} is no longer generated"
+
+
 @pytest.mark.parametrize("kind", sorted(char_deck.DECKS))
 def test_deck_follows_sign_off_rules(kind):
     print(f"checking the form of {kind}.sp")
@@ -93,7 +102,7 @@ def test_new_ports_follow_the_intent():
         assert instances, kind
         for words in instances:
             suffix = words[0].split("_", 1)[1]
-            own = {"VCC"} if kind == "current" else set()
+            own = {"VCC"} if kind == "clocked" else set()
             assert words[1:-1] == [port if port in char_deck.SHARED and port not in own else f"{port}_{suffix}"
                                    for port in ports]
 
@@ -101,10 +110,54 @@ def test_new_ports_follow_the_intent():
 def test_latch_vbe_keeps_its_sequence():
     print("checking the latch VBE sequence")
     text = (ROOT / "bench" / "latch_vbe.sp").read_text()
-    assert "tran 1p 10.5n 0 2p" in text
+    assert char_deck.LATCH_TRACK >= 3e-9
+    assert "tran 1p 3500p 0 2p" in text
     assert "500p {vcc-0.45} 535p {vcc-0.85}" in text
     assert "Vinp INP 0 {vcc-1.245}" in text and "Vinn INN 0 {vcc-1.255}" in text
-    assert text.count("at=10.45n") == 3
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("xdut_")] == ["xdut_i100"]
+    assert text.count("at=3450p") == 1
+
+
+# Latch VBE
+def latch_stand_in(high, low, late=None):
+    """op_m and on_m HIGH and LOW above node L, the higher one moving to LATE 100 ps before the read."""
+    read = char_deck.LATCH_HOLD + char_deck.LATCH_TRACK - char_deck.READ_BEFORE
+    top = max(high, low)
+    late = top if late is None else late
+    moving = f"PWL(0 {top} {(read - 200e-12) * 1e12:g}p {top} {(read - 100e-12) * 1e12:g}p {late})"
+    op, on = (moving, low) if high >= low else (high, moving)
+    ports = char_deck.ports_of("zi_cmp_ms")
+    return (f".subckt zi_cmp_ms {' '.join(ports)}\nVl l_m VSS 2\n"
+            f"Vop op_m l_m {op}\nVon on_m l_m {on}\n"
+            "Rt IBT VSS 10k\nRk IBK VSS 100k\nRp QP VSS 1k\nRn QN VSS 1k\n.ends\n")
+
+
+@pytest.mark.parametrize("high,low", [(0.7, 0.3), (0.3, 0.7)])
+def test_latch_vbe_just_past_limit(tmp_path, high, low):
+    print(f"latch VBE of a stand-in with op_m {high} V and on_m {low} V over L, the higher one at 0.649 V at the read")
+    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    figures, _ = simulate(deck, tmp_path / "run", latch_stand_in(high, low, late=0.649))
+    print(figures)
+    assert figures["vbe_latch_i100"] == pytest.approx(0.649, abs=1e-4)
+    assert figures["vbe_latch_i100"] < 0.65
+
+
+def test_latch_vbe_reads_end_of_track(tmp_path):
+    print("latch VBE of a stand-in that is 0.62 V early in the track and 0.66 V at its end")
+    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    figures, _ = simulate(deck, tmp_path / "run", latch_stand_in(0.62, 0.3, late=0.66))
+    print(figures)
+    assert figures["vbe_latch_i100"] == pytest.approx(0.66, abs=1e-4)
+
+
+def test_latch_vbe_without_node_l_fails(tmp_path):
+    print("latch VBE of a stand-in without node L")
+    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    cells = latch_stand_in(0.7, 0.3).replace("l_m", "other")
+    figures, log = simulate(deck, tmp_path / "run", cells)
+    print(figures)
+    assert "vbe_latch_i100" not in figures
+    assert re.search(r"(?m)^Error", log)
 
 
 # Swing
@@ -132,18 +185,28 @@ def test_swing_takes_smaller_output(tmp_path, order):
     assert 0.245 < figures["swing"] < 0.25
 
 
-# Current
+# Current and delay
+def clocked(cell="zi_cmp_ms"):
+    return char_deck.clocked_deck(cell, char_deck.ports_of(cell))
+
+
 def test_current_just_past_limit(tmp_path):
     print("VCC current of a stand-in drawing 5.891 mA plus its 110 uA of fixtures")
     cells = stand_in(load=f"{3.3 / 5.891e-3:.8g}")
-    figures, _ = simulate(char_deck.current_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, _ = simulate(clocked(), tmp_path / "run", cells)
     print(figures)
     assert figures["current"] == pytest.approx(6.001, abs=2e-4)
     assert figures["current"] > 6.0
-    assert figures["current_i0"] == pytest.approx(5.991, abs=2e-4)
 
 
-# Delay
+def test_current_of_reference_cell(tmp_path):
+    print("VCC current of a stand-in zi_cmp_ref drawing 4 mA plus its 100 uA of IBT")
+    cells = stand_in(cell="zi_cmp_ref", load=f"{3.3 / 4e-3:.8g}")
+    figures, _ = simulate(clocked("zi_cmp_ref"), tmp_path / "run", cells)
+    print(figures)
+    assert figures["current"] == pytest.approx(4.1, abs=2e-4)
+
+
 def delay_stand_in(rise, fall):
     """QP - QN rises RISE after the falling CKP crossing of decision 4 and falls FALL after that of 5."""
     crossing = [index * PERIOD + 0.625 * PERIOD for index in (char_deck.DELAY_RISE, char_deck.DELAY_FALL)]
@@ -159,19 +222,17 @@ def delay_stand_in(rise, fall):
 @pytest.mark.parametrize("rise,fall", [(12e-12, 15.1e-12), (15.1e-12, 12e-12)])
 def test_delay_takes_larger_edge(tmp_path, rise, fall):
     print(f"delay of a stand-in, rising output {rise * 1e12:g} ps and falling {fall * 1e12:g} ps")
-    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
-    figures, _ = simulate(deck, tmp_path / "run", delay_stand_in(rise, fall))
+    figures, _ = simulate(clocked(), tmp_path / "run", delay_stand_in(rise, fall))
     print(figures)
-    assert figures["delay_rise_i100"] == pytest.approx(rise, abs=0.05e-12)
-    assert figures["delay_fall_i100"] == pytest.approx(fall, abs=0.05e-12)
+    assert figures["delay_rise"] == pytest.approx(rise, abs=0.05e-12)
+    assert figures["delay_fall"] == pytest.approx(fall, abs=0.05e-12)
     assert figures["delay"] == pytest.approx(15.1, abs=0.05)
     assert figures["delay"] > 15
 
 
 def test_delay_without_crossing_gives_no_figure(tmp_path):
     print("delay of a stand-in whose output never crosses")
-    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
-    figures, log = simulate(deck, tmp_path / "run", delay_stand_in(1.0, 1.0))
+    figures, log = simulate(clocked(), tmp_path / "run", delay_stand_in(1.0, 1.0))
     print(figures)
     assert "delay" not in figures
     assert re.search(r"(?im)^\s*error|failed", log)
@@ -188,8 +249,7 @@ def crossing(time, values, start, falling):
 
 def test_delay_against_waveform_crossings(tmp_path):
     print("delay of the zi_cmp_ms schematic at tt, by measure and from the written waveform")
-    deck = char_deck.delay_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
-    deck = deck.replace(".endc", "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    deck = clocked().replace(".endc", "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
                                  "wrdata wave.txt v(CKP) v(CKN) v(QP_i100) v(QN_i100)\n.endc")
     models = ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerMOSlv.lib mos_tt\n"
     cells = models + f".include {ROOT / 'views/cdl/zi_cmp_ms.cdl'}"
@@ -229,25 +289,78 @@ def test_sense_catches_one_wrong_order(tmp_path):
 
 
 # Searches
-def test_rate_search_just_past_limit(tmp_path):
-    print("max_rate of a stand-in that passes from 42 ps")
-    bench = search_bench(tmp_path, stand_in(delay="52p"))
-    index = rate.search(rate.PERIODS, lambda period: not bench.decides("100", period))
-    print(rate.describe(rate.PERIODS, index))
-    assert rate.PERIODS[index] == pytest.approx(42e-12)
-    assert 1e-9 / rate.PERIODS[index] < 25
-
-
-def test_max_rate_command_prints_figure(tmp_path, capsys):
-    print("max_rate command on a stand-in")
+def run_command(tmp_path, command, cells, *extra):
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(stand_in(delay="49.5p"))
-    status = char_search.main(["max_rate", "--header", str(tmp_path / "header.spice"),
-                                    "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs")])
+    (tmp_path / "cells.spice").write_text(cells)
+    return char_search.main([command, "--header", str(tmp_path / "header.spice"), "--netlist",
+                             str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs"), *extra])
+
+
+@pytest.mark.parametrize("corner,delay,figure", [
+    ("tt", "49.5p", "25.0000"), ("tt", "52p", "23.8095"),
+    ("ss", "69.6p", "18.0180"), ("ss", "72p", "17.2414"),
+])
+def test_max_rate_at_and_just_past_limit(tmp_path, capsys, corner, delay, figure):
+    print(f"max_rate at {corner} of a stand-in whose decisions come {delay} late")
+    status = run_command(tmp_path, "max_rate", stand_in(delay=delay), "--corner", corner)
     printed = capsys.readouterr().out
     print(printed)
     assert status == 0
-    assert re.search(r"(?m)^max_rate = 25\.0000$", printed)
+    assert re.search(rf"(?m)^max_rate = {figure}$", printed)
+    assert len(list((tmp_path / "runs").iterdir())) == rate.run_count(len(char_search.RATE_PERIODS[corner]))
+
+
+@pytest.mark.parametrize("corner", sorted(char_search.RATE_PERIODS))
+def test_rate_lists_hold_their_limit(corner):
+    periods = char_search.RATE_PERIODS[corner]
+    limit = {"tt": 25.0, "ss": 18.0}[corner]
+    print(f"{len(periods)} periods at {corner}, limit {limit:g} GHz")
+    assert rate.run_count(len(periods)) == 4
+    assert periods == tuple(sorted(periods))
+    limit_period = periods[len(periods) // 2]
+    assert 1e-9 / limit_period >= limit and 1e-9 / (limit_period + 0.1e-12) < limit
+    assert periods[0] < {"tt": 32e-12, "ss": 48e-12}[corner] < periods[len(periods) // 2]
+
+
+class FakeBench:
+    """Rate runs that pass from PASSING on, without ngspice."""
+
+    def __init__(self, passing):
+        self.passing = passing
+        self.periods = []
+
+    def decides(self, variant, period):
+        self.periods.append(period)
+        return [] if period >= self.passing else [(2, 0.0)]
+
+
+@pytest.mark.parametrize("corner,end", [("tt", 0), ("tt", -1), ("ss", 0), ("ss", -1)])
+def test_max_rate_at_end_of_list_fails(capsys, corner, end):
+    periods = char_search.RATE_PERIODS[corner]
+    passing = periods[0] - 1e-12 if end == 0 else periods[-1] + 1e-12
+    print(f"max_rate at {corner} of a cell that passes from {passing * 1e12:g} ps")
+    bench = FakeBench(passing)
+    arguments = argparse.Namespace(corner=corner, variant=["100"])
+    with pytest.raises(char_search.SearchError, match="entry"):
+        char_search.command_max_rate(bench, arguments)
+    assert len(bench.periods) == 4
+    assert "max_rate =" not in capsys.readouterr().out
+
+
+def test_max_rate_needs_known_corner(tmp_path, capsys):
+    print("max_rate at a corner without a period list")
+    status = run_command(tmp_path, "max_rate", stand_in(), "--corner", "ff")
+    assert status != 0
+    assert "max_rate =" not in capsys.readouterr().out
+
+
+def test_garbled_rate_output_raises(tmp_path, monkeypatch):
+    print("a rate run whose output lacks QN")
+    bench = search_bench(tmp_path, stand_in(delay="49.5p"))
+    original = bench.rate_deck
+    monkeypatch.setattr(bench, "rate_deck", lambda *args: original(*args).replace(" v(QN_v100)", ""))
+    with pytest.raises(rate.OutputError):
+        bench.decides("100", 40e-12)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
@@ -277,7 +390,7 @@ def test_garbled_threshold_output_raises(tmp_path, monkeypatch):
         bench.tested_decisions(searches, [0.0, 0.0], 0)
 
 
-@pytest.mark.parametrize("slope", [1.2e-3, -1.2e-3])
+@pytest.mark.parametrize("slope", [1.14e-3, -1.14e-3])
 def test_threshold_search_just_past_limit(tmp_path, slope):
     print(f"thresholds of stand-ins offset by {slope * 1e3:g} mV per volt of IBK")
     bench = search_bench(tmp_path, stand_in(gain=300.0, offset=0.05e-3, slope=slope, delay="140p"))
@@ -292,13 +405,33 @@ def test_threshold_search_just_past_limit(tmp_path, slope):
     print(found)
     for (label, _), expected in zip(char_deck.SWEEP["zi_cmp_ms"], (0.0, 0.5, 1.0)):
         for prior in (1, -1):
-            assert found[(label, prior)] == pytest.approx(0.05e-3 + slope * expected, abs=0.1e-3 + 1e-9)
-    assert char_search.induced(found, "i100") == pytest.approx(1.2e-3, abs=1e-9)
+            assert found[(label, prior)] == pytest.approx(0.05e-3 + slope * expected, abs=0.05e-3)
+    assert char_search.induced(found, "i100") == pytest.approx(1.1e-3, abs=1e-9)
+
+
+def test_offset_command_prints_figure(tmp_path, capsys):
+    print("offset command on a stand-in whose threshold moves by 0.8 mV at I1 = 100 uA")
+    cells = stand_in(gain=300.0, offset=-0.25e-3, slope=0.8e-3, delay="140p")
+    status = run_command(tmp_path, "offset", cells)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert re.search(r"(?m)^threshold_i0p = -0\.25$", printed)
+    assert re.search(r"(?m)^threshold_i100n = 0\.55$", printed)
+    assert re.search(r"(?m)^offset_i50 = 0\.40$", printed)
+    assert re.search(r"(?m)^offset = 0\.80$", printed)
+
+
+def test_offset_beyond_list_fails(tmp_path, capsys):
+    print("offset command on a stand-in whose threshold lies at +3.5 mV")
+    status = run_command(tmp_path, "offset", stand_in(gain=300.0, offset=3.5e-3, delay="140p"))
+    assert status != 0
+    assert "offset =" not in capsys.readouterr().out
 
 
 def test_together_matches_single_searches():
     print("lockstep searches against one search each")
-    limits = [-3.05e-3, 0.15e-3, 4.95e-3, -0.05e-3]
+    limits = [-2.95e-3, 0.15e-3, 2.45e-3, -0.05e-3]
     steps = []
 
     def batch(inputs, step):
@@ -338,8 +471,11 @@ def test_threshold_beyond_list_fails(index):
 
 def test_threshold_list_has_fixed_run_count():
     print(f"{len(char_search.THRESHOLDS)} thresholds")
-    assert rate.run_count(len(char_search.THRESHOLDS)) == 7
+    assert rate.run_count(len(char_search.THRESHOLDS)) == 6
     assert char_search.THRESHOLDS == tuple(sorted(char_search.THRESHOLDS))
+    steps = np.diff(char_search.THRESHOLDS)
+    assert np.allclose(steps, 0.1e-3)
+    assert char_search.THRESHOLDS[0] < -1e-3 and char_search.THRESHOLDS[-1] > 1.5e-3
 
 
 def test_rate_test_needs_known_corner(tmp_path, capsys):

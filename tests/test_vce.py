@@ -14,23 +14,37 @@ import vce_deck  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
+# Times of the stand-ins, in ps: the middle of the slave's track phase, the middle of
+# the last clocked period, and 100 ps after the end of the master's track phase
+START = vce_deck.MASTER_TRACK + vce_deck.SLAVE_TRACK
+SLAVE = round((vce_deck.MASTER_TRACK + vce_deck.SLAVE_TRACK / 2) * 1e12)
+LAST = round((START + (vce_deck.PERIODS - 0.5) * vce_deck.PERIOD) * 1e12)
+AFTER = round((vce_deck.MASTER_TRACK + 100e-12) * 1e12)
+
+
+def spike(at, base, peak):
+    return f"PWL(0 {base} {at - 20}p {base} {at}p {peak} {at + 20}p {base})"
+
+
 # Stand-in cells whose inner nets follow PWL sources, so every maximum is known.
-# Device d1 peaks at 1.2 V and d2 at 1.4 V, and the tail holds 1.1 V with a
-# spike of 1.9 V just before 100 ps and one of 1.5 V just after. The three
-# zi_cmp_ms instances set V(IBK) to 0, 0.5 and 1 V, so K1 (VCE = V(IBK)) peaks in
-# the last instance and K2 (VCE = VCC - V(IBK)) in the first.
-STAND_IN = """
-.subckt {cell} INP INN CKP CKN QP QN IBT {ibk} VCC VSS
-Vd1 n1 VSS PWL(0 0.3 3n 0.3 3.1n 1.2 3.2n 0.3)
-Vd2 n2 VSS PWL(0 0.3 4.4n 0.3 4.5n 1.4 4.6n 0.3)
+# Device d1 peaks at 1.2 V in the slave's track phase and d2 at 1.4 V in the last
+# clocked period, and the tail holds 1.1 V with a spike of 1.9 V just before 100 ps
+# and one of 1.5 V just after. The latch VBE is 0.8 V up to the end of the master's
+# track phase and 0.7 V after it. The three zi_cmp_ms instances set V(IBK) to 0, 0.5
+# and 1 V, so K1 (VCE = V(IBK)) peaks in the last instance and K2 (VCE = VCC - V(IBK))
+# in the first.
+STAND_IN = f"""
+.subckt {{cell}} INP INN CKP CKN QP QN IBT {{ibk}} VCC VSS
+Vd1 n1 VSS {spike(SLAVE, 0.3, 1.2)}
+Vd2 n2 VSS {spike(LAST, 0.3, 1.4)}
 Vtail tail VSS PWL(0 1.1 90p 1.1 99.5p 1.9 99.9p 1.1 100.1p 1.1 100.5p 1.5 101p 1.1)
-Vop op_m VSS PWL(0 3.3 2n 3.3 2.1n 2.9)
-Von on_m VSS PWL(0 2.95 2n 2.95 2.1n 3.3)
+Vop op_m VSS PWL(0 3.3 {AFTER}p 3.3 {AFTER + 100}p 2.9)
+Von on_m VSS PWL(0 2.95 {AFTER}p 2.95 {AFTER + 100}p 3.2)
 Vl L_m VSS 2.5
 Rt IBT VSS 1k
 Rqp QP VSS 1k
 Rqn QN VSS 1k
-{keep}
+{{keep}}
 .ends
 """
 KEEP = "Rk IBK VSS 100k\nEk k VSS IBK VSS 1"
@@ -51,14 +65,18 @@ def fake_devices(order, keep):
     return devices if order == "forward" else devices[::-1]
 
 
-def simulate(deck, folder, vcc, corner="tt", cells=""):
+def simulate_log(deck, folder, vcc, corner="tt", cells=""):
     """Run a sign-off deck in ngspice as sign-off does, with models, cells, .param vcc, vdd and .temp."""
     models, _, temp = cmp.CORNERS[corner]
     title, body = deck.split("\n", 1)
     text = (f"{title}\n.lib cornerHBT.lib hbt_{models}\n.lib cornerRES.lib res_{models}\n"
             f".lib cornerMOSlv.lib mos_{cmp.MOS[models]}\n"
             f"{cells}\n.param vcc={vcc} vdd=1.2\n.temp {temp}\n{body}")
-    log = cmp.run(text, folder, timeout=600)
+    return cmp.run(text, folder, timeout=600)
+
+
+def simulate(deck, folder, vcc, corner="tt", cells=""):
+    log = simulate_log(deck, folder, vcc, corner, cells)
     return {name: float(value) for name, value in FIGURE.findall(log)}
 
 
@@ -94,11 +112,22 @@ def test_maxima_across_instances(tmp_path, order):
         assert figures[f"vbe_latch_{instance}"] == pytest.approx(0.8, abs=2e-3)
 
 
-GATE_STAND_IN = """
+def test_vce_just_past_limit(tmp_path):
+    print("largest VCE of a stand-in zi_cmp_ref whose d2 reaches 1.601 V in the last clocked period")
+    ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
+    deck = vce_deck.deck("zi_cmp_ref", ports, fake_devices("forward", keep=False))
+    cells = STAND_IN.format(cell="zi_cmp_ref", ibk="", keep="").replace(spike(LAST, 0.3, 1.4), spike(LAST, 0.3, 1.601))
+    figures = simulate(deck, tmp_path / "run", 3.3, cells=cells)
+    print(figures)
+    assert figures["vce_max"] == pytest.approx(1.601, abs=2e-4)
+    assert figures["vce_max"] > 1.6
+
+
+GATE_STAND_IN = f"""
 .subckt zi_cmp_ref INP INN CKP CKN QP QN IBT VCC VSS
 Vd1 n1 VSS 0.5
-Vg1 g1 VSS PWL(0 0.6 90p 0.6 99.5p 1.5 99.9p 0.6 3n 0.6 3.1n 1.1 3.2n 0.6)
-Vg2 g2 VSS PWL(0 0.6 4.4n 0.6 4.5n 1.25 4.6n 0.6)
+Vg1 g1 VSS PWL(0 0.6 90p 0.6 99.5p 1.5 99.9p 0.6 {SLAVE - 20}p 0.6 {SLAVE}p 1.1 {SLAVE + 20}p 0.6)
+Vg2 g2 VSS {spike(LAST, 0.6, 1.25)}
 Vop op_m VSS 3.3
 Von on_m VSS 2.95
 Vl L_m VSS 2.5
@@ -163,6 +192,36 @@ def test_deck_follows_sign_off_rules(name):
     assert gates
     assert len([line for line in lines if "vecmax(" in line and "let gate_" not in line]) == len(npns) * len(instances)
     assert len([line for line in lines if line.startswith("let gate_") and "vecmax(" in line]) == len(gates) * len(instances)
+
+
+def test_sequence_keeps_long_track_phases():
+    print("checking the clock of vce_ms.sp: master track from the operating point, slave track, clocked")
+    text = (ROOT / "bench" / "vce_ms.sp").read_text()
+    clock = re.search(r"^Vckp CKP 0 PWL\((.*?)\)$", text, re.MULTILINE | re.DOTALL).group(1)
+    words = clock.replace("+", " ").split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in words[0::2]]
+    levels = words[1::2]
+    assert levels[0] == "{vcc-0.45}"
+    starts = [times[index - 1] for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
+    assert starts[:2] == pytest.approx([vce_deck.MASTER_TRACK, START])
+    assert len(starts) == 1 + 2 * vce_deck.PERIODS
+    assert vce_deck.SLAVE_TRACK >= 2e-9 and vce_deck.PERIODS >= 6
+    stop = START + vce_deck.PERIODS * vce_deck.PERIOD
+    assert re.search(rf"^tran \S+ {stop * 1e12:g}p 0 {vce_deck.PERIOD / 50 * 1e12:g}p$", text, re.MULTILINE)
+
+
+def test_missing_net_voids_run(tmp_path):
+    print("largest VCE of a stand-in zi_cmp_ref without its tail net")
+    ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
+    deck = vce_deck.deck("zi_cmp_ref", ports, fake_devices("forward", keep=False))
+    cells = STAND_IN.format(cell="zi_cmp_ref", ibk="", keep="").replace("Vtail tail", "Vtail other")
+    log = simulate_log(deck, tmp_path / "run", 3.3, cells=cells)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    print(figures)
+
+    # sign-off voids a run whose log holds an ngspice error
+    assert "vce_tail" not in figures
+    assert re.search(r"(?m)^Error: .*xdut_ref\.tail", log)
 
 
 def test_device_without_emitter_refused():

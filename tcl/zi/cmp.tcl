@@ -321,13 +321,11 @@ proc zi::cmp_intent {args} {
 proc zi::cmp_aux_floorplan {devices} {
     set plan {
         {MP0 MP1 MP2 MP3 MN1 MN2 MN3 MP4 MN4 MP5}
-        {ROLP ROB ROLN}
-        {QOLP QOCP QOSP RODP}
-        {RODN QOSN QOCN QOLN}
-        {ROSP RB RBA RBB RBC ROSN}
-        {QB QBK QK2M QK1M}
-        {QK2S QK1S RKM RKS}
-        {RBK}
+        {ROLP ROB ROLN RODP RODN}
+        {QOLP QOCP QOSP QB}
+        {QBK QOSN QOCN QOLN}
+        {RB RBA RBB RBC RKM RKS RBK}
+        {QK2M QK1M QK2S QK1S}
     }
     set names [dict keys $devices]
     set rows {}
@@ -381,7 +379,7 @@ proc zi::cmp {args} {
     }
     set mirror_map [mirror_pairs [concat $pairs xp_o xn_o]]
     set mirror_places [dict create]
-    set axis 17.6
+    set axis 18.0
     set gap 3.0
 
     # bias and output rows, their interface tracks reaching the core's trunks
@@ -397,8 +395,8 @@ proc zi::cmp {args} {
         if {$net in {k2_m k2_s} && ![dict exists $devices QK3M]} { continue }
         dict set reach $net [expr {$axis + [trunk_x $net]}]
     }
-    dict set reach xp_o [expr {$axis - 13.2}]
-    dict set reach xn_o [expr {$axis + 13.2}]
+    dict set reach xp_o [expr {$axis - 17.0}]
+    dict set reach xn_o [expr {$axis + 17.0}]
     set aux_ports [lmap port [dict get $intent ports] { expr {$port in {INP INN CKP CKN QP QN VCC} ? [continue] : $port} }]
     set draw_offset {0 0}
     set drawn [block_draw $aux [cmp_aux_floorplan $aux] $aux_ports $reach]
@@ -459,17 +457,20 @@ proc zi::cmp {args} {
         switch -- $name {
             INP - INN {
                 lassign [dict get $core leaving INP] x y
-                set x1 [expr {$name eq "INP" ? $x : -$x - 1.0}]
+                set left [expr {$name eq [dict get $devices Q1M nets b]}]
+                set x1 [expr {$left ? $x : -$x - 1.0}]
                 port_label $name $number metal3 [shifted [rect $x1 [expr {$y - $wire / 2.0}] [expr {$x1 + 1.0}] [expr {$y + $wire / 2.0}]]] $class
             }
             CKP - CKN {
                 set x [trunk_x $name]
-                set y [lindex [dict get $core master clocks] [expr {$name eq "CKN" ? 0 : 1}]]
+                set index [lsearch [dict get $core master_clocks] $name]
+                set y [lindex [dict get $core master clocks] $index]
                 port_label $name $number metal4 [shifted [rect [expr {$x - 0.1}] [expr {$y - 1.0}] [expr {$x + 0.1}] [expr {$y + 1.0}]]] $class
             }
             QP - QN {
                 lassign [dict get $core leaving QP] x y
-                set x1 [expr {$name eq "QP" ? $x + 0.5 : -$x - 1.5}]
+                set left [expr {$name eq [dict get $devices QFPS nets e]}]
+                set x1 [expr {$left ? $x + 0.5 : -$x - 1.5}]
                 port_label $name $number metal3 [shifted [rect $x1 [expr {$y - $wire / 2.0}] [expr {$x1 + 1.0}] [expr {$y + $wire / 2.0}]]] $class
             }
             VCC {
@@ -656,18 +657,9 @@ proc zi::head_to_ring {name term x} {
     mpaint m1 [rect [expr {min($x1, $x)}] [expr {$y - 0.15}] [expr {max($x2, $x)}] [expr {$y + 0.15}]]
 }
 
-# Lowest point of the core in its own coordinates: the last sink row, or the
-# output stage's level-shift string below QP
+# Lowest point of the core in its own coordinates, the last sink row
 proc zi::cmp_core_bottom {devices} {
-    set bottom [expr {[core_row 12] - 0.2}]
-    set top [expr {[core_row 10] - 0.4}]
-    dict for {name entry} $devices {
-        if {[regexp {^ROSP(_[0-9]+)?$} $name]} {
-            lassign [device_size $devices $name] -> height
-            set top [expr {$top - $height - 0.4}]
-        }
-    }
-    return [expr {min($bottom, $top)}]
+    return [expr {[core_row 12] - 0.2}]
 }
 
 # Edge trunks on Metal4, left side; the right side is their mirror
@@ -719,8 +711,11 @@ proc zi::cmp_core_draw {devices} {
     hwire m3 $input_y -3.4 $edge
     dict set leaving INP [list $edge $input_y]
 
-    # clocks: each stage's pair of tracks out to the trunks
-    foreach stage [list $master $slave] clocks {{CKN CKP} {CKP CKN}} {
+    # clocks: each stage's pair of tracks out to the trunks of the nets that
+    # the intent gives the steering bases
+    set master_clocks [list [dict get $devices Q4M nets b] [dict get $devices Q3M nets b]]
+    set slave_clocks [list [dict get $devices Q6S nets b] [dict get $devices Q5S nets b]]
+    foreach stage [list $master $slave] clocks [list $master_clocks $slave_clocks] {
         foreach height [dict get $stage clocks] net $clocks {
             hwire m3 $height 0 [trunk_x $net]
             stack m3 m4 [trunk_x $net] $height
@@ -834,31 +829,32 @@ proc zi::cmp_core_draw {devices} {
     set output_y [expr {$y10 - 0.9}]
     tap QFPS e -8.2 $output_y m3
     tap QFCPS c -5.3 $output_y m3
-    hwire m3 $output_y -5.3 -13.2
+    set string_x -17.0
+    hwire m3 $output_y -5.3 $string_x
     dict set leaving QP [list -13.2 $output_y]
 
-    # output stage level shift as a string of segments down from QP, so that
-    # only the slow shifted node travels to the output rows
+    # output stage level shift as a string of segments up from QP, outside
+    # the trunks, so that only the slow shifted node travels to the output rows
     set segments [lsort -dictionary [lmap name [dict keys $devices] {
         expr {[regexp {^ROSP(_[0-9]+)?$} $name] ? $name : [continue]}
     }]]
-    set top [expr {$output_y + 0.5}]
+    set bottom [expr {$output_y - 0.5}]
     set previous ""
     foreach name $segments {
         lassign [device_size $devices $name] -> height
-        mdevice $devices $name -13.2 [expr {$top - $height}] 0
+        mdevice $devices $name $string_x $bottom v
         if {$previous eq ""} {
-            tap $name 1 -13.2 $output_y m3
+            tap $name 1 $string_x $output_y m3
         } else {
-            lassign [pin_rect $previous 2] x1 -> x2 y2
-            lassign [pin_rect $name 1] -> -> -> y1
+            lassign [pin_rect $previous 2] x1 y1 x2
+            lassign [pin_rect $name 1] -> -> -> y2
             mpaint m2 [rect $x1 $y1 $x2 $y2]
         }
         set previous $name
-        set top [expr {$top - $height - 0.4}]
+        set bottom [expr {$bottom + $height + 0.4}]
     }
     lassign [pad_centre $previous 2] -> shifted
-    dict set leaving xp_o [list -13.2 $shifted]
+    dict set leaving xp_o [list $string_x $shifted]
 
     # slave keep-alive cascode and the follower cascodes share IBT
     set ibt_s [expr {$y11 + 1.2}]
@@ -909,6 +905,6 @@ proc zi::cmp_core_draw {devices} {
         trunk_pad IBT [dict get $trunk_ends IBT]
     }
     ring_ties
-    return [dict create leaving $leaving vcc $vcc_points master $master slave $slave \
+    return [dict create leaving $leaving vcc $vcc_points master $master slave $slave master_clocks $master_clocks \
                 bottom [lindex $y 13] edge $edge]
 }
