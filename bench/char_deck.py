@@ -51,6 +51,9 @@ SIGNED = {"zi_cmp_ms": "i100", "zi_cmp_ref": "ref"}
 
 SHARED = ("INP", "INN", "CKP", "CKN", "VCC", "VDD", "VSS")
 
+# Master output level below VCC at which both outputs start
+BALANCED = 0.2
+
 
 class DeckError(RuntimeError):
     pass
@@ -124,7 +127,13 @@ def supplies(ports, instances, split=False):
 
 
 def instances_of(cell, ports, instances, shared=SHARED, split=False):
-    """Instance lines with their QP and QN loads, and each instance's net map."""
+    """Instance lines with their QP and QN loads, and each instance's net map.
+
+    The master latches at t = 0, so its operating point could be a decision
+    either way. Its outputs are held equal for the operating point, because a
+    decision held from t = 0 leaves the latch device that was on several kelvin
+    hotter, and the bench would then measure that thermal history.
+    """
     lines, nets = ["* cells and output loads"], {}
     for instance, _ in instances:
         chosen = set(shared) - ({"VCC"} if split else set())
@@ -134,6 +143,7 @@ def instances_of(cell, ports, instances, shared=SHARED, split=False):
             if output in ports:
                 lines.append(f"C{output.lower()}_{instance} {nets[instance][output]} 0 "
                              f"{cmp.OUTPUT_LOAD * 1e15:g}f")
+        lines.append(f".ic v(xdut_{instance}.op_m)={level(BALANCED)} v(xdut_{instance}.on_m)={level(BALANCED)}")
     return lines, nets
 
 

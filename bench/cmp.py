@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import wiring
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"
@@ -21,6 +23,9 @@ CORNERS = {
 
 # MOS corner that goes with each HBT and resistor library
 MOS = {"typ": "tt", "wcs": "ss", "bcs": "ff"}
+
+# VDD of the CMOS output stage at each corner
+VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "hv_cold": 1.2, "hv_hot": 1.2}
 
 # Levels below VCC
 CLOCK_HIGH = 0.45
@@ -98,18 +103,48 @@ def with_wiring(cdl):
     return text
 
 
+def with_budget(cdl, budget=wiring.BUDGET):
+    """Add the full wiring budget to the subcircuit.
+
+    Every budgeted net gets its whole budget to VSS, and each op/on pair gets
+    the coupling budget as a capacitor between the two nets, because a
+    differential swing sees it twice. The keep-alive nets k2_m and k2_s carry
+    none, because the cascode QK3 holds them still.
+    """
+    if ".ENDS" not in cdl:
+        raise BenchError("no .ENDS line in the CDL text")
+    nets = {}
+    for line in cdl.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            nets.update((word.lower(), word) for word in words[1:] if "=" not in word)
+    lines = [f"Cw_{nets[net.lower()]} {nets[net.lower()]} VSS {farad:.3g}"
+             for net, farad in budget["nets"].items() if net.lower() in nets]
+    for pair in budget["coupled"]:
+        first, second = (nets.get(net.lower()) for net in pair)
+        if first and second:
+            lines.append(f"Cx_{first}_{second} {first} {second} {budget['coupling']:.3g}")
+    return cdl.replace(".ENDS", "\n".join(lines) + "\n.ENDS", 1)
+
+
 def header(title, corner):
     models, vcc, temp = CORNERS[corner]
     return (f"{title}\n"
             f".lib cornerHBT.lib hbt_{models}\n"
             f".lib cornerRES.lib res_{models}\n"
             f".lib cornerMOSlv.lib mos_{MOS[models]}\n"
+            f".lib cornerCAP.lib cap_{models}\n"
             f".temp {temp}\n"
             ".options savecurrents=0\n"), vcc
 
 
-def supplies(vcc, ports, i1):
+def supplies(vcc, ports, i1, corner=None):
+    """VCC, VDD of the output stage, and IBT and IBK drawn from VCC."""
     lines = [f"Vcc VCC 0 {vcc}", "Ibt VCC IBT {:.6g}".format(IBT)]
+    if "VDD" in ports:
+        if corner is None:
+            raise BenchError("a cell with a VDD pin needs the corner for its VDD")
+        lines.append(f"Vdd VDD 0 {VDD[corner]}")
     if "IBK" in ports:
         lines.append("Ibk VCC IBK {:.6g}".format(i1 * IBK_PER_I1))
     return lines

@@ -19,7 +19,10 @@ import rate  # noqa: E402
 JOBS = 2
 RESULTS = cmp.ROOT / "build" / "outstage_runs"
 
-VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "hv_cold": 1.2, "hv_hot": 1.2}
+# generator arguments other than -ikeep, from --knob
+KNOBS = {}
+
+VDD = cmp.VDD
 
 # Wiring estimate of the output nets, farad
 OUTPUT_WIRING = {"xp_o": 5e-15, "xn_o": 5e-15, "yp_o": 5e-15, "yn_o": 5e-15,
@@ -77,7 +80,7 @@ def variant(name):
 
 def intent(name):
     ikeep, _ = variant(name)
-    cdl, devices = cmp.intent(f"{ikeep:g}")
+    cdl, devices = cmp.intent(f"{ikeep:g}", **KNOBS)
     text = cmp.with_wiring(cdl)
     wires = "\n".join(f"Cw_{net} {net} VSS {value:.3g}" for net, value in OUTPUT_WIRING.items())
     return text.replace(".ENDS", wires + "\n.ENDS", 1), devices
@@ -555,7 +558,15 @@ def main():
     parser.add_argument("command", choices=("op", "ramp", "qrate"))
     parser.add_argument("--corner", nargs="+", choices=sorted(VDD))
     parser.add_argument("--variant", nargs="+", default=["100"], help="I1 in uA, or ref for zi_cmp_ref")
+    parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
+    parser.add_argument("--runs", default=None, help="folder for the runs, build/outstage_runs by default")
     arguments = parser.parse_args()
+    global RESULTS
+    KNOBS.update(dict(item.split("=", 1) for item in arguments.knob))
+    if arguments.runs:
+        RESULTS = Path(arguments.runs).resolve()
+    if KNOBS:
+        log("knobs: " + " ".join(f"-{key} {value}" for key, value in sorted(KNOBS.items())))
     defaults = {"op": ["tt", "ss", "ff", "hv_cold", "hv_hot"], "ramp": ["tt", "ss", "ff"], "qrate": ["tt", "ss"]}
     arguments.corner = arguments.corner or defaults[arguments.command]
     RESULTS.mkdir(parents=True, exist_ok=True)

@@ -27,7 +27,31 @@ TRACK = 2e-9
 # (1e-24 s step in Q4M) at the first edge after the 2 ns phases.
 OP_PERIOD = 140e-12
 OP_PERIODS = 16
-GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "bias")
+GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "output", "bias")
+
+# Limits of the operating-point bench
+VCE_LIMIT = 1.6
+ICC_LIMIT = 6e-3
+ICC_CORNERS = ("tt", "ss")
+SWING_LIMIT = 0.25
+SWING_CORNERS = ("ss",)
+
+# Master output levels below VCC for the operating point at t = 0. The master
+# latches at t = 0, so the operating point has three solutions: balanced, and
+# a decision either way. Which one ngspice finds with no hint changes with RL.
+# A latched start is a decision held for ever. The self-heating of npn13G2
+# then leaves the latch device that was on about 9 K hotter at ss, and that
+# heat takes about 5 ns to leave.
+STARTS = {"free": None, "balanced": (0.14, 0.14), "latched": (0.0, 0.28)}
+
+# Rate limits, shortest period in seconds
+RATE_LIMITS = {"tt": 40e-12, "ss": 55.5e-12}
+
+# Delay bench, as the characterisation deck runs it
+DELAY_PERIOD = 140e-12
+DELAY_FIRST = 4
+DELAY_COUNT = 4
+DELAY_LIMIT = 15e-12
 
 
 def log(text):
@@ -71,6 +95,8 @@ def dut(name, rl, setup):
             raise cmp.BenchError(f"{path}: devices differ from zi::cmp_intent at RL = {rl:g}; "
                                  "rebuild the layout and extract it again")
         return i1, text, devices, cell, ports
+    if setup.get("wiring") == "budget":
+        return i1, cmp.with_budget(cdl), devices, cell, ports
     if setup.get("wiring"):
         capacitance = wiring.net_capacitance(netlist_path(setup["wiring"], cell))
         text, _ = wiring.with_layout_wiring(cdl, capacitance)
@@ -79,19 +105,26 @@ def dut(name, rl, setup):
 
 
 def study_root(command, setup):
-    suffix = "_extracted" if setup.get("extracted") else "_layout" if setup.get("wiring") else ""
-    return cmp.STUDY / f"{command}{suffix}"
+    if setup.get("extracted"):
+        suffix = "_extracted"
+    elif setup.get("wiring") == "budget":
+        suffix = "_budget"
+    else:
+        suffix = "_layout" if setup.get("wiring") else ""
+    if setup.get("start", "free") != "free":
+        suffix += "_" + setup["start"]
+    return Path(setup.get("runs") or cmp.STUDY) / f"{command}{suffix}"
 
 
 # Rate bench
-def rate_deck(name, rl, corner, period, setup):
+def rate_deck(name, rl, corner, period, setup, stop=None, vectors=("v(QP)", "v(QN)")):
     i1, cdl, _, cell, ports = dut(name, rl, setup)
     title, vcc = cmp.header(f"* zi comparator rate, {cell} I1={i1:g} RL={rl:g} {corner} T={period:g}", corner)
     high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
     common = vcc - cmp.INPUT_CM
-    half = rate.INPUT / 2
+    half = setup.get("input", rate.INPUT) / 2
     edge = rate.edge(period)
-    lines = [title, cdl, *cmp.supplies(vcc, ports, i1), cmp.dut_line(cell, ports),
+    lines = [title, cdl, *cmp.supplies(vcc, ports, i1, corner), cmp.dut_line(cell, ports),
              f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
              f"Vckp CKP 0 PULSE({low:.4f} {high:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
              f"Vckn CKN 0 PULSE({high:.4f} {low:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
@@ -99,25 +132,47 @@ def rate_deck(name, rl, corner, period, setup):
              f"{period - edge:.5g} {2 * period:.5g})",
              f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
              f"{period - edge:.5g} {2 * period:.5g})",
+             *start_hint(setup.get("start", "free"), vcc),
              ".control",
              "set num_threads=1",
-             f"tran {period / 200:.5g} {rate.stop_time(period):.5g} 0 {period / 100:.5g}",
+             f"tran {period / 200:.5g} {stop or rate.stop_time(period):.5g} 0 {period / 100:.5g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "wrdata out.txt v(QP) v(QN)",
+             "wrdata out.txt " + " ".join(vectors),
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def start_hint(start, vcc):
+    """Deck lines that hold the master outputs at START for the operating point at t = 0.
+
+    Hold them by .ic, because ngspice left a .nodeset unused in some runs.
+    """
+    if STARTS[start] is None:
+        return []
+    positive, negative = STARTS[start]
+    return [f".ic v(xdut.op_m)={vcc - positive:.4f} v(xdut.on_m)={vcc - negative:.4f}"]
+
+
+def start_state(start, difference):
+    """Refuse a run whose QP - QN at t = 0 is not the START that was asked for."""
+    if start == "balanced" and not abs(difference) < 0.01:
+        raise cmp.BenchError(f"operating point latched ({difference * 1e3:.0f} mV) instead of balanced")
+    if start == "latched" and not difference > 0.1:
+        raise cmp.BenchError(f"operating point at {difference * 1e3:.0f} mV instead of latched high")
 
 
 def rate_run(name, rl, corner, period, setup, root):
     folder = root / f"rate_{name}_rl{tag(rl)}_{corner}_{period * 1e12:.0f}ps"
     cmp.run(rate_deck(name, rl, corner, period, setup), folder)
     table = rate.read_table(folder / "out.txt", ["v(qp)", "v(qn)"])
+    start_state(setup.get("start", "free"), float(table["v(qp)"][0] - table["v(qn)"][0]))
     errors, smallest = rate.judge(table["time"], table["v(qp)"] - table["v(qn)"], period)
     result = {"period": period, "errors": len(errors), "smallest": smallest,
-              "first": errors[0] if errors else None}
+              "first": errors[0] if errors else None, "last": errors[-1] if errors else None}
     (folder / "result.json").write_text(json.dumps(result))
+    span = f" (decisions {errors[0][0]} to {errors[-1][0]})" if errors else ""
     log(f"  {name:>4} RL={rl:g} {corner} T={period * 1e12:.0f} ps: "
-        f"{'pass' if not errors else f'{len(errors)} errors'}, smallest |QP-QN| {smallest * 1e3:.0f} mV")
+        f"{'pass' if not errors else f'{len(errors)} errors'}{span}, smallest |QP-QN| {smallest * 1e3:.0f} mV")
     return not errors
 
 
@@ -140,6 +195,7 @@ def command_rate(arguments, setup):
     path.write_text(json.dumps(results, indent=1))
 
     log("")
+    log("limits: " + ", ".join(f"{corner} <= {limit * 1e12:g} ps" for corner, limit in RATE_LIMITS.items()))
     log(f"{'corner':6} {'RL':>5}  " + "  ".join(f"{name:>26}" for name in arguments.variant))
     for corner in arguments.corner:
         for rl in arguments.rl:
@@ -150,13 +206,14 @@ def command_rate(arguments, setup):
 
 def command_check(arguments, setup):
     root = study_root("check", setup)
-    jobs = [(name, arguments.rl[0], corner, period * 1e-12) for corner in arguments.corner
+    jobs = [(name, rl, corner, period * 1e-12) for corner in arguments.corner for rl in arguments.rl
             for period in arguments.period for name in arguments.variant]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         outcomes = list(pool.map(lambda job: rate_run(*job, setup, root), jobs))
+    log("")
     for job, outcome in zip(jobs, outcomes):
         log(f"{job[0]:>4} RL={job[1]:g} {job[2]} T={job[3] * 1e12:.0f} ps: {'pass' if outcome else 'fail'}")
-    return 0
+    return 0 if all(outcomes) else 1
 
 
 # Operating-point bench
@@ -185,7 +242,7 @@ def op_deck(name, rl, corner, setup):
     vectors = [f"v({net})" if net == net.upper() else f"v(xdut.{net})" for net in nets]
     ckp = clock_pwl(high, low, period, edge, start)
     ckn = clock_pwl(low, high, period, edge, start)
-    lines = [title, cdl, *cmp.supplies(vcc, ports, i1), cmp.dut_line(cell, ports),
+    lines = [title, cdl, *cmp.supplies(vcc, ports, i1, corner), cmp.dut_line(cell, ports),
              f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
              f"Vckp CKP 0 {ckp}", f"Vckn CKN 0 {ckn}",
              f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {start + period:.5g} {edge:.5g} "
@@ -198,11 +255,11 @@ def op_deck(name, rl, corner, setup):
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata out.txt i(Vcc) " + " ".join(vectors),
              ".endc", ".end", ""]
-    return "\n".join(lines), devices, vectors, nets, vcc, (high, low, common)
+    return "\n".join(lines), devices, vectors, nets, vcc, (high, low, common), i1, ports
 
 
 def op_run(name, rl, corner, setup, root):
-    deck, devices, vectors, nets, vcc, levels = op_deck(name, rl, corner, setup)
+    deck, devices, vectors, nets, vcc, levels, i1, ports = op_deck(name, rl, corner, setup)
     folder = root / f"op_{name}_rl{tag(rl)}_{corner}"
     cmp.run(deck, folder)
     table = rate.read_table(folder / "out.txt", ["i(vcc)", *vectors])
@@ -230,15 +287,23 @@ def op_run(name, rl, corner, setup, root):
                 entry["vce_max"], entry["worst"] = float(vce.max()), device["name"]
             entry["vce_min"] = min(entry["vce_min"], float(vce.min()))
             entry["vbc_max"] = max(entry["vbc_max"], float(vbc.max()))
+    # Vcc feeds IBT and IBK as well, so these currents include the bias inputs
     current = -table["i(vcc)"]
     result["icc_track"] = float(current[long_phase].mean())
     result["icc_clocked"] = float(current[clocked].mean())
+    result["ibias"] = cmp.IBT + (i1 * cmp.IBK_PER_I1 if "IBK" in ports else 0.0)
     for net in ("QP", "QN", "ip_s", "in_s", "L_m", "L_s", "c1p_m", "tail_m", "bt", "va", "vb", "IBT"):
         if net in voltage:
             result.setdefault("levels", {})[net] = [float(voltage[net][clocked].min()),
                                                     float(voltage[net][clocked].max())]
     swing = np.abs(voltage["QP"] - voltage["QN"])
     result["swing_track"] = float(swing[long_phase].min())
+
+    # The master holds its decision through its long latch phase, which is the
+    # slave's long track phase. At the end of its own track phase it only
+    # amplifies the 10 mV input, so that window is not a settled swing.
+    result["master_swing"] = settled_swing(time_axis, voltage["op_m"], voltage["on_m"],
+                                           2 * TRACK - 0.2e-9, 2 * TRACK)
     # latch VBE at the end of each stage's own long track phase
     result["latch_vbe_track"] = {}
     for stage, end in (("m", TRACK), ("s", 2 * TRACK)):
@@ -247,8 +312,42 @@ def op_run(name, rl, corner, setup, root):
                                                  - voltage["L_" + stage][index])
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     worst = max(entry["vce_max"] for group in result["groups"].values() for entry in group.values())
-    log(f"  {name:>4} RL={rl:g} {corner}: largest VCE {worst:.3f} V, ICC {result['icc_clocked'] * 1e3:.2f} mA")
+    log(f"  {name:>4} RL={rl:g} {corner}: largest VCE {worst:.3f} V, ICC {result['icc_clocked'] * 1e3:.2f} mA "
+        f"with bias inputs")
     return result
+
+
+def settled_swing(time_axis, positive, negative, start, end):
+    """Smallest |POSITIVE - NEGATIVE| over START < t <= END."""
+    window = (time_axis > start) & (time_axis <= end)
+    if not window.any():
+        raise cmp.BenchError(f"no samples between {start:.4g} s and {end:.4g} s")
+    difference = positive[window] - negative[window]
+    if not np.all(np.isfinite(difference)):
+        raise cmp.BenchError(f"values that are not finite between {start:.4g} s and {end:.4g} s")
+    return float(np.abs(difference).min())
+
+
+def misses(result):
+    """Limits that one operating-point result misses, as text; empty when it meets them all."""
+    for key in ("corner", "groups", "icc_track", "icc_clocked", "swing_track", "master_swing"):
+        if key not in result:
+            raise cmp.BenchError(f"operating-point result without {key}")
+    found = []
+    for group, windows in result["groups"].items():
+        for label, entry in windows.items():
+            if not entry["vce_max"] < VCE_LIMIT:
+                found.append(f"{group} VCE {entry['vce_max']:.3f} V in {label} ({entry['worst']})")
+    corner = result["corner"]
+    if corner in ICC_CORNERS:
+        current = max(result["icc_track"], result["icc_clocked"])
+        if not current <= ICC_LIMIT:
+            found.append(f"ICC {current * 1e3:.2f} mA")
+    if corner in SWING_CORNERS:
+        for key, label in (("swing_track", "QP-QN swing"), ("master_swing", "master swing")):
+            if not result[key] >= SWING_LIMIT:
+                found.append(f"{label} {result[key]:.3f} V")
+    return found
 
 
 def command_op(arguments, setup):
@@ -264,7 +363,7 @@ def command_op(arguments, setup):
     (root / "op.json").write_text(json.dumps(results, indent=1))
 
     log("")
-    log(f"{'variant':7} {'corner':7} {'window':7} " + " ".join(f"{group:>10}" for group in GROUPS)
+    log(f"{'variant':7} {'RL':>5} {'corner':7} {'window':7} " + " ".join(f"{group:>10}" for group in GROUPS)
         + "   steer/latch min")
     failed = False
     for result in results:
@@ -276,18 +375,105 @@ def command_op(arguments, setup):
                 if entry and entry["vce_max"] >= 1.6:
                     failed = True
             low = min(result["groups"][group][label]["vce_min"] for group in ("steering", "latch"))
-            log(f"{result['variant']:7} {result['corner']:7} {label:7} " + " ".join(cells) + f"   {low:8.3f}")
+            log(f"{result['variant']:7} {result['rl']:5g} {result['corner']:7} {label:7} " + " ".join(cells)
+                + f"   {low:8.3f}")
     log("every VCE below 1.6 V" if not failed else "a VCE reaches 1.6 V")
 
+    # ICC is the mean from Vcc, which also feeds IBT and IBK; core is ICC less those
     log("")
-    log(f"{'variant':7} {'corner':7} {'ICC mA':>7} {'swing V':>8} {'VBE7 m':>7} {'VBE7 s':>7} "
-        f"{'VBC in':>7} {'QP low':>7} {'QP high':>7} {'IBT V':>6}")
+    log(f"{'variant':7} {'RL':>5} {'corner':7} {'ICC mA':>7} {'core mA':>7} {'swing V':>8} {'mswing V':>8} "
+        f"{'VBE7 m':>7} {'VBE7 s':>7} {'VBC in':>7} {'QP low':>7} {'QP high':>7} {'IBT V':>6}")
     for result in results:
-        log(f"{result['variant']:7} {result['corner']:7} {result['icc_clocked'] * 1e3:7.2f} "
-            f"{result['swing_track']:8.3f} {result['latch_vbe_track']['m']:7.3f} "
+        log(f"{result['variant']:7} {result['rl']:5g} {result['corner']:7} {result['icc_clocked'] * 1e3:7.2f} "
+            f"{(result['icc_clocked'] - result['ibias']) * 1e3:7.2f} "
+            f"{result['swing_track']:8.3f} {result['master_swing']:8.3f} {result['latch_vbe_track']['m']:7.3f} "
             f"{result['latch_vbe_track']['s']:7.3f} {result['groups']['input']['clocked']['vbc_max']:7.3f} "
             f"{result['levels']['QP'][0]:7.3f} {result['levels']['QP'][1]:7.3f} {result['levels']['IBT'][1]:6.3f}")
+
+    log("")
+    for result in results:
+        found = misses(result)
+        failed = failed or bool(found)
+        log(f"{result['variant']:7} {result['rl']:5g} {result['corner']:7} "
+            + ("; ".join(found) if found else "meets every limit"))
     return 1 if failed else 0
+
+
+# Clock-to-output delay
+def crossings(time_axis, values, start):
+    """Times after START at which VALUES crosses zero, each with +1 rising or -1 falling."""
+    if len(time_axis) != len(values) or len(time_axis) < 2:
+        raise cmp.BenchError("crossings need two equal columns of at least two samples")
+    if not (np.all(np.isfinite(time_axis)) and np.all(np.isfinite(values))):
+        raise cmp.BenchError("crossings of values that are not finite")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if time_axis[index] <= start or (before < 0) == (after < 0):
+            continue
+        moment = time_axis[index - 1] + (time_axis[index] - time_axis[index - 1]) * before / (before - after)
+        if moment > start:
+            found.append((float(moment), 1 if after > before else -1))
+    return found
+
+
+def clock_to_output(time_axis, clock, output, start, count):
+    """Delays from COUNT falling clock crossings after START to the next output crossing."""
+    edges = [moment for moment, direction in crossings(time_axis, clock, start) if direction < 0][:count]
+    if len(edges) < count:
+        raise cmp.BenchError(f"{len(edges)} falling clock crossings after {start:.4g} s, {count} needed")
+    delays = []
+    for index, edge in enumerate(edges):
+        limit = edges[index + 1] if index + 1 < len(edges) else time_axis[-1]
+        following = [moment for moment, _ in crossings(time_axis, output, edge) if moment < limit]
+        if not following:
+            raise cmp.BenchError(f"no output crossing between {edge:.4g} s and {limit:.4g} s")
+        delays.append(following[0] - edge)
+    return delays
+
+
+def delay_run(name, rl, corner, setup, root):
+    period = DELAY_PERIOD
+    folder = root / f"delay_{name}_rl{tag(rl)}_{corner}"
+    stop = (DELAY_FIRST + DELAY_COUNT + 1) * period
+    vectors = ["v(CKP)", "v(CKN)", "v(QP)", "v(QN)"]
+    cmp.run(rate_deck(name, rl, corner, period, setup, stop, vectors), folder)
+    table = rate.read_table(folder / "out.txt", vectors)
+    delays = clock_to_output(table["time"], table["v(CKP)"] - table["v(CKN)"],
+                             table["v(QP)"] - table["v(QN)"], DELAY_FIRST * period, DELAY_COUNT)
+    result = {"variant": name, "rl": rl, "corner": corner, "delays": delays, "delay": max(delays)}
+    (folder / "result.json").write_text(json.dumps(result))
+    log(f"  {name:>4} RL={rl:g} {corner}: delay " + " ".join(f"{value * 1e12:.1f}" for value in delays) + " ps")
+    return result
+
+
+def command_delay(arguments, setup):
+    root = study_root("delay", setup)
+    jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
+            for name in arguments.variant]
+    log(f"delay: {len(jobs)} runs at {DELAY_PERIOD * 1e12:g} ps, falling CKP crossing to QP-QN crossing, "
+        f"{DELAY_COUNT} decisions each")
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda job: delay_run(*job, setup, root), jobs))
+    (root / "delay.json").write_text(json.dumps(results, indent=1))
+    log("")
+    failed = False
+    for result in results:
+        miss = delay_miss(result["corner"], result["delays"])
+        failed = failed or bool(miss)
+        log(f"{result['variant']:7} RL={result['rl']:g} {result['corner']:7} {result['delay'] * 1e12:6.1f} ps"
+            + (f"  {miss}" if miss else ""))
+    return 1 if failed else 0
+
+
+def delay_miss(corner, delays):
+    """Text when the longest of DELAYS misses the tt limit, else an empty string."""
+    if not delays or not all(np.isfinite(delays)):
+        raise cmp.BenchError(f"no usable delays: {delays}")
+    longest = max(delays)
+    if corner == "tt" and not longest <= DELAY_LIMIT:
+        return f"delay {longest * 1e12:.1f} ps above {DELAY_LIMIT * 1e12:g} ps"
+    return ""
 
 
 # fT of npn13G2 against collector current
@@ -335,7 +521,9 @@ def command_sizes(arguments, setup):
     for line in cdl.splitlines():
         if line.startswith("X"):
             words = line.split()
-            model = next(index for index, word in enumerate(words) if word in ("npn13G2", "rppd"))
+
+            # the model is the last word before the parameters
+            model = max(index for index, word in enumerate(words) if "=" not in word)
             sizes[words[0][1:]] = " ".join(word for word in words[model + 1:] if not word.startswith(("m=", "b=")))
     log(f"{'device':8} {'group':12} {'stage':5} {'size':18} nets")
     for device in devices:
@@ -346,7 +534,7 @@ def command_sizes(arguments, setup):
 
 def main():
     parser = argparse.ArgumentParser(description="zi comparator schematic study")
-    parser.add_argument("command", choices=("rate", "check", "op", "ft", "sizes"))
+    parser.add_argument("command", choices=("rate", "check", "op", "delay", "ft", "sizes"))
     parser.add_argument("--corner", nargs="+", default=None)
     parser.add_argument("--rl", nargs="+", type=float, default=None)
     parser.add_argument("--variant", nargs="+", default=["0", "50", "100", "ref"])
@@ -355,8 +543,13 @@ def main():
     parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
     parser.add_argument("--wiring", default=None,
-                        help="extracted netlist, or a folder of them by cell, whose capacitance per net "
-                             "replaces the wiring estimate")
+                        help="'budget' for the second drawing's wiring budget, or an extracted netlist, or a "
+                             "folder of them by cell, whose capacitance per net replaces the wiring estimate")
+    parser.add_argument("--runs", default=None, help="folder for the runs, build/study by default")
+    parser.add_argument("--start", choices=sorted(STARTS), default="free",
+                        help="operating point of the master at t = 0 in rate and check runs")
+    parser.add_argument("--input", type=float, default=None,
+                        help="differential input of the rate and check runs in volts, for margin runs only")
     parser.add_argument("--extracted", default=None,
                         help="extracted netlist, or a folder of them by cell, simulated in place of the intent")
     arguments = parser.parse_args()
@@ -367,14 +560,29 @@ def main():
     knobs = dict(item.split("=", 1) for item in arguments.knob)
     if arguments.wiring and arguments.extracted:
         parser.error("--wiring and --extracted exclude each other")
-    setup = {"knobs": knobs, "wiring": arguments.wiring, "extracted": arguments.extracted}
-    if arguments.wiring:
+    setup = {"knobs": knobs, "wiring": arguments.wiring, "extracted": arguments.extracted,
+             "runs": arguments.runs}
+    if arguments.wiring == "budget":
+        log("wiring: budget of the second drawing, op and on of each stage coupled by 1 fF")
+    elif arguments.wiring:
         log(f"wiring: capacitance per net from {arguments.wiring}, coupling capacitors lumped to VSS")
+    else:
+        log("wiring: floorplan estimate")
+    setup["start"] = arguments.start
+    if arguments.start != "free":
+        log(f"start: master {arguments.start} at t = 0")
+    if arguments.input is not None:
+        if not 0 < arguments.input <= 0.1:
+            parser.error("--input must lie above 0 and at most 0.1 V")
+        setup["input"] = arguments.input
+        log(f"input: {arguments.input * 1e3:g} mV instead of {rate.INPUT * 1e3:g} mV, a margin run")
+    if knobs:
+        log("knobs: " + " ".join(f"-{key} {value}" for key, value in sorted(knobs.items())))
     if arguments.extracted:
         log(f"netlist: extracted, from {arguments.extracted}")
     started = time.time()
-    status = {"rate": command_rate, "check": command_check, "op": command_op, "ft": command_ft,
-              "sizes": command_sizes}[
+    status = {"rate": command_rate, "check": command_check, "op": command_op, "delay": command_delay,
+              "ft": command_ft, "sizes": command_sizes}[
         arguments.command](arguments, setup)
     log(f"{arguments.command}: done in {time.time() - started:.0f} s")
     return status

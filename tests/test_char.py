@@ -22,6 +22,7 @@ PERIOD = char_deck.PERIOD
 
 # Stand-in comparators. V(IBK) is 0, 0.5 and 1 V in the instances i0, i50 and i100
 # (IBK into 100 kOhm), and 0 V without an IBK pin, so a figure can differ by instance.
+# op_m and on_m exist only for the decks' balanced start.
 # A lossless line delays 30 times the input by DELAY, so the decision read at
 # (n + 1.5) periods is the input of period n where the delay fits the period.
 DECIDING = """
@@ -36,6 +37,8 @@ Bqp QP VSS V = V(VCC) - 0.82 + 0.15 * tanh(V(late) / 0.3)
 Bqn QN VSS V = V(VCC) - 0.82 - 0.15 * tanh(V(late) / 0.3)
 Rload VCC VSS {load}
 Rt IBT VSS 10k
+Rmp op_m VSS 1meg
+Rmn on_m VSS 1meg
 {extra}
 .ends
 """
@@ -185,6 +188,53 @@ def test_swing_takes_smaller_output(tmp_path, order):
     assert 0.245 < figures["swing"] < 0.25
 
 
+# Master swing
+def master_stand_in(high, low, slope=0.0):
+    """op_m - on_m reaches 2 HIGH after a + decision and -2 LOW after a - one, plus SLOPE per volt of IBK."""
+    cells = stand_in(gain=300.0)
+    amplitude = f"(({high} + {low}) / 2 + ({high} - {low}) / 2 * sgn(V(late)) + {slope} * V(kbias))"
+    return (cells.replace("Rmp op_m VSS 1meg", f"Bmp op_m VSS V = V(VCC) - 0.2 + {amplitude} * tanh(V(late) / 0.3)")
+                 .replace("Rmn on_m VSS 1meg", f"Bmn on_m VSS V = V(VCC) - 0.2 - {amplitude} * tanh(V(late) / 0.3)"))
+
+
+def swing_run(tmp_path, cells):
+    figures, log = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    print(figures)
+    return figures, log
+
+
+@pytest.mark.parametrize("half,below", [(0.1245, True), (0.1255, False)])
+def test_master_swing_just_past_limit(tmp_path, half, below):
+    print(f"master swing of a stand-in at {2 * half:.3f} V against the 0.25 V limit")
+    figures, _ = swing_run(tmp_path, master_stand_in(half, half))
+    assert figures["master_swing"] == pytest.approx(2 * half, abs=1e-3)
+    assert (figures["master_swing"] < 0.25) == below
+
+
+@pytest.mark.parametrize("high,low", [(0.13, 0.124), (0.124, 0.13)])
+def test_master_swing_takes_smaller_sign(tmp_path, high, low):
+    print(f"master swing of a stand-in holding {2 * high:.3f} V after + and {2 * low:.3f} V after -")
+    figures, _ = swing_run(tmp_path, master_stand_in(high, low))
+    assert figures["master_swing"] == pytest.approx(2 * min(high, low), abs=1e-3)
+
+
+@pytest.mark.parametrize("slope,least", [(0.02, "i0"), (-0.02, "i100")])
+def test_master_swing_takes_least_instance(tmp_path, slope, least):
+    print(f"master swing of stand-ins whose amplitude changes by {slope} V per volt of IBK")
+    figures, _ = swing_run(tmp_path, master_stand_in(0.15, 0.15, slope))
+    swings = {name: figures[f"master_swing_{name}"] for name in ("i0", "i50", "i100")}
+    assert min(swings, key=swings.get) == least
+    assert figures["master_swing"] == pytest.approx(0.3 + 2 * min(0.0, slope), abs=2e-3)
+
+
+def test_master_swing_without_master_nets_fails(tmp_path):
+    print("master swing of a stand-in that has no op_m")
+    cells = stand_in(gain=300.0).replace("Rmp op_m VSS 1meg\n", "")
+    deck = char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    with pytest.raises(cmp.BenchError):
+        simulate(deck, tmp_path / "run", cells)
+
+
 # Current and delay
 def clocked(cell="zi_cmp_ms"):
     return char_deck.clocked_deck(cell, char_deck.ports_of(cell))
@@ -216,7 +266,7 @@ def delay_stand_in(rise, fall):
     ports = char_deck.ports_of("zi_cmp_ms")
     return (f".subckt zi_cmp_ms {' '.join(ports)}\nVout out VSS PWL({wave})\n"
             "Bqp QP VSS V = V(VCC) - 0.82 + V(out) / 2\nBqn QN VSS V = V(VCC) - 0.82 - V(out) / 2\n"
-            "Rt IBT VSS 10k\nRk IBK VSS 100k\n.ends\n")
+            "Rt IBT VSS 10k\nRk IBK VSS 100k\nRmp op_m VSS 1meg\nRmn on_m VSS 1meg\n.ends\n")
 
 
 @pytest.mark.parametrize("rise,fall", [(12e-12, 15.1e-12), (15.1e-12, 12e-12)])

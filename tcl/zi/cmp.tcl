@@ -238,7 +238,7 @@ proc zi::cmp_intent {args} {
     set values [zi::parse_args zi::cmp_intent {
         -ibias   {2.0m positive}
         -ikeep   {100u nonneg}
-        -rl      {140 positive}
+        -rl      {210 positive}
         -rls     {195 positive}
         -nin     {1 int}
         -ntail   {4 int}
