@@ -8,8 +8,8 @@ XQ5M op_m CKP c1n_m VSS npn13G2 Nx=1
 XQ6M L_m CKN c1n_m VSS npn13G2 Nx=1
 XQ7M on_m op_m L_m VSS npn13G2 Nx=1
 XQ8M op_m on_m L_m VSS npn13G2 Nx=1
-XRL1M VCC op_m VSS rppd w=2.5u l=1.08u m=1 b=0
-XRL2M VCC on_m VSS rppd w=2.5u l=1.08u m=1 b=0
+XRL1M VCC op_m VSS rppd w=2u l=1.35u m=1 b=0
+XRL2M VCC on_m VSS rppd w=2u l=1.35u m=1 b=0
 XQTM tail_m bt te_m VSS npn13G2 Nx=4
 XRTPM te_m VSS VSS rppd w=1u l=0.73u m=1 b=0
 XRTNM te_m VSS VSS rppd w=1u l=0.73u m=1 b=0
