@@ -52,7 +52,7 @@ SIGNED = {"zi_cmp_ms": "i100", "zi_cmp_ref": "ref"}
 SHARED = ("INP", "INN", "CKP", "CKN", "VCC", "VDD", "VSS")
 
 # Master output level below VCC at which both outputs start
-BALANCED = 0.2
+BALANCED = 0.17
 
 
 class DeckError(RuntimeError):

@@ -40,8 +40,10 @@ RATE_PERIODS = {
 }
 
 # Shortest passing period of zi_cmp_ms at I1 = 100 uA on the extracted netlist, from
-# python3 bench/study.py rate --rl 350 --extracted build/extracted
-RATE_TEST = {"tt": 78e-12, "ss": 104e-12}
+# python3 bench/study.py rate --rl 210 --extracted build/extracted --start balanced.
+# The same search at I1 = 0 ends at the same periods, so no window where I1 is
+# needed exists to run this test in.
+RATE_TEST = {"tt": 34e-12, "ss": 48e-12}
 
 VARIANTS = {"0": ("zi_cmp_ms", 0.0), "50": ("zi_cmp_ms", 5e-6), "100": ("zi_cmp_ms", 10e-6),
             "ref": ("zi_cmp_ref", None)}

@@ -181,7 +181,16 @@ def device_sizes(text):
             del params["m"]
         if params.get("b") == 0:
             del params["b"]
-        sizes[(plain[-1].lower(), tuple(sorted(params.items())))] += 1
+        model = plain[-1].lower()
+
+        # MOS fingers come out of extraction as devices of their own, with areas
+        # and perimeters that the CDL leaves out, so MOS count by total width
+        if model.startswith(("sg13_lv_", "sg13_hv_")):
+            sizes[(model, (("l", params.get("l")),))] += round(params.get("w", 0.0), 12)
+            continue
+        sizes[(model, tuple(sorted(params.items())))] += 1
+    for key, value in sizes.items():
+        sizes[key] = round(value, 12)
     return sizes
 
 

@@ -19,24 +19,32 @@ proc zi::char::input_pins {ports} {
     return [lmap port $ports { expr {$port in {INP INN CKP CKN} ? $port : [continue]} }]
 }
 
-# Deck lines shared by every measurement
-proc zi::char::deck_head {title corner netlist} {
-    return [join [list "* $title" [models $corner] ".include $netlist" \
-        "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
-        "Ibt VCC IBT [set zi::char::ibt]" "Ibk VCC IBK [set zi::char::ibk]"] \n]
+# Deck lines shared by every measurement; IBK is fed only where the cell has
+# the pin, since a current into a node of nothing else leaves no operating point
+proc zi::char::deck_head {title corner netlist ports} {
+    set lines [list "* $title" [models $corner] ".include $netlist" \
+        "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0" "Ibt VCC IBT [set zi::char::ibt]"]
+    if {"IBK" in $ports} {
+        lappend lines "Ibk VCC IBK [set zi::char::ibk]"
+    }
+    return [join $lines \n]
 }
 
-# Instance line; every port is driven by the net of its own name
+# Instance line; every port is driven by the net of its own name. The slave
+# latches at t = 0 in the arc deck, so its outputs start equal: without that
+# the operating point of zi_cmp_ms did not converge at ss.
 proc zi::char::instance {cell ports} {
-    return "xdut [join $ports] $cell"
+    return "xdut [join $ports] $cell\n.ic v(xdut.op_s)=[level 0.17] v(xdut.on_s)=[level 0.17]"
 }
 
 proc zi::char::level {offset} {
     return [format "{vcc-%g}" $offset]
 }
 
-# Charge that a pin takes over its swing, ramped up and down, with its
-# partner of the differential pair held at PARTNER (low or high)
+# Charge that a pin takes over its swing, ramped up and down. The clock pair
+# is driven as it is in use, CKN ramping against CKP, so that the coupling
+# between them counts twice. INN is the reference of INP, so it is held at
+# PARTNER (low or high) while INP moves, and the other way round.
 proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
     variable clock_high
     variable clock_low
@@ -47,11 +55,19 @@ proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
     set levels [dict create INP [list $input_low $input_high] INN [list $input_low $input_high] \
                     CKP [list $clock_low $clock_high] CKN [list $clock_low $clock_high]]
     set pairs [dict create INP INN INN INP CKP CKN CKN CKP]
-    set lines [list [deck_head "$cell $pin capacitance at $corner, partner $partner" $corner $netlist]]
+    set other_pin [dict get $pairs $pin]
+    set clock [expr {$pin in {CKP CKN}}]
+    set title [expr {$clock ? "$other_pin against it" : "partner $partner"}]
+    set lines [list [deck_head "$cell $pin capacitance at $corner, $title" $corner $netlist $ports]]
+    set ramp "0 %s 1n %s 1.02n %s 2n %s 2.02n %s 3n %s"
     foreach other {INP INN CKP CKN} {
         if {$other eq $pin || $other ni $ports} { continue }
         lassign [dict get $levels $other] low high
-        if {$other eq [dict get $pairs $pin]} {
+        if {$other eq $other_pin && $clock} {
+            lappend lines "V$other $other 0 PWL([format $ramp {*}[lmap value [list $high $high $low $low $high $high] { level $value }]])"
+            continue
+        }
+        if {$other eq $other_pin} {
             set held [expr {$partner eq "high" ? $high : $low}]
         } else {
             set held [expr {$other in {INN CKN} ? $high : $low}]
@@ -59,7 +75,7 @@ proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
         lappend lines "V$other $other 0 [level $held]"
     }
     lassign [dict get $levels $pin] low high
-    lappend lines "V$pin $pin 0 PWL(0 [level $low] 1n [level $low] 1.02n [level $high] 2n [level $high] 2.02n [level $low] 3n [level $low])"
+    lappend lines "V$pin $pin 0 PWL([format $ramp {*}[lmap value [list $low $low $high $high $low $low] { level $value }]])"
     lappend lines "Vmeter $pin ${pin}_dut 0"
     set dut_ports [lmap port $ports { expr {$port eq $pin ? "${pin}_dut" : $port} }]
     lappend lines "xdut [join $dut_ports] $cell"
@@ -82,7 +98,7 @@ proc zi::char::arc_deck {cell corner netlist ports transition load} {
     variable period
     set ramp [expr {$transition * 1e-9 / 0.6}]
     set half [expr {$period / 2.0}]
-    set lines [list [deck_head "$cell CKP to Q at $corner, $transition ns, $load pF" $corner $netlist]]
+    set lines [list [deck_head "$cell CKP to Q at $corner, $transition ns, $load pF" $corner $netlist $ports]]
     set width [expr {$half - $ramp}]
     lappend lines [format "Vckp CKP 0 PULSE(%s %s %.6g %.6g %.6g %.6g %.6g)" \
         [level $clock_high] [level $clock_low] $half $ramp $ramp $width $period]

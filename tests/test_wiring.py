@@ -111,3 +111,15 @@ def test_sizes_match_across_cdl_and_extraction(tmp_path):
     longer = "XQ7 c b e VSS npn13g2 nx=1\nX0 a b VSS rppd l=1.1u w=1u\n"
     assert wiring.device_sizes(cdl) == wiring.device_sizes(same)
     assert wiring.device_sizes(cdl) != wiring.device_sizes(longer)
+
+
+def test_sizes_count_mos_by_total_width(tmp_path):
+    print("holding extracted MOS fingers to the CDL's total width")
+    cdl = "XMP1 t g VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 m=1\n"
+    fingers = "".join(f"X{index} t g VDD VDD sg13_lv_pmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.26u\n"
+                      for index in range(4))
+    narrower = "".join(f"X{index} t g VDD VDD sg13_lv_pmos w=2u l=0.26u\n" for index in range(3))
+    longer = "".join(f"X{index} t g VDD VDD sg13_lv_pmos w=2u l=0.3u\n" for index in range(4))
+    assert wiring.device_sizes(cdl) == wiring.device_sizes(fingers)
+    assert wiring.device_sizes(cdl) != wiring.device_sizes(narrower)
+    assert wiring.device_sizes(cdl) != wiring.device_sizes(longer)

@@ -772,6 +772,10 @@ proc zi::cmp_core_draw {devices} {
     hwire m3 $bt_mid -1.0 [trunk_x bt]
     stack m3 m4 [trunk_x bt] $bt_mid
 
+    # join the master's ring mesh to the slave's outside the axis, since the
+    # keep-alive cascode between them is absent in zi_cmp_ref
+    mpaint m1 [rect -11.7 [expr {$y5 + 0.3}] -11.3 [expr {$y4 + 0.2}]]
+
     # master sink cascode on vb, and the slave input from the shift resistor
     ring_place $devices QFCNM -8.575 $y6 0
     ring_place $devices QFCPM 8.575 $y6 h
