@@ -10,53 +10,61 @@ reference for the keep-alive study. Both cells come from the Tcl procedure
 
     lappend auto_path tcl
     package require zi
-    set intent [zi::cmp_intent -ibias 1.0m -ikeep 100u -rl 350]
+    set intent [zi::cmp_intent -ibias 2.0m -ikeep 100u]
     puts [zi::cdl_text $intent]
 
 An ``-ikeep`` of 0 gives zi_cmp_ref. The schematic that the study benches
-simulate is the CDL text of that intent. The cross-check runs and the sign-off
-decks simulate the netlist that ``signoff extract`` writes from the layout.
+simulate is the CDL text of that intent. The sign-off decks simulate the
+netlist that ``signoff extract`` writes from the layout.
+
+This is the second drawing of the comparator. The first one decided at
+13.2 GHz at tt and 9.6 GHz at ss, because its row placer spread each stage
+over several rows and loaded the master outputs with 10.6 fF and 13.3 fF of
+wiring and 4.4 fF between them. The second drawing places each latch stage
+mirror-symmetric about one axis and doubles the tail current.
 
 Circuit
 -------
 
 Each latch stage has an input pair (Q1, Q2) that is always on, with its
-emitters on a degenerated tail source of 1 mA. The steering devices stack on
-the input pair. While the stage tracks, Q3 and Q5 pass the input pair's
-collector currents to the loads RL. While it latches, Q4 and Q6 pass the same
-currents into the emitters (node L) of the cross-coupled pair Q7 and Q8. The
-master tracks while CKP is high and the slave tracks while CKN is high, so a
-decision is taken at the falling edge of CKP and held at QP and QN until the
-next falling edge.
+emitters on a degenerated tail source. The steering devices stack on the
+input pair. While the stage tracks, Q3 and Q5 pass the input pair's collector
+currents to the loads RL. While it latches, Q4 and Q6 pass the same currents
+into the emitters (node L) of the cross-coupled pair Q7 and Q8. The master
+tracks while CKP is high and the slave tracks while CKN is high, so a decision
+is taken at the falling edge of CKP and held at QP and QN until the next
+falling edge.
 
 In zi_cmp_ms a keep-alive source of I1 = 100 uA per stage flows into node L,
 so Q7 and Q8 stay partly on while the stage tracks. The source is a
 degenerated npn mirrored 10 to 1 from the IBK diode, with two cascode devices
 above it. The cascodes are needed because node L sits near VCC − 0.9 V and
-because at I1 = 0 the lower device carries no current. The cascode emitters
-then float up towards their bases, and the bases are low enough that no device
-of the stack reaches 1.6 V.
+because at I1 = 0 the lower device carries no current.
 
-The master outputs drive the slave through emitter followers. Each follower
-has a series rppd of 333 Ω in its emitter that drops 0.3 V at 0.9 mA, so the
-slave input pair sits about 0.3 V lower than a bare follower would put it. The
-slave outputs drive QP and QN through a second pair of followers at 0.5 mA.
-Every follower sink is a degenerated npn with a cascode above it.
+Both tails are set for 2 mA. The master load is 210 Ω and the slave load
+195 Ω. The master outputs drive the slave through emitter followers at
+0.5 mA, each with a 600 Ω rppd in its emitter that shifts the slave's input
+down by 0.3 V. The slave outputs drive QP and QN through a second pair of
+followers at 0.3 mA. Every follower sink is a degenerated npn with a cascode
+above it. The tail degeneration is drawn as two equal resistors in parallel,
+one on each side of the axis.
 
 IBT (100 uA) enters the top of a resistor string that ends in the tail bias
 diode QB. The diode's base line (bt) feeds every tail and sink, and the string
-taps give the cascode lines va (bt + 0.35 V), vb (bt + 0.85 V) and the IBT pin
-itself (bt + 1.2 V). Each mirror output has its emitter resistor set for a
-0.3 V drop, less the VBE step from the ratio of current densities. IBK (10 uA)
-enters its own degenerated diode, QBK.
+taps give the cascode lines va and vb. Each mirror output has its emitter
+resistor set for a 0.3 V drop less the VBE step from the ratio of current
+densities. Note that the outputs run below their setting, because the base
+currents of the tails and sinks load bt and because the tail devices' own
+series resistance raises their VBE. On the extracted netlist each tail
+carries 1.69 mA at tt (0.218 V across its 129 Ω), and about 1.5 mA at ss.
+The swing rows below are measured with these currents. IBK (10 uA) enters its
+own degenerated diode, QBK.
 
 Pins
 ----
 
-The levels are those of the schematic study at tt (VCC = 3.3 V, 25 °C). The
-clock levels are 0.1 V closer to VCC than the first estimate, because with the
-estimate the steering emitters dipped during each clock crossing and Q3 and
-Q5 reached 1.57 V VCE at tt.
+The levels are those of the operating-point bench at the drawn point, with
+the wiring budget, at tt (VCC = 3.3 V, 25 °C) and ss (3.135 V, 125 °C).
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +84,7 @@ Q5 reached 1.57 V VCE at tt.
      - master tracks while CKP is high
    * - QP, QN
      - output
-     - high about VCC − 0.82 V, 0.28 V to 0.36 V lower when low
+     - high 2.46 V at tt and 2.38 V at ss, 0.33 V to 0.40 V lower when low
      - decision after the falling edge of CKP, held for one period
    * - Q
      - output
@@ -85,15 +93,15 @@ Q5 reached 1.57 V VCE at tt.
        Q rate given under CMOS output
    * - IBT
      - input
-     - 100 uA, pin at 2.10 V to 2.31 V
+     - 100 uA, pin at 2.13 V to 2.33 V
      - tail, sink and cascode bias
    * - IBK
      - input
-     - 10 uA for I1 = 100 uA, pin at 0.79 V to 1.01 V
+     - 10 uA for I1 = 100 uA
      - keep-alive bias, zi_cmp_ms only
    * - VCC
      - power
-     - 3.3 V ± 5 %
+     - 3.3 V ± 5 %, on Metal5
      - core supply
    * - VDD
      - power
@@ -104,352 +112,414 @@ Q5 reached 1.57 V VCE at tt.
      - 0 V
      - ground and substrate
 
-The bias cell must hold IBT at its value with the pin up to 2.31 V. At ss the
-pin sits 0.96 V below VCC.
+The bias cell must hold IBT at its value with the pin between 2.13 V (hv_hot)
+and 2.33 V (hv_cold).
 
 Sizes
 -----
 
 Every npn13G2 has its fixed emitter length, so Nx is the only size. The
-input pair has Nx = 1. The fT sweep below shows that fT of npn13G2 rises up to
-about 2 mA per unit of Nx at VCE = 0.6 V, so at I_bias/2 = 0.5 mA the smallest
-device gives the highest fT (244 GHz at 0.55 mA against 173 GHz for Nx = 2
-at 0.51 mA). RL is
-350 Ω, the smallest load that keeps the single-ended swing above 0.25 V at ss,
-and it is also the fastest of the loads studied.
+switching devices have Nx = 1, which gives the highest fT near 1 mA (see fT of
+npn13G2 below). An rppd whose length would fall below the generator's least
+length at w = 1 um is widened in 0.5 um steps, and the loads are kept at least
+1 um long so that their contact heads do not set their value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 14 38
+   :widths: 30 18 18 34
 
    * - Devices (per stage)
      - Group
      - Size
      - Note
-   * - Q1, Q2
-     - input
-     - Nx = 1
-     - peak fT at 0.5 mA
-   * - Q3 to Q6
-     - steering
-     - Nx = 1
-     -
-   * - Q7, Q8
-     - latch
+   * - Q1, Q2, Q3 to Q8
+     - input, steering, latch
      - Nx = 1
      -
    * - RL1, RL2
      - load
-     - w 1 um, l 1.08 um
-     - 350 Ω
-   * - QT, RT
+     - w 2 um, l 1.35 um (master); w 2 um, l 1.23 um (slave)
+     - 210 Ω and 195 Ω
+   * - QT, RTP, RTN
      - tail, degeneration
-     - Nx = 4, w 1 um l 0.8 um
-     - 1 mA
+     - Nx = 4, 2 × w 1 um l 0.73 um
+     - set for 2 mA
    * - QK1, QK2, QK3, RK
      - keepalive, degeneration
      - Nx = 2, 1, 1, w 0.5 um l 2.81 um
      - 100 uA, zi_cmp_ms only
    * - QFP, QFN, RSHP, RSHN
      - follower, shift (master)
-     - Nx = 1, w 1 um l 1.02 um
-     - 0.9 mA, 0.3 V shift
+     - Nx = 1, w 1 um l 2.05 um
+     - 0.5 mA, 0.3 V shift
    * - QFCP, QFSP, RFSP (and N)
      - sink (master)
-     - Nx = 1, 2, w 1 um l 0.85 um
+     - Nx = 1, 1, w 1 um l 1.73 um
      - cascode on vb
    * - QFP, QFN (slave)
      - follower
      - Nx = 1
-     - drive QP and QN
+     - 0.3 mA, drive QP and QN
    * - QFCP, QFSP, RFSP (and N)
      - sink (slave)
-     - Nx = 1, 1, w 1 um l 1.73 um
-     - 0.5 mA, cascode on IBT
-   * - QB, RB_1 to RB_2
-     - bias, degeneration
-     - Nx = 1, 2 × w 0.5 um l 2.65 um
-     - tail bias diode
-   * - RBA_1 to RBA_2, RBB_1 to RBB_3, RBC_1 to RBC_2
-     - bias
-     - w 0.5 um, 2 × l 3.13 um, 3 × l 2.97 um, 2 × l 3.13 um
-     - cascode lines
-   * - QBK, RBK_1 to RBK_9
-     - bias, degeneration
-     - Nx = 1, 9 × w 0.5 um l 4.05 um
-     - IBK diode, zi_cmp_ms only
-
-An rppd longer than 4.5 um does not fit between the VSS rails of an npn13G2
-row, so ``zi::cmp_intent`` splits it into the fewest series segments of equal
-length that do. Segment n of resistor RB is named RB_n, and the net between
-segments n and n + 1 is rb_n. The schematic therefore lists every segment that
-the layout draws.
+     - Nx = 1, 1, w 1 um l 3.23 um
+     - cascode on IBT
 
 You can print the full device list with its nets by::
 
-    python3 bench/study.py sizes --rl 350
+    python3 bench/study.py sizes --rl 210
+
+Schematic study
+---------------
+
+The resized point was chosen on the schematic before the layout was drawn
+again. Each entry below is the shortest passing period of a bisection over a
+fixed list of 63 periods (20 ps to 144 ps in 2 ps steps), so each search takes
+exactly 6 runs. The input is 10 mV differential and changes sign at every
+rising edge of CKP. Decision n is the sign of V(QP) − V(QN) at (n + 1.5)
+periods, and it must match the input sampled at the falling edge of CKP in
+period n with at least 100 mV. A run passes when decisions 2 to 65 are all
+correct. The runs at 210 Ω hold the master outputs equal for the operating
+point at t = 0 (``--start balanced``, see Held decision below). The runs at
+140 Ω left the operating point free, and ngspice found the balanced state in
+each of them.
+
+The wiring enters the schematic in one of three ways. The floorplan estimate
+(the default) adds 5 fF to each latch output, 3 fF to L and c1, and 8 fF to
+the follower emitters and slave inputs. The wiring budget
+(``--wiring budget``) adds 5 fF to op_m and on_m, 4 fF to L, 3 fF to every
+other fast net, and 1 fF between op and on of each stage as a capacitor
+between the two nets. ``--wiring FILE`` adds each net's summed capacitance
+from an extracted netlist to VSS.
+
+An exploration of the schematic suggested a start: both tails at 2 mA, RL 140 Ω
+in the master and 195 Ω in the slave, and a 50 fF bypass across each master
+shift resistor. At 140 Ω the master swing at ss is 0.207 V, below its
+0.25 V limit, so the master load was raised. The master swing at ss
+(I1 = 100 uA, budget wiring) is 0.242 V at 160 Ω, 0.274 V at 180 Ω, 0.306 V at
+200 Ω and 0.322 V at 210 Ω.
+
+Made by ``python3 bench/study.py rate --rl RL --variant 0 50 100 ref
+--corner tt ss`` with the options in the table (``--wiring budget``,
+``--knob bypass=50f``), in ps for I1 = 0, 50 and 100 uA and zi_cmp_ref:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 29 29
+
+   * - RL
+     - Wiring
+     - Bypass
+     - tt
+     - ss
+   * - 140 Ω
+     - estimate
+     - 50 fF
+     - 28, 28, 28, 28
+     - 46, 44, 42, 46
+   * - 140 Ω
+     - budget
+     - 50 fF
+     - 28, 28, 28, 28
+     - 46, 44, 42, 44
+   * - 140 Ω
+     - budget
+     - none
+     - 34, 32, 32, 32
+     - 50, 50, 48, 50
+   * - 210 Ω
+     - budget
+     - 50 fF
+     - 30, 30, 30, 30
+     - 44, 44, 44, 42
+   * - 210 Ω
+     - estimate
+     - none
+     - 36, 36, 36, 36
+     - 52, 50, 50, 50
+   * - 210 Ω
+     - budget
+     - none
+     - 34, 34, 34, 34
+     - 50, 50, 50, 48
+
+The limits are 40 ps at tt and 55.5 ps at ss. The bypass saves 4 to 6 ps. It
+is not drawn in this release, because the cell meets both limits on its
+extracted netlist without it (34 ps and 48 ps, below), and each bypass would
+be a 31 um² cap_cmim whose Metal5 plate displaces the VCC straps. Other knobs
+moved the rate by at most 2 ps at RL 190 Ω: follower currents of 0.6 mA and
+0.25 mA, a slave load of 175 Ω or 215 Ω, a tail of Nx = 2 or 6 and an output
+shift current of 200 uA.
+
+Layout
+------
+
+.. image:: zi_cmp_ms.png
+   :width: 40%
+
+The picture is made by ``klayout -zz -rd gds=build/gds/zi_cmp_ms.gds -rd
+out=doc/zi_cmp_ms.png -rd size=600,2400 -r klayout/picture.py``. The cell is
+36.95 by 151.2 um (5,587 um²), and zi_cmp_ref is 36.62 by 136.08 um
+(4,983 um²). The first drawing was 7,584 um² and 6,192 um². The plan's goal
+of 2,500 um² is not reached: the npn13G2 PCell with its guard ring takes
+5.8 by 6.21 um even where rings are shared, and the 44 HBTs alone cover about
+1,600 um².
+
+The upper part is the core, drawn by ``zi::cmp_core_draw`` about one
+vertical axis. Each device of the left half has its partner at the mirror
+position on the right, and every wire of the left half is painted again as
+its mirror image. The rings of neighbouring npn13G2 overlap, so that their
+Activ strips are shared, and Metal1 on every ring with substrate contacts on
+the horizontal strips forms the VSS mesh of the core.
+
+Each latch stage takes two columns next to the axis, one for each half. From
+the top, the rows hold the tail device (on the axis), the input pair, the
+latch steering pair, the track steering pair, the latch pair and the
+keep-alive cascode QK3 (on the axis). The master is above the slave, so the
+master's outputs at the bottom of its column face the slave's inputs at the
+top of its own. The loads and followers of each stage sit in the outer
+columns beside its outputs. The master's shift resistor and sink cascode sit
+between the two stages, next to the slave's input.
+
+The nets of one stage run as follows:
+
+- The track steering and latch collectors (op and on) meet over the ring
+  between their rows, and a Metal3 track takes them to the load and the
+  follower in the outer column.
+- The steering emitters (c1p, c1n) and the input collector are joined by a
+  Metal4 column over the middle of each half column.
+- CKP and CKN reach the steering bases on Metal3 tracks that cross the whole
+  stage, and Metal4 trunks at both edges join the master's and the slave's
+  tracks. No clock line crosses an op or on wire.
+- Node L is a Metal4 riser on the axis from the keep-alive collector to the
+  latch steering collectors, with Metal3 stubs to the latch emitters.
+- The cross-coupling is the one part that is not a mirror image. The right
+  output drops at x = +4.3 um and crosses to the left latch base on Metal3,
+  and the left output drops at x = −4.3 um and crosses 0.5 um lower.
+
+The bias and output parts (bias string, keep-alive mirrors, output stage
+and CMOS inverters) are placed in rows by the generic row placer, drawn into
+the same cell below the core. Their tracks reach the core's edge trunks for
+bt, IBT, vb and the keep-alive cascode emitters. The output stage's shift
+resistor (ROSP, ROSN) is drawn as a string of segments beside the slave
+followers, so that only the slow shifted node travels to the rows below.
+
+Wiring budget
+~~~~~~~~~~~~~
+
+The summed wiring of each fast net, the sum of every capacitor that touches
+it in the extracted netlist with coupling counted in full on both nets, made
+by ``python3 bench/wiring.py budget build/extracted/zi_cmp_ms.spice``
+(femtofarad):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Net
+     - P
+     - N
+     - Budget
+     - Mismatch
+     - Status
+   * - op_m, on_m
+     - 4.53
+     - 4.60
+     - 5
+     - 1.6 %
+     - met
+   * - op_s, on_s
+     - 4.57
+     - 4.50
+     - 3
+     - 1.4 %
+     - missed
+   * - c1p_m, c1n_m
+     - 2.69
+     - 2.69
+     - 3
+     - 0.0 %
+     - met
+   * - c1p_s, c1n_s
+     - 2.66
+     - 2.66
+     - 3
+     - 0.0 %
+     - met
+   * - INP, INN
+     - 1.32
+     - 1.32
+     -
+     - 0.0 %
+     - met
+   * - ip_s, in_s
+     - 2.69
+     - 2.70
+     - 3
+     - 0.0 %
+     - met
+   * - fp_m, fn_m
+     - 1.86
+     - 1.86
+     - 3
+     - 0.0 %
+     - met
+   * - QP, QN
+     - 2.78
+     - 2.73
+     - 3
+     - 1.6 %
+     - met
+   * - L_m
+     - 4.85
+     -
+     - 4
+     -
+     - missed
+   * - L_s
+     - 4.84
+     -
+     - 4
+     -
+     - missed
+   * - tail_m
+     - 3.51
+     -
+     - 3
+     -
+     - missed
+   * - tail_s
+     - 3.59
+     -
+     - 3
+     -
+     - missed
+   * - op_m to on_m
+     - 0.92
+     -
+     - 1
+     -
+     - met
+   * - op_s to on_s
+     - 0.92
+     -
+     - 1
+     -
+     - met
+
+Every matched pair is within 1.6 %, and the clock lines couple equally into
+both nets of every pair. The first drawing had 10.6 fF and 13.3 fF on op_m and
+on_m with 4.3 fF between them. The slave outputs carry the same wiring as the
+master's, against a tighter budget. Node L misses by about 0.85 fF, mostly
+in the pads and vias of the five devices on it, and the tail by about
+0.5 fF, of which the Nx = 4 tail device's collector pad is a large part. The
+misses are listed in ``signoff/pending``, and the rate limits are met with
+this wiring. zi_cmp_ref has the same figures within 0.03 fF, and its L_s
+meets its budget at 4.00 fF.
+
+Sign-off holds the budget with four rows per cell, from
+``python3 bench/wiring.py figures --cell CELL``: the largest ratio of a net's
+wiring to its budget, the larger op to on coupling, the largest pair
+mismatch and the largest clock mismatch.
 
 Keep-alive study
 ----------------
 
-The study and the operating points below ran on the comparator before the
-CMOS output stage was added. That stage loads QP and QN through 4.5 kΩ, and
-the sign-off rows further down ran on the cells with it.
-
-The study asks whether I1 raises the maximum clock rate. Each entry below is
-the shortest passing period of a bisection over a fixed list of 63 periods
-(20 ps to 144 ps in 2 ps steps), so each search takes exactly 6 runs. The
-input is 10 mV differential and changes sign at every rising edge of CKP. The
-clock edges take a quarter period each. Decision n is the sign of
-V(QP) − V(QN) at (n + 1.5) periods, half a period after the slave has latched
-it, and it must match the input sampled at the falling edge of CKP in period
-n with at least 100 mV. A run passes when decisions 2 to 65 (64 decisions)
-are all correct. The search assumes that a run passing at one period also
-passes at every longer one. QP and QN each drive 8 fF outside the cell.
-
-Wiring
-~~~~~~
-
-The schematic runs take their wiring from the extracted layout. For every
-net of the schematic, the capacitance of every capacitor in the extracted
-netlist that touches the net is summed and added as one capacitor from the
-net to VSS. Coupling capacitors are therefore lumped to ground, and each one
-counts in full on both of its nets. Net names are matched without regard to
-case, because the extraction writes the schematic names in lower case. Nets
-that the layout does not name, such as the nets between resistor segments,
-get no wiring. You select this with ``--wiring build/extracted``, which reads
-``zi_cmp_ms.spice`` or ``zi_cmp_ref.spice`` from that folder for each cell.
-Without the option, the estimate from the planned floorplan is used.
-
-The extracted wiring is two to three times the estimate on the latch outputs
-and on node L, and less than half of it on the master follower emitters
-(femtofarad, sum of every capacitor touching the net):
+The study asks whether I1 raises the maximum clock rate. Made by
+``python3 bench/study.py rate --extracted build/extracted --rl 210 --variant
+0 50 100 ref --corner tt ss --start balanced`` on the netlist that
+``signoff extract`` writes, with I1 set through IBK (0, 5 and 10 uA):
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18
-
-   * - Net
-     - Estimate
-     - zi_cmp_ms
-     - zi_cmp_ref
-   * - op_m, on_m
-     - 5, 5
-     - 10.6, 13.3
-     - 9.4, 13.0
-   * - op_s, on_s
-     - 5, 5
-     - 7.0, 9.4
-     - 8.7, 7.4
-   * - L_m, L_s
-     - 3, 3
-     - 8.6, 8.3
-     - 5.9, 4.2
-   * - c1p_m, c1n_m
-     - 3, 3
-     - 3.6, 7.3
-     - 3.4, 5.1
-   * - c1p_s, c1n_s
-     - 3, 3
-     - 12.0, 6.0
-     - 4.9, 5.8
-   * - fp_m, fn_m
-     - 8, 8
-     - 3.8, 3.6
-     - 3.2, 2.1
-   * - ip_s, in_s
-     - 8, 8
-     - 9.2, 5.3
-     - 9.2, 9.3
-   * - tail_m, tail_s
-     - none
-     - 5.0, 4.9
-     - 4.9, 5.5
-   * - QP, QN
-     - none
-     - 9.9, 5.9
-     - 6.0, 6.5
-   * - bt
-     - none
-     - 27.7
-     - 22.0
-
-The keep-alive devices add their own wiring to L and to the slave's c1p, so
-zi_cmp_ms carries more capacitance than zi_cmp_ref on exactly the nodes that
-set the track and regeneration times. Note that lumping misses two effects of
-the layout. The 4.4 fF between op_m and on_m acts twice over on a differential
-swing, and the clock lines couple into c1p_s (5.6 fF from CKN) and other
-steering nodes unequally on the two sides. The runs on the extracted netlist
-below carry both.
-
-Rate with layout wiring
-~~~~~~~~~~~~~~~~~~~~~~~
-
-Made by ``python3 bench/study.py rate --wiring build/extracted``:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 19 19 19 19
+   :widths: 12 22 22 22 22
 
    * - Corner
-     - RL
      - I1 = 0
      - I1 = 50 uA
      - I1 = 100 uA
      - zi_cmp_ref
    * - tt
-     - 350 Ω
-     - 58 ps
-     - 60 ps
-     - 62 ps
-     - 54 ps
-   * - tt
-     - 400 Ω
-     - 64 ps
-     - 66 ps
-     - 70 ps
-     - 60 ps
-   * - tt
-     - 450 Ω
-     - 72 ps
-     - 74 ps
-     - 76 ps
-     - 66 ps
+     - 34 ps
+     - 34 ps
+     - 34 ps
+     - 32 ps
    * - ss
-     - 350 Ω
-     - 76 ps
-     - 78 ps
-     - 82 ps
-     - 72 ps
-   * - ss
-     - 400 Ω
-     - 84 ps
-     - 86 ps
-     - 92 ps
-     - 78 ps
-   * - ss
-     - 450 Ω
-     - 92 ps
-     - 94 ps
-     - 102 ps
-     - 84 ps
+     - 48 ps
+     - 48 ps
+     - 48 ps
+     - 48 ps
 
-Rate on the extracted netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+zi_cmp_ms at I1 = 100 uA and the same cell at I1 = 0 end at the same period at
+both corners, so no window exists where I1 is needed. A window narrower than
+8 ps counts as none. On the first drawing the window (78 ps to 86 ps at tt)
+came from the layout's offset, which I1 moved by about 4 mV. On the
+symmetric drawing the thresholds at I1 = 0 lie within ±1.3 mV of zero (see
+the I1 sweep), so there is nothing for I1 to move.
 
-The layout exists for RL = 350 Ω only. The bench refuses an extracted netlist
-whose devices and sizes differ from ``zi::cmp_intent`` at the RL given, so a
-stale extraction cannot pass for the current intent. I1 is set through IBK
-(0, 5 and 10 uA). Made by
-``python3 bench/study.py rate --rl 350 --extracted build/extracted``:
+The rate test therefore runs at zi_cmp_ms's own shortest period (34 ps at tt,
+48 ps at ss), and the fault that opens RK at its VSS end passes it. That
+fault entry, ``i1_cut_rate``, is a listed miss. The keep-alive function is
+held by the latch VBE row instead. With I1 = 100 uA the master latch pair
+keeps 0.780 V of VBE at tt and 0.676 V at ss after a long track phase, and
+the cut takes it to 0.602 V and 0.462 V, below the 0.65 V limit.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 19 19 19 19
+Held decision
+~~~~~~~~~~~~~
 
-   * - Corner
-     - RL
-     - I1 = 0
-     - I1 = 50 uA
-     - I1 = 100 uA
-     - zi_cmp_ref
-   * - tt
-     - 350 Ω
-     - 90 ps
-     - 78 ps
-     - 78 ps
-     - 74 ps
-   * - ss
-     - 350 Ω
-     - 136 ps
-     - 108 ps
-     - 104 ps
-     - 100 ps
+The master latches at t = 0 of every clocked bench, so the operating point can
+be a decision either way as well as the balanced state. npn13G2 heats itself,
+and a decision held from t = 0 leaves the latch device that was on several
+kelvin hotter (about 9 K at ss on the schematic). That heat takes about 5 ns to
+leave, and during that time it acts as an offset of several millivolts. The
+same search with the master held at one decision at t = 0 (``--start
+latched``) ends at 42 ps at tt and 60 ps at ss for zi_cmp_ms at I1 = 100 uA and
+for zi_cmp_ref, on the extracted netlist. Both miss the rate limits (25 GHz and
+18 GHz), and no point of the schematic study met them from a held decision.
 
-On the extracted netlist every failing run fails the same way. QP − QN stays
-at one sign with a full swing, so every second decision is wrong, which is
-what a dynamic offset above the 10 mV input gives. The extracted netlist is
-16 to 60 ps slower than the schematic with lumped wiring, and zi_cmp_ms at
-I1 = 0 is the slowest setting there. At tt the keep-alive devices and their
-wiring make zi_cmp_ms at I1 = 0 16 ps slower than zi_cmp_ref, and
-I1 = 100 uA wins back 12 ps of that.
+Every sign-off deck therefore holds the master outputs equal for the
+operating point (``.ic`` at VCC − 0.17 V), so that the figures do not depend on
+which solution ngspice finds. In use, allow about 5 ns of alternating input,
+or a larger input, after a long hold of one decision before you rely on
+decisions at the full rate. The miss is listed in ``signoff/pending``.
 
-Result
-~~~~~~
+Wire resistance
+~~~~~~~~~~~~~~~
 
-No clock was found at tt or at ss, in any row of either table, where zi_cmp_ms with I1 = 100 uA decides correctly and
-zi_cmp_ref does not. zi_cmp_ref is faster in every row. Direct runs of both
-cells next to each boundary confirm the bisection, and in each of them
-zi_cmp_ref passes at every period where zi_cmp_ms passes:
+Sign-off extracts capacitance only (``parasitics = "c"``), because Magic's
+resistance extraction adds every coupling capacitor to both nets' ground
+capacitance, which would hide the asymmetry that the drawing controls. The
+cost of the wire resistance was measured once, with the rate search at tt on a
+scratch copy of the configuration with ``parasitics = "rc"`` on zi_cmp_ms
+(``signoff sim build/rc/zi_rc.toml max_rate --corner tt``). That run was made
+on the drawing with a 140 Ω master load, before the load was raised to 210 Ω,
+and it ended at 32 ps. The capacitance extraction ended at 32 ps too, on a
+copy of that drawing made shortly before, which differed only in where the
+output stage's shift resistor was placed. The wire resistance cost less than
+the 2 ps step of the list there.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 10 22 22 32
-
-   * - Netlist
-     - Corner
-     - Both fail
-     - Only zi_cmp_ref passes
-     - Both pass
-   * - lumped wiring
-     - tt
-     - 52 ps
-     - 54 to 60 ps
-     - 62 ps
-   * - lumped wiring
-     - ss
-     - 70 ps
-     - 72 to 80 ps
-     - 82 ps
-   * - extracted
-     - tt
-     - 70, 72 ps
-     - 74, 76 ps
-     - 78 ps
-   * - extracted
-     - ss
-     - 96, 98 ps
-     - 100, 102 ps
-     - 104 ps
-
-The runs were made by ``python3 bench/study.py check`` with ``--rl 350
---variant 100 ref``, ``--wiring build/extracted`` or ``--extracted
-build/extracted``, and the periods of the table (for example
-``python3 bench/study.py check --extracted build/extracted --corner tt --rl 350 --variant 100 ref --period 70 72 74 76 78``).
-
-The maximum clock rate of zi_cmp_ms at I1 = 100 uA is therefore 16.1 GHz at
-tt and 12.2 GHz at ss with lumped wiring, and 12.8 GHz at tt and 9.6 GHz at
-ss on the extracted netlist, well below the planning targets of 25 GHz and
-18 GHz. At I1 = 0 the extracted netlist reaches only 11.1 GHz at tt and
-7.4 GHz at ss. Because no clock exists where I1 is needed, the rate test
-cannot show the keep-alive function, and the fault that cuts I1's source
-cannot be caught by it.
-
-The latch VBE at the end of a long track phase carries the keep-alive
-function instead. With I1 = 100 uA, VBE of Q7 and Q8 in the master stays at
-0.79 V at tt and 0.68 V at ss. With I1 = 0 it falls to 0.45 V and 0.37 V
-(``python3 bench/study.py op --rl 350 --wiring build/extracted``).
+On the drawn cell the resistance-extracted netlist does not start: ngspice
+stops at the first time point (trouble in Q4M), with and without the balanced
+start, and with Gear integration, while its operating point alone converges.
+The cost on the drawn cell is therefore not measured, and this stands in
+``signoff/pending``.
 
 Operating points
 ----------------
 
 The operating-point bench holds CKP high for 2 ns (master tracks), then CKN
 high for 2 ns (slave tracks), then clocks 16 periods of 140 ps with the
-alternating 10 mV input. The period is slower than the slowest ss limit of
-the extracted netlist (136 ps at I1 = 0), so the clocked window shows correct
-operation of every setting. The track columns give the largest VCE of each
-group over the last 0.2 ns of each long phase, and the clocked columns give
-the largest VCE over the clocked window after three periods. RL is 350 Ω and
-the wiring is taken from the layout. The review points hv_cold and hv_hot use
+alternating 10 mV input. The track columns take the largest VCE of each group
+over the last 0.2 ns of each long phase, and the clocked columns over the
+clocked window after three periods. The review points hv_cold and hv_hot use
 typical models at VCC = 3.465 V, at −40 °C and 125 °C.
 
-Made by ``python3 bench/study.py op --rl 350 --wiring build/extracted``
-(volts, largest VCE, track and clocked, the larger of the I1 settings and
-zi_cmp_ref):
+Made by ``python3 bench/study.py op --rl 210 --wiring budget --variant 0 50
+100 ref`` (volts, largest VCE at I1 = 100 uA, the larger of track and clocked):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 16 14 14 14 14 14 14
 
    * - Group
      - tt
@@ -457,81 +527,75 @@ zi_cmp_ref):
      - hv_cold
      - hv_hot
      - ff
-     - worst device
      - limit
    * - input
-     - 0.96
-     - 0.85
-     - 1.04
-     - 0.86
-     - 0.99
-     - Q2S
+     - 0.968
+     - 0.838
+     - 1.050
+     - 0.852
+     - 1.000
      - 1.6
    * - steering
-     - 1.48
-     - 1.38
-     - 1.54
-     - 1.37
-     - 1.53
-     - Q3S, Q5S, clocked
+     - 1.489
+     - 1.400
+     - 1.548
+     - 1.391
+     - 1.539
      - 1.6
    * - latch
-     - 0.91
-     - 0.84
-     - 0.96
-     - 0.83
-     - 0.94
-     - Q7M, Q8M
+     - 0.954
+     - 0.881
+     - 1.008
+     - 0.867
+     - 0.979
      - 1.6
    * - tail
-     - 1.06
-     - 1.11
-     - 1.09
-     - 1.44
-     - 1.15
-     - QTS
+     - 1.072
+     - 1.127
+     - 1.091
+     - 1.458
+     - 1.152
      - 1.6
    * - keepalive
-     - 1.10
-     - 1.08
-     - 1.19
-     - 1.39
-     - 1.31
-     - QK3S, QK1S
+     - 1.087
+     - 0.952
+     - 1.173
+     - 1.364
+     - 1.297
      - 1.6
    * - follower
-     - 1.25
-     - 1.11
-     - 1.34
-     - 1.12
-     - 1.30
-     - QFNM, QFPM
+     - 1.246
+     - 1.089
+     - 1.346
+     - 1.098
+     - 1.312
      - 1.6
    * - sink
-     - 1.18
-     - 1.23
-     - 1.24
-     - 1.49
-     - 1.35
-     - QFCNM, QFSNS
+     - 1.180
+     - 1.267
+     - 1.248
+     - 1.476
+     - 1.360
+     - 1.6
+   * - output
+     - 1.008
+     - 0.782
+     - 1.068
+     - 1.105
+     - 1.090
      - 1.6
    * - bias
-     - 0.79
-     - 0.69
-     - 0.85
-     - 0.68
-     - 0.85
-     - QB
+     - 0.790
+     - 0.691
+     - 0.853
+     - 0.685
+     - 0.848
      - 1.6
 
-Every VCE stays below 1.6 V at every point, for I1 = 0, 50 and 100 uA. The
-keep-alive stack at I1 = 0 (IBK open at 0 A) stays at or below 1.13 V. The
-smallest margin is in the steering group, where Q3 and Q5 of the slave reach
-1.54 V during the clock crossings at −40 °C. The smallest VCE of any steering
-device while clocking is 0.23 V, at ss and at hv_hot. Lowering the clock
-levels would cut the first margin and raising them would cut the second.
-
-The same run prints these figures:
+Every VCE stays below 1.6 V for I1 = 0, 50 and 100 uA and for zi_cmp_ref,
+within 0.03 V of the figures above. The smallest margin is in the steering
+group at hv_cold (Q3S during the clock crossings). The same run prints these
+figures (VCC current with IBT and IBK):
 
 .. list-table::
    :header-rows: 1
@@ -540,53 +604,48 @@ The same run prints these figures:
    * - Corner
      - VCC current, I1 = 100 uA
      - VCC current, zi_cmp_ref
-     - Swing, I1 = 0
-     - Swing, I1 = 100 uA
-     - Latch VBE end of track, I1 = 0 / 100 uA (master)
+     - QP swing
+     - Master swing
+     - Latch VBE end of track, I1 = 0 / 100 uA
      - Slave input VBC
    * - tt
-     - 4.46 mA
-     - 4.29 mA
-     - 0.306 V
-     - 0.337 V
-     - 0.45 / 0.79 V
-     - 0.37 V
+     - 5.58 mA
+     - 5.41 mA
+     - 0.344 V
+     - 0.372 V
+     - 0.48 / 0.79 V
+     - 0.41 V
    * - ss
-     - 3.67 mA
-     - 3.55 mA
-     - 0.276 V
-     - 0.304 V
-     - 0.37 / 0.68 V
-     - 0.39 V
+     - 4.50 mA
+     - 4.38 mA
+     - 0.297 V
+     - 0.322 V
+     - 0.40 / 0.68 V
+     - 0.45 V
    * - hv_cold
-     - 4.75 mA
-     - 4.56 mA
-     - 0.324 V
-     - 0.359 V
-     - 0.53 / 0.85 V
-     - 0.35 V
-   * - hv_hot
-     - 4.09 mA
-     - 3.94 mA
-     - 0.283 V
-     - 0.311 V
-     - 0.36 / 0.67 V
+     - 6.01 mA
+     - 5.81 mA
+     - 0.372 V
+     - 0.403 V
+     - 0.54 / 0.85 V
      - 0.39 V
+   * - hv_hot
+     - 5.06 mA
+     - 4.92 mA
+     - 0.310 V
+     - 0.337 V
+     - 0.39 / 0.67 V
+     - 0.44 V
    * - ff
-     - 4.81 mA
-     - 4.61 mA
-     - 0.301 V
-     - 0.333 V
-     - 0.52 / 0.85 V
-     - 0.37 V
+     - 6.11 mA
+     - 5.91 mA
+     - 0.347 V
+     - 0.375 V
+     - 0.53 / 0.85 V
+     - 0.41 V
 
-The VCC current is the mean over the clocked window and excludes IBT and IBK,
-which the bias cell supplies. The swing is the magnitude of V(QP) − V(QN),
-settled at the end of the long phases. The slave input VBC is the largest
-forward base-collector voltage of the input pairs while clocking. It is set by
-the 0.3 V follower shift and stays between 0.35 V and 0.39 V at every
-temperature because the follower VBE and the steering VBE move together.
-
+The VCC current limit of 6 mA applies at tt and ss. At hv_cold and ff, where
+no limit applies, the cell draws 6.0 mA and 6.1 mA.
 
 Largest VCE in sign-off
 -----------------------
@@ -596,82 +655,45 @@ ngspice decks, ``bench/vce_ms.sp`` and ``bench/vce_ref.sp``. Both are written
 from ``zi::cmp_intent`` by ``python3 bench/vce_deck.py``, so every npn13G2 of
 the intent is probed, and you should rerun the generator rather than edit a
 deck. The decks take VCC from the corner parameter ``vcc`` and set every level
-relative to it. They follow the sequence of the operating-point bench: 2 ns of
-master track, 2 ns of slave track, then 16 periods of 140 ps with the
-alternating 10 mV input. IBT is 100 uA from VCC. The zi_cmp_ms deck holds
-three instances with IBK at 0, 5 and 10 uA (I1 = 0, 50 and 100 uA). VCE of
-each device is the difference of its collector and emitter nets, probed as
-inner nets of the instance, and its maximum is taken over the run after the
-first 100 ps.
+relative to it. The master tracks for 0.5 ns from the operating point, which
+is already the settled state of a long master track phase. The slave then
+tracks for 2 ns, and 6 periods of 140 ps with the alternating 10 mV input
+follow. The slave's phase keeps 2 ns because at 125 °C the slave tail's VCE at
+the next edge still grows with its length. The zi_cmp_ms deck holds three
+instances with IBK at 0, 5 and 10 uA (I1 = 0, 50 and 100 uA). VCE of each
+device is the difference of its collector and emitter nets, and its maximum
+is taken over the run after the first 100 ps.
+
+The figures of ``signoff run signoff/zi_lib.toml`` (volts):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
-
-   * - Figure
-     - Meaning
-   * - ``vce_max``
-     - largest VCE of any npn13G2 of any instance
-   * - ``vce_input`` to ``vce_bias``
-     - largest VCE of each device group (input, steering, latch, tail,
-       keepalive, follower, sink, bias)
-   * - ``vbe_latch_i0``, ``vbe_latch_i50``, ``vbe_latch_i100``
-     - VBE of the master's latch pair (higher output less node L) at the end
-       of the long master track phase, zi_cmp_ms only
-   * - ``vbe_latch_ref``
-     - the same for zi_cmp_ref
-
-A scratch sign-off configuration with the corners and cells of the library,
-the two decks as benches and four rows (``vce_max`` of each cell at most
-1.6 V at every corner, and again with ``at = {vcc = 3.465, temp = [-40, 125]}``)
-was run with ``signoff run`` and ``--only spec``. Every row was met (volts):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 30 30
 
    * - Point
      - zi_cmp_ms vce_max
      - zi_cmp_ref vce_max
-     - group at the maximum
-     - vbe_latch_i0 / i100
    * - tt
-     - 1.485
-     - 1.476
-     - steering
-     - 0.45 / 0.79
+     - 1.492
+     - 1.489
    * - ss
-     - 1.395
-     - 1.389
-     - steering
-     - 0.37 / 0.68
+     - 1.404
+     - 1.401
    * - tt, 3.465 V, −40 °C
-     - 1.544
-     - 1.539
-     - steering
-     - 0.53 / 0.85
+     - 1.550
+     - 1.547
    * - tt, 3.465 V, 125 °C
-     - 1.522
-     - 1.487
-     - sink
-     - 0.36 / 0.67
-   * - ss, 3.465 V, −40 °C
-     - 1.557
-     - 1.551
-     - steering
-     - 0.54 / 0.86
-   * - ss, 3.465 V, 125 °C
      - 1.483
-     - 1.441
-     - sink
-     - 0.37 / 0.68
+     - 1.478
+   * - ss, 3.465 V, −40 °C
+     - 1.561
+     - 1.557
+   * - ss, 3.465 V, 125 °C
+     - 1.478
+     - 1.470
 
-The smallest margin is 43 mV, in the steering group of zi_cmp_ms with slow
-HBT and resistor models at 3.465 V and −40 °C. Note that the decks take the
-maximum over the whole run after 100 ps, including the change between the
-long phases and the first clock periods, which the operating-point bench
-leaves out. Their group figures can therefore be higher than the table of
-that bench (input group 1.08 V against 0.96 V at tt).
+The smallest margin is 39 mV, in the steering group of zi_cmp_ms with slow
+HBT and resistor models at 3.465 V and −40 °C.
 
 Characterisation in sign-off
 ----------------------------
@@ -682,7 +704,8 @@ writes, at tt and ss. The plain decks are written from ``zi::cmp_intent`` by
 should rerun the generator rather than edit a deck. The searches are commands
 of ``bench/char_search.py``, which include the header and netlist that sign-off
 hands over and run each ngspice run in the bench's own folder. Every clocked
-bench runs at 140 ps with edges of 35 ps, and QP and QN each drive 8 fF.
+bench runs at 140 ps with edges of 35 ps, QP and QN each drive 8 fF, and the
+master outputs start equal (see Held decision).
 
 .. list-table::
    :header-rows: 1
@@ -695,129 +718,165 @@ bench runs at 140 ps with edges of 35 ps, and QP and QN each drive 8 fF.
      - ``bench/swing.sp``
      - 0.5 ns latched, 0.5 ns track and 1 ns hold at +100 mV, then the same at
        −100 mV. ``swing`` is the least of QP high less QP low and QN high less
-       QN low, over I1 = 0, 50 and 100 uA.
-   * - ``current``
-     - ``bench/current.sp``
-     - Alternating 10 mV input. ``current`` is the mean VCC current in mA of
-       zi_cmp_ms at I1 = 100 uA with IBT and IBK drawn from its own VCC source,
-       over 16 periods after 3.
-   * - ``delay``
-     - ``bench/delay.sp``
-     - Alternating 10 mV input. From the falling CKP crossing (CKP = CKN) to the
-       QP − QN crossing of decision 4 (rising) and decision 5 (falling).
-       ``delay`` is the larger of the two in ps, at I1 = 100 uA.
+       QN low, over I1 = 0, 50 and 100 uA. ``master_swing`` is the least
+       op_m − on_m while the master holds either decision.
+   * - ``clocked``
+     - ``bench/clocked.sp``
+     - Alternating 10 mV input for 19 periods at I1 = 100 uA, with a largest
+       step of 2.8 ps. ``current`` is the mean VCC current in mA with IBT and
+       IBK drawn from the cell's own VCC source, over 16 periods after 3.
+       ``delay`` runs from the falling CKP crossing (CKP = CKN) to the QP − QN
+       crossing of decision 4 (rising) and decision 5 (falling), and is the
+       larger of the two in ps.
    * - ``sense``
      - ``bench/sense.sp``
      - Inputs + − + + − − +, decisions 2 to 6 judged as in the rate bench.
        ``sense`` is 1 when every decision carries its input's sign by at least
        100 mV, else 0.
+   * - ``latch_vbe``
+     - ``bench/latch_vbe.sp``
+     - The master latches for 0.5 ns, then tracks +10 mV for 3 ns at
+       I1 = 100 uA, with a largest step of 2 ps. ``vbe_latch_i100`` is the
+       higher master output less node L, read 50 ps before the end.
    * - ``max_rate``
      - ``python3 bench/char_search.py max_rate``
-     - The search of the keep-alive study at I1 = 100 uA. ``max_rate`` is the
-       inverse of the shortest passing period, in GHz.
+     - The rate run of the keep-alive study at I1 = 100 uA, with a largest
+       step of a fiftieth of the period. The search bisects 15 periods, so it
+       takes exactly 4 runs: 26 to 54 ps in 2 ps steps at tt, and 42 to 54 ps,
+       55.5 ps and 58 to 70 ps at ss. The first run is at the row's limit
+       (40 ps at tt, 55.5 ps at ss). ``max_rate`` is the inverse of the
+       shortest passing period, in GHz. A search that ends at either end of
+       its list stops the bench with an error.
    * - ``offset``
      - ``python3 bench/char_search.py offset``
      - Three periods of a ±10 mV prior decision, then the tested input, judged
-       one period later. Six instances (I1 = 0, 50 and 100 uA, each prior sign)
-       are searched together over 127 inputs from −12.6 mV to 12.6 mV in
-       0.2 mV steps, so the search takes exactly 7 runs. The threshold is the
+       one period later. Six instances (I1 = 0, 50 and 100 uA, each prior
+       sign) are searched together over 63 inputs from −3.1 mV to 3.1 mV in
+       0.1 mV steps, so the search takes exactly 6 runs. The threshold is the
        midpoint between the last input that decides − and the first that
-       decides +. ``offset`` is the larger shift at I1 = 100 uA against I1 = 0
-       over both prior signs, in mV. A threshold outside the list stops the
-       bench with an error.
+       decides +. ``offset`` is the larger shift at I1 = 100 uA against
+       I1 = 0 over both prior signs, in mV. A threshold outside the list stops
+       the bench with an error.
    * - ``rate_test``
      - ``python3 bench/char_search.py rate_test``
-     - One rate run at I1 = 100 uA at 78 ps (tt) or 104 ps (ss), the shortest
-       passing periods of the study on the extracted netlist. ``rate_test`` is
-       1 when all 64 decisions are right.
+     - One rate run at I1 = 100 uA at 34 ps (tt) or 48 ps (ss), the shortest
+       passing periods of the keep-alive study. ``rate_test`` is 1 when all
+       64 decisions are right.
+   * - ``wiring``
+     - ``python3 bench/wiring.py figures --cell zi_cmp_ms``
+     - The wiring budget of the extracted netlist, once for every corner.
 
-The swing bench drives 100 mV because, at ss with I1 = 0, a 10 mV input after
-the 1 ns hold left QP and QN unchanged. The bench measures levels, so a
-decision error would hide the swing. The ``latch_vbe`` deck is written by the
-same generator and keeps its own sequence. The decks of zi_cmp_ref
-(``swing_ref``, ``current_ref`` and ``delay_ref``) have no rows and are run
-for the table below.
+The swing bench drives 100 mV because the bench measures levels, so a
+decision error would hide the swing. The decks of zi_cmp_ref
+(``swing_ref`` and ``clocked_ref``) have no rows and are run for the study.
 
 Sign-off rows
 ~~~~~~~~~~~~~
 
 The figures below are those of ``signoff run signoff/zi_lib.toml`` on the
-cells with their CMOS output stage. The ``gate`` rows take ``gate_max`` from
-the VCE deck (``python3 bench/vce_deck.py``), which reads every thin-oxide
-gate of the output stage, and the ``gate_high_vcc`` row repeats them at
-VCC = 3.465 V at −40 °C and 125 °C (1.21 V at tt, 1.10 V at ss).
+extracted netlists, beside the first drawing's. The ``gate`` rows take
+``gate_max`` from the VCE deck, which reads every thin-oxide gate of the
+output stage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 20 20 20
+   :widths: 18 22 15 15 15 15
 
    * - Row
      - Limit
      - tt
      - ss
-     - Status
+     - first drawing, tt
+     - first drawing, ss
    * - swing
      - at least 0.25 V
+     - 0.332 V
+     - 0.289 V
      - 0.303 V
      - 0.270 V
-     - met
+   * - master_swing
+     - at least 0.25 V
+     - 0.357 V
+     - 0.310 V
+     -
+     -
    * - current
      - at most 6 mA
+     - 5.55 mA
+     - 4.47 mA
      - 4.90 mA
      - 3.96 mA
-     - met
    * - delay
      - at most 15 ps, tt only
+     - 9.65 ps
+     - (15.9 ps)
      - 15.6 ps
      - (26.5 ps)
-     - missed
    * - max_rate, max_rate_ss
      - at least 25 GHz at tt, 18 GHz at ss
+     - 29.4 GHz
+     - 20.8 GHz
      - 13.2 GHz
-     - 9.62 GHz
-     - missed
+     - 9.6 GHz
    * - offset
      - at most 1 mV
+     - 0.2 mV
+     - 0.2 mV
      - 4.2 mV
      - 5.6 mV
-     - missed
-   * - sense
+   * - sense, rate_test
      - 1
      - 1
      - 1
-     - met
-   * - rate_test
      - 1
      - 1
-     - 1
-     - met
    * - latch_vbe
      - at least 0.65 V
+     - 0.780 V
+     - 0.676 V
      - 0.787 V
      - 0.683 V
-     - met
-   * - gate, gate_high_vcc
+   * - vce
+     - below 1.6 V
+     - 1.492 V
+     - 1.404 V
+     - 1.485 V
+     - 1.395 V
+   * - vce_high_vcc, at 3.465 V
+     - below 1.6 V
+     - 1.550 V (−40 °C)
+     - 1.561 V (−40 °C)
+     - 1.544 V
+     - 1.557 V
+   * - gate
      - at most 1.32 V
+     - 1.210 V
+     - 1.089 V
      - 1.21 V
      - 1.09 V
-     - met
+   * - gate_high_vcc, at 3.465 V
+     - at most 1.32 V
+     - 1.212 V (−40 °C)
+     - 1.100 V (−40 °C)
+     - 1.212 V
+     - 1.101 V
+   * - wiring
+     - at most 1
+     - 1.52
+     -
+     - 8.76
+     -
 
 The fault that swaps INP and INN gives a sense of 0 at both corners, and the
-fault that cuts I1's source fails ``latch_vbe``. The same cut does not fail
-``rate_test``: the cut cell still decides every input right at 78 ps (tt) and
-104 ps (ss). No clock exists where zi_cmp_ms decides and zi_cmp_ref does not,
-so this fault is a listed miss in ``signoff/pending``.
+fault that opens RK fails ``latch_vbe``. The wiring rows of both cells and the
+rate-test fault are listed in ``signoff/pending``.
 
 I1 sweep
 ~~~~~~~~
 
-Made by ``signoff sim signoff/zi_lib.toml swing swing_ref current current_ref
-delay delay_ref max_rate offset --corner tt`` and again with ``--corner ss``,
-on the extracted netlists of the cells with their CMOS output stage. The
-``max_rate`` search runs at I1 = 100 uA only, so the maximum rate at I1 = 0,
-50 uA and of zi_cmp_ref is quoted from the table of ``python3 bench/study.py
-rate --rl 350 --extracted build/extracted`` above, which ran on the layout
-before the CMOS output stage was added.
+Made by the sign-off decks (swing and offset, every I1 in one deck) and by
+``python3 bench/study.py delay --extracted build/extracted --rl 210`` for the
+delay, on the extracted netlists:
 
 .. list-table::
    :header-rows: 1
@@ -831,75 +890,57 @@ before the CMOS output stage was added.
      - zi_cmp_ref
    * - tt
      - swing
-     - 0.303 V
-     - 0.317 V
-     - 0.336 V
-     - 0.302 V
-   * - tt
-     - VCC current
-     - 4.72 mA
-     - 4.80 mA
-     - 4.90 mA
-     - 4.73 mA
+     - 0.332 V
+     - 0.339 V
+     - 0.348 V
+     -
    * - tt
      - delay
-     - 18.3 ps
-     - 16.8 ps
-     - 15.6 ps
-     - 14.5 ps
+     - 10.6 ps
+     - 10.2 ps
+     - 9.7 ps
+     - 10.5 ps
    * - tt
      - maximum rate
-     - 11.1 GHz
-     - 12.8 GHz
-     - 13.2 GHz
-     - 13.5 GHz
+     - 29.4 GHz
+     - 29.4 GHz
+     - 29.4 GHz
+     - 31.3 GHz
    * - tt
      - induced offset
      - reference
-     - 2.2 mV
-     - 4.2 mV
+     - 0.1 mV
+     - 0.2 mV
      - no I1
    * - ss
      - swing
-     - 0.270 V
-     - 0.281 V
-     - 0.299 V
-     - 0.268 V
-   * - ss
-     - VCC current
-     - 3.83 mA
-     - 3.88 mA
-     - 3.96 mA
-     - 3.83 mA
+     - 0.289 V
+     - 0.295 V
+     - 0.304 V
+     -
    * - ss
      - delay
-     - 29.0 ps
-     - 27.3 ps
-     - 26.5 ps
-     - 23.0 ps
+     - 16.7 ps
+     - 16.4 ps
+     - 15.9 ps
+     - 16.6 ps
    * - ss
      - maximum rate
-     - 7.35 GHz
-     - 9.26 GHz
-     - 9.62 GHz
-     - 10.0 GHz
+     - 20.8 GHz
+     - 20.8 GHz
+     - 20.8 GHz
+     - 20.8 GHz
    * - ss
      - induced offset
      - reference
-     - 2.6 mV
-     - 5.6 mV
+     - 0.1 mV
+     - 0.2 mV
      - no I1
 
-The VCC current includes the 100 uA of IBT, the IBK current and the output
-stage's shift sinks. The delay is the larger of the two output edges, and at
-every setting of zi_cmp_ms the falling output is the slower one. The delay at
-tt was 12.9 ps at I1 = 100 uA before the output stage loaded QP and QN, and
-it now misses the 15 ps limit. The schematic of zi_cmp_ms at tt gives 8.5 ps.
-
 The thresholds behind the induced offset (mV, input at which the decision
-turns to +) lie well below zero, and lower after a + decision than after a −
-decision. I1 moves both towards zero, and it moves the threshold after a −
-decision most. They come from the same runs:
+turns to +) sit about 1 mV on either side of zero, lower after a + decision
+than after a − decision, and I1 moves both by less than 0.2 mV. The first
+drawing's thresholds at I1 = 0 were −7.3 and −4.9 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -913,19 +954,19 @@ decision most. They come from the same runs:
      - 100 uA, after +
      - 100 uA, after −
    * - tt
-     - −7.3
-     - −4.9
-     - −5.3
-     - −2.7
-     - −4.3
-     - −0.7
+     - −0.75
+     - 1.25
+     - −0.85
+     - 1.25
+     - −0.95
+     - 1.15
    * - ss
-     - −9.7
-     - −7.1
-     - −7.7
-     - −4.5
-     - −6.5
-     - −1.5
+     - −0.35
+     - 1.15
+     - −0.45
+     - 1.05
+     - −0.55
+     - 0.95
 
 CMOS output
 -----------
@@ -933,7 +974,9 @@ CMOS output
 Q carries the decision in the VDD domain, so kit flip-flops can capture it.
 ``zi::cmp_output`` adds the stage to both cells. Each side takes QP (or QN)
 down through a 4.5 kΩ rppd that carries 0.3 mA from a cascoded, degenerated
-npn sink on bt and va. The sink is set for 0.3 mA, but it runs below that, so
+npn sink on bt and va. The rppd is drawn as three segments beside the slave
+follower, so that QP and QN carry little wiring and only the shifted node
+travels to the output rows. The sink is set for 0.3 mA, but it runs below that, so
 the shift is 1.15 V at tt and 1.01 V at ss (levels below). A second npn (QOLP, QOLN)
 follows the shifted node with its collector on VDD and a 7 kΩ resistor to
 VSS, and its emitter is the gate node (yp_o, yn_o). When the sink carries no
@@ -1016,6 +1059,14 @@ ideal sources on a 5 V node of their own, so the VCC current excludes them.
 Every figure below is for zi_cmp_ms at I1 = 100 uA. A run that stalls,
 crashes or writes a short or garbled output is reported as not run and makes
 the command exit non-zero. It is never judged.
+
+The tables below ran on the first drawing's circuit (1 mA tails, 350 Ω loads,
+followers at 0.9 mA and 0.5 mA), which drove the same output stage. At the
+drawn point ``python3 bench/outstage.py op --corner tt ss --variant 100``
+gives a largest VCE of 1.488 V at tt and 1.404 V at ss, Q at 1.200 V and 0 V
+at tt (1.079 V and 0 V at ss), QP between 2.452 V and 2.106 V at tt, and a
+VDD current of 192 uA at tt and 182 uA at ss with Q toggling. The start-up
+and Q-rate runs were not repeated at the drawn point.
 
 Levels
 ~~~~~~
@@ -1263,8 +1314,8 @@ The delay is measured from the CKP falling crossing (CKP equal to CKN) to Q
 crossing VDD/2, at a 2 ns clock with edges of a quarter period, averaged
 over three rising and two falling crossings of Q. The rate search bisects a fixed list
 of 63 periods from 20 ps to 1.26 ns in 20 ps steps, so each search takes
-exactly 6 runs. The list spans the rate limit of the core (about 60 ps at
-tt in the keep-alive study) and periods several times the Q delay. The input is 10 mV differential and changes sign every
+exactly 6 runs. The list spans periods from below the core's own limit to several
+times the Q delay. The input is 10 mV differential and changes sign every
 period, as in the keep-alive study. Decision n is read from Q at the CKP
 falling crossing of period n plus the larger slow-clock delay plus half a
 period, which is the middle of the interval that Q holds it. It must lie at
@@ -1302,18 +1353,11 @@ at ss.
 Gate voltage in sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bench/gate_ms.sp`` prints ``gate_max``, the highest voltage on any
-thin-oxide gate node of the output stage of zi_cmp_ms over the run after
-the first 100 ps. It takes VCC from ``{vcc}`` and VDD from ``{vdd}``, with
-IBT at 100 uA and IBK at 10 uA from VCC, and follows the sequence of the
-largest-VCE decks. The specification rows ``gate`` and ``gate_high_vcc``
-hold it at most 1.32 V at every corner, and again at VCC = 3.465 V,
-−40 °C and 125 °C.
-
-A scratch sign-off configuration with the corners, library, cells and
-[spice] settings of the library's own, this deck as its one bench and the
-two rows was run with ``make cells`` and then ``signoff run`` with
-``--only spec`` on the extracted netlist. Both rows were met (volts):
+The VCE decks also print ``gate_max``, the highest voltage on any thin-oxide
+gate node of the output stage of zi_cmp_ms over the run after the first
+100 ps. The rows ``gate`` and ``gate_high_vcc`` hold it at most 1.32 V at tt
+and ss, and again at VCC = 3.465 V at −40 °C and 125 °C. From
+``signoff run signoff/zi_lib.toml`` (volts):
 
 .. list-table::
    :header-rows: 1
@@ -1326,24 +1370,23 @@ two rows was run with ``make cells`` and then ``signoff run`` with
      - 1.210
      - 1.32
    * - ss
-     - 1.088
+     - 1.089
      - 1.32
    * - tt, 3.465 V, −40 °C
      - 1.212
      - 1.32
    * - tt, 3.465 V, 125 °C
-     - 1.204
+     - 1.205
      - 1.32
    * - ss, 3.465 V, −40 °C
-     - 1.101
+     - 1.100
      - 1.32
    * - ss, 3.465 V, 125 °C
-     - 1.084
+     - 1.099
      - 1.32
 
-The maximum lies 3.5 mV to 21 mV above VDD. The
-sign-off corners stop at VDD = 1.2 V, so the row does not cover ff, where
-VDD itself is 1.32 V.
+The maximum lies up to 21 mV above VDD. The sign-off corners stop at
+VDD = 1.2 V, so the row does not cover ff, where VDD itself is 1.32 V.
 
 fT of npn13G2
 -------------
@@ -1376,54 +1419,41 @@ Running the benches
 -------------------
 
 Every bench is a Python script that writes its ngspice decks, runs each in
-its own folder under ``build/study/`` with one ngspice thread, and keeps at
-most three runs going at a time (``--jobs`` sets fewer). ngspice needs
-``PDK_ROOT`` (default ``/opt/pdk``). A missing or garbled ngspice output or
-extracted netlist stops the bench with an error. The search and judging rules
-live in ``bench/rate.py``, the wiring sums in ``bench/wiring.py`` and the VCE
-decks in ``bench/vce_deck.py``. They are tested by
-``python3 -m pytest tests/test_rate.py tests/test_wiring.py tests/test_vce.py tests/test_char.py``.
-``bench/outstage.py`` keeps at most two runs going, in
-``build/outstage_runs/``, and its judging and measurement rules are tested
-by ``python3 -m pytest tests/test_outstage.py``.
-The VCE tests run the generated decks in ngspice against stand-in cells with
-known maxima, and compare ``vce_tail`` of zi_cmp_ref at tt with the tail
-devices' collector-emitter voltages from ``.op`` runs. The characterisation tests run the
-decks against stand-in cells with known swing, current, delay, decisions and
-thresholds, and compare the delay of the zi_cmp_ms schematic with the
-crossings of its written waveform.
+its own folder under ``build/study/`` (or the folder that ``--runs`` names)
+with one ngspice thread, and keeps at most three runs going at a time
+(``--jobs`` sets another count). ngspice needs ``PDK_ROOT`` (default
+``/opt/pdk``). A missing or garbled ngspice output or extracted netlist stops
+the bench with an error, and ``--extracted`` refuses a netlist whose devices
+and sizes differ from ``zi::cmp_intent`` at the RL given. The search and
+judging rules live in ``bench/rate.py``, the wiring sums and budget in
+``bench/wiring.py`` and the VCE decks in ``bench/vce_deck.py``. They are
+tested by ``python3 -m pytest tests/test_rate.py tests/test_wiring.py
+tests/test_wiring_budget.py tests/test_vce.py tests/test_char.py
+tests/test_study.py``. ``bench/outstage.py`` keeps at most two runs going,
+and its rules are tested by ``python3 -m pytest tests/test_outstage.py``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 15 40
+   :widths: 55 15 30
 
    * - Command
      - ngspice runs
      - Time on this machine
-   * - ``python3 bench/study.py rate --wiring build/extracted``
-     - 144
-     - 13 minutes
-   * - ``python3 bench/study.py rate --rl 350 --extracted build/extracted``
+   * - ``python3 bench/study.py rate --rl 210 --wiring budget --variant 0 50 100 ref``
      - 48
-     - 10 minutes
-   * - ``python3 bench/study.py op --rl 350 --wiring build/extracted``
+     - 2.5 minutes
+   * - ``python3 bench/study.py rate --extracted build/extracted --rl 210 --variant 0 50 100 ref``
+     - 48
+     - 7.5 minutes
+   * - ``python3 bench/study.py op --rl 210 --wiring budget``
      - 20
-     - 30 seconds
-   * - ``python3 bench/study.py ft``
-     - 1
-     - under 1 second
-   * - ``python3 bench/vce_deck.py``
+     - 20 seconds
+   * - ``python3 bench/study.py delay --extracted build/extracted --rl 210``
+     - 8
+     - 20 seconds
+   * - ``python3 bench/wiring.py budget build/extracted/zi_cmp_ms.spice``
      - none
      - under 1 second
-   * - ``python3 bench/char_deck.py``
-     - none
-     - under 1 second
-   * - ``python3 bench/outstage.py op``
-     - 5
-     - 6 minutes
-   * - ``python3 bench/outstage.py ramp``
-     - 12, and a rerun for each stalled case
-     - 3 minutes
-   * - ``python3 bench/outstage.py qrate``
-     - 14
-     - 7 minutes
+   * - ``python3 bench/outstage.py op --corner tt ss``
+     - 2
+     - 1 minute

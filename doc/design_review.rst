@@ -52,8 +52,9 @@ and the part stands in ``signoff/pending`` until it is built.
      - A schematic study of RL and I1 at tt and ss before layout. The rate
        test runs at such a clock only if one exists. Otherwise its fault is a
        listed miss, and a latch VBE row holds the keep-alive function.
-     - Keep-alive study in the comparator guide (schematic rate bisection,
-       with estimated and with extracted wiring). It found no such clock. The
+     - Keep-alive study in the comparator guide, on the extracted netlist of
+       the second drawing: I1 = 0, 50 and 100 uA end at the same period
+       (34 ps at tt, 48 ps at ss), so no such clock exists. The
        ``latch_vbe`` row holds the keep-alive function, and the fault entry
        ``i1_cut_latch_vbe`` fails it. The ``rate_test`` row runs at
        zi_cmp_ms's own shortest period, where the fault ``i1_cut_rate`` is not
@@ -77,14 +78,11 @@ and the part stands in ``signoff/pending`` until it is built.
      - medium
      - 40 GHz at tt and 25 GHz at ss cannot be reached. One bare stage gave
        34 GHz with no wiring and 19 GHz at ss.
-     - Planning targets of 25 GHz at tt and 18 GHz at ss, replaced by limits
-       from the schematic study with wiring loads estimated from the layout.
-     - Keep-alive study in the comparator guide, which gives 16.1 GHz at tt
-       and 12.2 GHz at ss with wiring from the layout
-       (``python3 bench/study.py rate --wiring build/extracted``). The
-       ``max_rate`` rows hold the planning targets on the extracted netlist
-       and miss them (13.2 GHz at tt, 9.6 GHz at ss), as listed in
-       ``signoff/pending``.
+     - Limits of 25 GHz at tt and 18 GHz at ss, which stay the limits
+       whatever a layout reaches.
+     - The ``max_rate`` and ``max_rate_ss`` rows: 29.4 GHz at tt and
+       20.8 GHz at ss on the extracted netlist of the second drawing (the
+       first drawing reached 13.2 GHz and 9.6 GHz).
    * - DR-8
      - medium
      - Kit fill taps both wells at every site, so a bare variant built with
@@ -161,3 +159,61 @@ The cases below came from a second reading of the plan and the specification.
        VDD and VCC pins, the same in all three variants, and enters the
        charge budget.
      - Noise study (pending).
+
+Review of the second drawing
+----------------------------
+
+The first layout decided at 13.2 GHz at tt and 9.6 GHz at ss with a 4.2 mV
+induced offset. The changed plan (the comparator drawn again as a
+mirror-symmetric cell with a resized master stage) was reviewed once more
+with the measured figures of the first layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - On the first layout the window where I1 is needed came mostly from the
+       layout's offset, so a symmetric layout may close it, and a cut drawn
+       in the layout alone would fail LVS before any bench runs.
+     - The cut opens RK at its VSS end in the intent, so the layout and the
+       CDL both carry it. The window is measured in the study, and a window
+       narrower than 8 ps counts as none.
+     - Keep-alive study in the comparator guide on the extracted netlist: no
+       window at tt or ss (34 ps and 48 ps at I1 = 0, 50 and 100 uA alike).
+       The fault ``i1_cut_latch_vbe`` fails ``latch_vbe``; ``i1_cut_rate``
+       is a listed miss in ``signoff/pending``.
+   * - R3-2
+     - Magic's resistance extraction adds every coupling capacitor to both
+       nets' ground capacitance, so rate, offset and matching would read
+       optimistic.
+     - Sign-off keeps ``parasitics = "c"``. One run at tt on a resistance
+       extraction reports what the wire resistance costs.
+     - The rate search on a scratch configuration with
+       ``parasitics = "rc"``, in the comparator guide: 32 ps with and without
+       resistance on the drawing with a 140 Ohm master load. On the drawn
+       cell the run does not start in ngspice, which is listed in
+       ``signoff/pending``.
+   * - R3-3
+     - The comparator's benches took most of a 38 to 41 minute 2-core run.
+     - Shorter period lists around the measured boundary, fewer settling
+       periods and merged decks. The README keeps a budget table of each CI
+       stage's 2-core time.
+     - The budget table in the README, from a 2-core run of ``.ci/run``.
+   * - R3-4
+     - Node c1 dips at each clock crossing, so a steering device's VCE peaks
+       above its operating point.
+     - The VCE rows take the transient maximum over steady clocking.
+     - The ``vce``, ``vce_ref``, ``vce_high_vcc`` and ``vce_high_vcc_ref``
+       rows of ``signoff/zi_lib.toml``.
+   * - R3-5
+     - No row held the master's swing, which the dynamic offset must beat,
+       and 2 mA into 140 Ohm leaves little margin at ss.
+     - A row holds op_m minus on_m settled at least 0.25 V. The schematic
+       study raised the master load to 210 Ohm, because 140 Ohm gave 0.21 V
+       at ss.
+     - The ``master_swing`` row of ``signoff/zi_lib.toml``.

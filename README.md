@@ -11,12 +11,14 @@ procedures are the source and every view is rebuilt from them.
 
 | cell | what it is | size (um) |
 |---|---|---|
-| zi_cmp_ms | master-slave npn13G2 comparator with keep-alive current I1 = 100 uA per stage, CML outputs QP and QN and a CMOS output Q in the VDD domain | 105.6 by 71.82 |
-| zi_cmp_ref | the same comparator without the keep-alive devices | 91.0 by 68.04 |
+| zi_cmp_ms | master-slave npn13G2 comparator with keep-alive current I1 = 100 uA per stage, CML outputs QP and QN and a CMOS output Q in the VDD domain | 36.95 by 151.2 |
+| zi_cmp_ref | the same comparator without the keep-alive devices | 36.62 by 136.08 |
 
 Both are LEF blocks (CLASS BLOCK) whose height is a whole number of 3.78 um
-rows, with VCC, VSS and every signal pin on Metal3. The sizes are those of the
-LEF views that `make lib` writes. Their Liberty views, one file per corner in
+rows. VCC is on Metal5, CKP and CKN on Metal4, and VSS and every other signal
+pin on Metal3. The sizes are those of the LEF views that `make lib` writes.
+The latch stages and their followers are drawn mirror-symmetric about one
+axis, with the bias and output parts in rows below them. Their Liberty views, one file per corner in
 `views/lib/`, carry the pin capacitances and the CKP-to-Q arc, so that OpenSTA
 can time the flip-flops that capture Q. Their circuit, pin levels and schematic
 study are in `doc/comparator.rst`. The bias cell and the row cells follow in
@@ -70,7 +72,7 @@ and type:
 ```
 lappend auto_path tcl
 package require zi
-zi::cmp -ibias 1.0m -ikeep 100u
+zi::cmp -ibias 2.0m -ikeep 100u
 zi::views zi_cmp_ms
 zi::cmp -ikeep 0
 zi::views zi_cmp_ref
