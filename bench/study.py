@@ -18,7 +18,7 @@ import wiring  # noqa: E402
 
 JOBS = 3
 I1_VALUES = (0.0, 50e-6, 100e-6)
-RL_VALUES = (350.0, 400.0, 450.0)
+RL_VALUES = (210.0,)
 RATE_CORNERS = ("tt", "ss")
 OP_CORNERS = ("tt", "ss", "hv_cold", "hv_hot", "ff")
 TRACK = 2e-9

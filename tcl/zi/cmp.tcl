@@ -673,6 +673,12 @@ proc zi::trunk_pad {net y} {
     mpaint m4 [rect [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]]
 }
 
+# A Metal3 track at y from x out to the trunk of net, with its via up to the trunk
+proc zi::to_trunk {net y x} {
+    hwire m3 $y $x [trunk_x $net]
+    stack m3 m4 [trunk_x $net] $y
+}
+
 proc zi::trunk_x {net} {
     variable cmp_trunks
     return [dict get $cmp_trunks $net]
@@ -703,8 +709,7 @@ proc zi::cmp_core_draw {devices} {
     # master tail bias above
     set bt_top [expr {[lindex $y 0] + 5.6}]
     tap QTM b -2.0 $bt_top m3
-    hwire m3 $bt_top -2.0 [trunk_x bt]
-    stack m3 m4 [trunk_x bt] $bt_top
+    to_trunk bt $bt_top -2.0
 
     # master inputs out to the sides
     set input_y [dict get $master input_y]
@@ -717,8 +722,7 @@ proc zi::cmp_core_draw {devices} {
     set slave_clocks [list [dict get $devices Q6S nets b] [dict get $devices Q5S nets b]]
     foreach stage [list $master $slave] clocks [list $master_clocks $slave_clocks] {
         foreach height [dict get $stage clocks] net $clocks {
-            hwire m3 $height 0 [trunk_x $net]
-            stack m3 m4 [trunk_x $net] $height
+            to_trunk $net $height 0
             dict lappend trunk_ends $net $height
         }
     }
@@ -728,13 +732,11 @@ proc zi::cmp_core_draw {devices} {
     if {$keep} {
         set ibt_m [expr {$y5 + 1.2}]
         tap QK3M b 0.5 $ibt_m m3
-        hwire m3 $ibt_m 0 [trunk_x IBT]
-        stack m3 m4 [trunk_x IBT] $ibt_m
+        to_trunk IBT $ibt_m 0
         dict lappend trunk_ends IBT $ibt_m
         set k2_m [expr {$y5 + 3.1}]
         tap QK3M e 0.5 $k2_m m3
-        hwire m3 $k2_m 0 [trunk_x k2_m]
-        stack m3 m4 [trunk_x k2_m] $k2_m
+        to_trunk k2_m $k2_m 0
         trunk_pad k2_m $k2_m
         dict set leaving k2_m [list [trunk_x k2_m] $k2_m]
     }
@@ -769,8 +771,7 @@ proc zi::cmp_core_draw {devices} {
     # slave tail bias over the ring between the stages, clear of the slave input below
     set bt_mid [expr {$y5 + 0.5}]
     tap QTS b -1.0 $bt_mid m3
-    hwire m3 $bt_mid -1.0 [trunk_x bt]
-    stack m3 m4 [trunk_x bt] $bt_mid
+    to_trunk bt $bt_mid -1.0
 
     # join the master's ring mesh to the slave's outside the axis, since the
     # keep-alive cascode between them is absent in zi_cmp_ref
@@ -790,8 +791,7 @@ proc zi::cmp_core_draw {devices} {
     hwire m3 $slave_in -6.0 -3.4
     set vb_y [expr {$y6 + 1.2}]
     tap QFCNM b -8.1 $vb_y m3
-    hwire m3 $vb_y 0 [trunk_x vb]
-    stack m3 m4 [trunk_x vb] $vb_y
+    to_trunk vb $vb_y 0
     trunk_pad vb $vb_y
 
     # master sink below the cascode, and its degeneration
@@ -804,8 +804,7 @@ proc zi::cmp_core_draw {devices} {
     tap QFSNM c -9.0 $sink_c m4
     set bt_sink_m [expr {$y7 + 1.2}]
     tap QFSNM b -8.2 $bt_sink_m m3
-    hwire m3 $bt_sink_m -8.2 [trunk_x bt]
-    stack m3 m4 [trunk_x bt] $bt_sink_m
+    to_trunk bt $bt_sink_m -8.2
     mdevice $devices RFSNM -8.7 [expr {$y7 - 4.5}] 0
     lassign [pad_centre RFSNM 1] -> rfs_top
     tap QFSNM e -9.2 [expr {$y7 + 3.1}] m4
@@ -866,14 +865,12 @@ proc zi::cmp_core_draw {devices} {
     if {$keep} {
         tap QK3S b 0.5 $ibt_s m3
     }
-    hwire m3 $ibt_s 0 [trunk_x IBT]
-    stack m3 m4 [trunk_x IBT] $ibt_s
+    to_trunk IBT $ibt_s 0
     dict lappend trunk_ends IBT $ibt_s
     if {$keep} {
         set k2_s [expr {$y11 + 2.6}]
         tap QK3S e 0.5 $k2_s m3
-        hwire m3 $k2_s 0 [trunk_x k2_s]
-        stack m3 m4 [trunk_x k2_s] $k2_s
+        to_trunk k2_s $k2_s 0
         trunk_pad k2_s $k2_s
         dict set leaving k2_s [list [trunk_x k2_s] $k2_s]
     }
@@ -887,8 +884,7 @@ proc zi::cmp_core_draw {devices} {
     tap QFSPS c -6.3 $sink_c m4
     set bt_sink_s [expr {$y12 + 1.2}]
     tap QFSPS b -6.3 $bt_sink_s m3
-    hwire m3 $bt_sink_s -6.3 [trunk_x bt]
-    stack m3 m4 [trunk_x bt] $bt_sink_s
+    to_trunk bt $bt_sink_s -6.3
     mdevice $devices RFSPS -10.0 [expr {$y12 + 2.0}] 0
     lassign [pad_centre RFSPS 1] -> rfs_top
     tap QFSPS e -6.3 [expr {$y12 + 3.5}] m3
