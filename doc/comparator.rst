@@ -867,6 +867,11 @@ output stage.
      - 8.76
      -
 
+The master swing of the sign-off deck at I1 = 100 uA (0.375 V at tt and
+0.325 V at ss) agrees within 1 % with the settled op_m − on_m of the
+operating-point bench on the schematic with the wiring budget (0.372 V and
+0.322 V), a second simulation with its own stimulus and reading.
+
 The fault that swaps INP and INN gives a sense of 0 at both corners, and the
 fault that opens RK fails ``latch_vbe``. The wiring rows of both cells and the
 rate-test fault are listed in ``signoff/pending``.
