@@ -164,9 +164,10 @@ Review of the second drawing
 ----------------------------
 
 The first layout decided at 13.2 GHz at tt and 9.6 GHz at ss with a 4.2 mV
-induced offset. The changed plan (the comparator drawn again as a
-mirror-symmetric cell with a resized master stage) was reviewed once more
-with the measured figures of the first layout.
+induced offset. The plan was then changed, so that the comparator is drawn
+again as a mirror-symmetric cell with a resized master stage. The cases below
+are the findings on the changed plan, which were worked out with the measured
+figures of the first layout.
 
 .. list-table::
    :header-rows: 1
