@@ -36,7 +36,7 @@ proc zi::char::main {arguments} {
 
     set decks [dict create]
     foreach pin [input_pins $ports] {
-        foreach partner {low high} {
+        foreach partner [partners $pin] {
             dict set decks cap_${pin}_$partner [capacitance_deck $cell $corner $netlist $ports $pin $partner]
         }
     }
@@ -52,8 +52,8 @@ proc zi::char::main {arguments} {
 
     set facts [dict create cell $cell corner $corner ports $ports]
     foreach pin [input_pins $ports] {
-        set values [lmap partner {low high} { pin_capacitance [dict get $results cap_${pin}_$partner] $pin }]
-        dict set facts capacitance $pin [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
+        set values [lmap partner [partners $pin] { pin_capacitance [dict get $results cap_${pin}_$partner] $pin }]
+        dict set facts capacitance $pin [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
     if {$clocked} {
         foreach transition [set zi::char::transitions] {

@@ -41,6 +41,12 @@ proc zi::char::level {offset} {
     return [format "{vcc-%g}" $offset]
 }
 
+# Levels of the partner in the capacitance decks of a pin; the clock pair has
+# one deck, since its partner ramps against it
+proc zi::char::partners {pin} {
+    return [expr {$pin in {CKP CKN} ? {against} : {low high}}]
+}
+
 # Charge that a pin takes over its swing, ramped up and down. The clock pair
 # is driven as it is in use, CKN ramping against CKP, so that the coupling
 # between them counts twice. INN is the reference of INP, so it is held at

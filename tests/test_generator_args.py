@@ -13,6 +13,7 @@ CASES = [
     ("zi::cmp -ibias 1.0m -rl 350x", "-rl"),
     ("zi::cmp -colour red", "-colour"),
     ("zi::cmp 1.0m", "1.0m"),
+    ("zi::cmp -ikeep 100u -bypass 50f", "-bypass"),
 ]
 
 

@@ -357,11 +357,15 @@ proc zi::cmp {args} {
     variable mirror_dy
     variable mirror_places
     variable cmp_pairs
-    variable draw_offset
     variable intents
     variable wire
     set intent [zi::cmp_intent {*}$args]
     set cell [dict get $intent cell]
+
+    # The core has no place for the shift bypass, which only the schematic study uses
+    if {[dict get $intent values bypass] > 0} {
+        error "zi::cmp: argument -bypass is for the schematic study; the layout draws no bypass"
+    }
     setup
     if {[cellname list exists $cell] ne 0} {
         cellname delete $cell
@@ -398,7 +402,6 @@ proc zi::cmp {args} {
     dict set reach xp_o [expr {$axis - 17.0}]
     dict set reach xn_o [expr {$axis + 17.0}]
     set aux_ports [lmap port [dict get $intent ports] { expr {$port in {INP INN CKP CKN QP QN VCC} ? [continue] : $port} }]
-    set draw_offset {0 0}
     set drawn [block_draw $aux [cmp_aux_floorplan $aux] $aux_ports $reach]
     set aux_top [dict get $drawn top]
 

@@ -7,9 +7,6 @@ namespace eval zi {
     variable resistors [dict create]
     variable transistors [dict create]
     variable ready 0
-
-    # offset of everything drawn into the current cell, for blocks drawn inside another
-    variable draw_offset {0 0}
 }
 
 # Set up Magic for reproducible device cells
@@ -45,10 +42,8 @@ proc zi::rect {x1 y1 x2 y2} {
 
 # Paint one layer over a rectangle in um
 proc zi::paint_rect {layer rect} {
-    variable draw_offset
-    lassign $draw_offset dx dy
     lassign $rect x1 y1 x2 y2
-    box values [expr {$x1 + $dx}]um [expr {$y1 + $dy}]um [expr {$x2 + $dx}]um [expr {$y2 + $dy}]um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
@@ -107,26 +102,16 @@ proc zi::device_cell {type params} {
         return [dict get $cells $key]
     }
 
-    # Return to the edit cell afterwards, since reading GDS and drawing move away from it.
-    # A device cell is drawn at its own origin, whatever block is being drawn.
+    # Return to the edit cell afterwards, since reading GDS and drawing move away from it
     set edit [cellname list window]
-    variable draw_offset
-    set saved $draw_offset
-    set draw_offset {0 0}
-    set status [catch {
-        switch -- [string tolower $type] {
-            npn13g2 { npn13g2_cell [dict get $params Nx] }
-            rppd    { rppd_cell [dict get $params w] [dict get $params l] }
-            ptap1   { ptap1_cell [dict get $params w] [dict get $params h] }
-            sg13_lv_nmos - sg13_lv_pmos {
-                mos_cell [string tolower $type] [dict get $params w] [dict get $params l] [dict get $params ng]
-            }
-            default { error "no layout procedure for device type $type" }
+    switch -- [string tolower $type] {
+        npn13g2 { set facts [npn13g2_cell [dict get $params Nx]] }
+        rppd    { set facts [rppd_cell [dict get $params w] [dict get $params l]] }
+        ptap1   { set facts [ptap1_cell [dict get $params w] [dict get $params h]] }
+        sg13_lv_nmos - sg13_lv_pmos {
+            set facts [mos_cell [string tolower $type] [dict get $params w] [dict get $params l] [dict get $params ng]]
         }
-    } facts options]
-    set draw_offset $saved
-    if {$status} {
-        return -options $options $facts
+        default { error "no layout procedure for device type $type" }
     }
     if {$edit ne [cellname list window]} { load $edit }
     dict set cells $key $facts
@@ -421,12 +406,10 @@ proc zi::placed {facts x y orient} {
 
 # Place a cell as an instance called name
 proc zi::instance {name facts x y orient} {
-    variable draw_offset
-    lassign $draw_offset dx dy
     set where [placed $facts $x $y $orient]
     lassign [dict get $where origin] px py
     box values 0 0 0 0
-    getcell [dict get $facts cell] $orient child 0 0 parent [expr {$px + $dx}]um [expr {$py + $dy}]um
+    getcell [dict get $facts cell] $orient child 0 0 parent ${px}um ${py}um
     identify $name
     select clear
     return $where

@@ -5,10 +5,8 @@ if {[info commands zi::device_cell] eq ""} {
 }
 
 namespace eval zi {
-    # npn13G2 rings share their Activ strips at these pitches
-    variable ring_pitch_x 5.8
+    # npn13G2 rows share their Activ ring strips at this pitch
     variable ring_pitch_y 6.21
-    variable ring_width 0.5
 
     # offset of the drawing, and the P/N exchange of names
     variable mirror_dx 0.0
@@ -36,10 +34,6 @@ proc zi::mirror_pairs {pairs} {
     return $map
 }
 
-proc zi::mx {x} {
-    return [expr {-$x}]
-}
-
 # Shift a rectangle of the drawing's own coordinates to the cell's
 proc zi::shifted {rect} {
     variable mirror_dx
@@ -64,6 +58,11 @@ proc zi::mpaint {layer rect} {
     spaint $layer [mirrored $rect]
 }
 
+# Paint a rectangle, with its mirror image where MIRROR is set
+proc zi::draw {layer rect mirror} {
+    if {$mirror} { mpaint $layer $rect } else { spaint $layer $rect }
+}
+
 # A via cut with its landing on both metals, once or mirrored
 proc zi::svia {layer x y} {
     variable wire
@@ -76,6 +75,10 @@ proc zi::mvia {layer x y} {
     if {abs($x) > 1e-9} { svia $layer [expr {-$x}] $y }
 }
 
+proc zi::cut {layer x y mirror} {
+    if {$mirror} { mvia $layer $x $y } else { svia $layer $x $y }
+}
+
 # Stack vias from one metal to another at x y. Each metal between them gets
 # a pad of the least area (0.144 um2), which also holds the cuts'
 # 0.05 um end enclosure.
@@ -86,14 +89,10 @@ proc zi::stack {from to x y {mirror 1}} {
     if {$first < 0 || $last < 0} { error "zi::stack: no metal $from or $to" }
     if {$first > $last} { lassign [list $first $last] last first }
     for {set index [expr {$first + 1}]} {$index < $last} {incr index 2} {
-        if {$mirror} {
-            mvia [lindex $cuts $index] $x $y
-        } else {
-            svia [lindex $cuts $index] $x $y
-        }
+        cut [lindex $cuts $index] $x $y $mirror
         if {$index + 1 < $last} {
             set pad [rect [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]]
-            if {$mirror} { mpaint [lindex $cuts [expr {$index + 1}]] $pad } else { spaint [lindex $cuts [expr {$index + 1}]] $pad }
+            draw [lindex $cuts [expr {$index + 1}]] $pad $mirror
         }
     }
 }
@@ -105,7 +104,7 @@ proc zi::hwire {layer y x1 x2 {mirror 1} {width 0.2}} {
     set reach [expr {$cut / 2.0 + $endcap}]
     set half [expr {$width / 2.0}]
     set shape [rect [expr {min($x1, $x2) - $reach}] [expr {$y - $half}] [expr {max($x1, $x2) + $reach}] [expr {$y + $half}]]
-    if {$mirror} { mpaint $layer $shape } else { spaint $layer $shape }
+    draw $layer $shape $mirror
 }
 
 proc zi::vwire {layer x y1 y2 {mirror 1} {width 0.2}} {
@@ -114,7 +113,7 @@ proc zi::vwire {layer x y1 y2 {mirror 1} {width 0.2}} {
     set reach [expr {$cut / 2.0 + $endcap}]
     set half [expr {$width / 2.0}]
     set shape [rect [expr {$x - $half}] [expr {min($y1, $y2) - $reach}] [expr {$x + $half}] [expr {max($y1, $y2) + $reach}]]
-    if {$mirror} { mpaint $layer $shape } else { spaint $layer $shape }
+    draw $layer $shape $mirror
 }
 
 # Place one device of the intent with its ring's or footprint's lower left at x y
@@ -128,28 +127,10 @@ proc zi::splace {devices name x y orient} {
     set entry [dict get $devices $name]
     set type [dict get $entry type]
     set facts [device_cell $type [device_params $type [dict get $entry params]]]
-    set where [instance $name $facts [expr {$x + $mirror_dx}] [expr {$y + $mirror_dy}] $orient]
+    instance $name $facts [expr {$x + $mirror_dx}] [expr {$y + $mirror_dy}] $orient
 
-    # Keep the terminals in drawing coordinates
-    set terminals [dict create]
-    dict for {term port} [dict get $where terminals] {
-        lassign [dict get $port at] ax ay
-        lassign [dict get $port rect] rx1 ry1 rx2 ry2
-        dict set port at [list [snap [expr {$ax - $mirror_dx}]] [snap [expr {$ay - $mirror_dy}]]]
-        dict set port rect [rect [expr {$rx1 - $mirror_dx}] [expr {$ry1 - $mirror_dy}] [expr {$rx2 - $mirror_dx}] [expr {$ry2 - $mirror_dy}]]
-        dict set terminals $term $port
-    }
-    dict set where terminals $terminals
-    lassign [dict get $where footprint] fx1 fy1 fx2 fy2
-    dict set where footprint [rect [expr {$fx1 - $mirror_dx}] [expr {$fy1 - $mirror_dy}] [expr {$fx2 - $mirror_dx}] [expr {$fy2 - $mirror_dy}]]
-    if {[dict get $where ring] ne {}} {
-        set ring [dict get $where ring]
-        foreach key {outer inner} {
-            lassign [dict get $ring $key] rx1 ry1 rx2 ry2
-            dict set ring $key [rect [expr {$rx1 - $mirror_dx}] [expr {$ry1 - $mirror_dy}] [expr {$rx2 - $mirror_dx}] [expr {$ry2 - $mirror_dy}]]
-        }
-        dict set where ring $ring
-    }
+    # Keep the terminals, footprint and ring in drawing coordinates
+    set where [placed $facts $x $y $orient]
     dict set mirror_places $name $where
     return $where
 }
@@ -196,17 +177,12 @@ proc zi::mdevice {devices name xc yb orient} {
     return $placed
 }
 
-# Point of a placed device's terminal, in drawing coordinates
-proc zi::pin {name term} {
+# Pad of a placed device's terminal, in drawing coordinates
+proc zi::pin_rect {name term} {
     variable mirror_places
     if {![dict exists $mirror_places $name terminals $term]} {
         error "device $name has no placed terminal $term"
     }
-    return [dict get $mirror_places $name terminals $term at]
-}
-
-proc zi::pin_rect {name term} {
-    variable mirror_places
     return [dict get $mirror_places $name terminals $term rect]
 }
 
@@ -222,7 +198,7 @@ proc zi::pad_centre {name term} {
 proc zi::tap {name term x y {to m3} {mirror 1}} {
     variable mirror_places
     set port [dict get $mirror_places $name terminals $term]
-    lassign [dict get $port rect] x1 y1 x2 y2
+    lassign [pin_rect $name $term] x1 y1 x2 y2
     set centre [expr {($y1 + $y2) / 2.0}]
     if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} {
         error "zi::tap: x $x lies off terminal $term of $name ($x1 to $x2)"
@@ -230,7 +206,7 @@ proc zi::tap {name term x y {to m3} {mirror 1}} {
     set low [expr {$y1 + 0.145}]
     set high [expr {$y2 - 0.145}]
     if {[dict get $port layer] eq "m1"} {
-        svia_or_mvia via1 $x $centre $mirror
+        cut via1 $x $centre $mirror
         set from $centre
     } elseif {$y >= $low && $y <= $high} {
         set from $y
@@ -241,12 +217,8 @@ proc zi::tap {name term x y {to m3} {mirror 1}} {
         vwire m2 $x $from $y $mirror
     } elseif {[dict get $port layer] eq "m1" && $to ne "m2"} {
         set pad [rect [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]]
-        if {$mirror} { mpaint m2 $pad } else { spaint m2 $pad }
+        draw m2 $pad $mirror
     }
     if {$to eq "m2"} { return }
     stack m2 $to $x $y $mirror
-}
-
-proc zi::svia_or_mvia {layer x y mirror} {
-    if {$mirror} { mvia $layer $x $y } else { svia $layer $x $y }
 }

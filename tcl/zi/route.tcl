@@ -370,8 +370,8 @@ proc zi::block {intent floorplan} {
         columns $columns track_y $track_y terminals $placed_terminals]
 }
 
-# Place and route DEVICES on FLOORPLAN into the current cell, shifted by
-# draw_offset. PORTS must each reach a terminal, VSS aside. REACH extends the
+# Place and route DEVICES on FLOORPLAN into the current cell, from its
+# origin. PORTS must each reach a terminal, VSS aside. REACH extends the
 # tracks of a net to an x where a wire from outside meets them, and no Metal4
 # column is put at such an x.
 proc zi::block_draw {devices floorplan ports {reach {}}} {
