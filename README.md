@@ -99,21 +99,21 @@ project uses and then calls `make ci`.
 
 CI must end within 60 minutes on a 2-core machine, so the stages share a
 budget of 50 minutes. The times below are from `.ci/run` on a clean clone
-with an empty HOME, pinned to two cores (`taskset -c 6,7`), on the commit
+with an empty HOME, pinned to two cores (`taskset -c 0,1`), on the commit
 that drew the comparator for the second time.
 
 | stage | what it runs | 2-core time | share of 50 min |
 |---|---|---|---|
 | npn | the kit's npn13G2 PCells | 3 s | 0.1 % |
-| cells | both comparator cells and their views | 8 s | 0.3 % |
-| liberty | extraction and the typical Liberty | 75 s | 2.5 % |
-| test | the project's 249 tests | 22 s | 0.7 % |
-| signoff | drawn checks, logic, arcs, the comparator's spec rows and faults | 669 s | 22.3 % |
-| measured | | 777 s (13.0 min) | 25.9 % |
-| room | zi_cmp_bias and its benches, the row cells, the routed block and the reduced noise study, each timed once before it is added | 37 min | 74.1 % |
+| cells | both comparator cells and their views | 7 s | 0.2 % |
+| liberty | extraction and the typical Liberty | 66 s | 2.2 % |
+| test | the project's 250 tests | 21 s | 0.7 % |
+| signoff | drawn checks, logic, arcs, the comparator's spec rows and faults | 652 s | 21.7 % |
+| measured | | 749 s (12.5 min) | 25.0 % |
+| room | zi_cmp_bias and its benches, the row cells, the routed block and the reduced noise study, each timed once before it is added | 37.5 min | 75.0 % |
 
-Within the signoff stage the comparator's spec rows took 605 s and its
-faults 63 s of wall time, while they shared the two cores with the arcs and
+Within the signoff stage the comparator's spec rows took 597 s and its
+faults 54 s of wall time, while they shared the two cores with the arcs and
 logic checks. Run alone (`signoff run signoff/zi_lib.toml --only
 spec,faults`) on the same two cores they take 8.7 minutes (spec 468 s,
 faults 56 s), within the 10 minutes that the comparator's benches may take.
