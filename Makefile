@@ -8,8 +8,11 @@ export TMPDIR ?= /tmp
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = zi_cmp_ms zi_cmp_ref
-NX = 1 2 3 4 5 6 7 8 9 10
+# cells as sign-off lists them, which a test holds equal to tcl/zi/library.tcl
+CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/zi_lib.toml', 'rb'))['library']['cells']))")
+ifeq ($(strip $(CELLS)),)
+$(error no cells read from signoff/zi_lib.toml)
+endif
 STAMP = tclsh scripts/stage.tcl
 
 .PHONY: all lib liberty npn cells views cell-views test ci signoff pending clean
@@ -18,10 +21,10 @@ all: lib
 
 # kit PCells for every npn13G2 size
 npn: build/npn13g2/.done
-build/npn13g2/.done: klayout/npn13g2.py
+build/npn13g2/.done: klayout/npn13g2.py tcl/zi/devices.tcl
 	@$(STAMP) start npn
 	mkdir -p build/npn13g2
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/npn13g2 -rd nx="$(NX)" -r klayout/npn13g2.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/npn13g2 -r klayout/npn13g2.py
 	touch $@
 	@$(STAMP) end npn
 
@@ -42,22 +45,26 @@ liberty: cells
 	done
 	tclsh char/write_lib.tcl $(LIB_CORNER) build/views/lib/zi_rowguard_$(LIB_CORNER).lib build/views/lef \
 	    $(foreach cell,$(CELLS),build/char/$(LIB_CORNER)/$(cell).facts)
+	if [ "$(LIB_CORNER)" = tt ]; then \
+	    tclsh scripts/write_verilog.tcl build/views/lib/zi_rowguard_tt.lib build/views/verilog $(CELLS) || exit 1; \
+	fi
 	@$(STAMP) end liberty
 
 lib: liberty
 
 # refresh the committed views from a fresh build
 views: liberty cell-views
-	mkdir -p views/lib
+	mkdir -p views/lib views/verilog
 	cp build/views/lib/* views/lib/
+	cp build/views/verilog/* views/verilog/
 
 # layout views alone, which the fault runs rebuild
 cell-views: cells
-	for kind in mag cdl lef verilog; do cp build/views/$$kind/* views/$$kind/; done
+	for kind in mag cdl lef; do cp build/views/$$kind/* views/$$kind/; done
 
 test:
 	@$(STAMP) start test
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 	@$(STAMP) end test
 
 signoff:

@@ -1,15 +1,28 @@
 # npn13G2 layouts from the kit's PCell
 
 import os
+import re
 
 import pya
 
 
+def nx_range():
+    """The generator's Nx range of the npn13G2, from tcl/zi/devices.tcl."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tcl", "zi", "devices.tcl")
+    with open(path) as file:
+        found = re.search(r"^\s*variable npn_nx \{(\d+) (\d+)\}", file.read(), re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"{path} has no line 'variable npn_nx {{LOW HIGH}}'")
+    return int(found.group(1)), int(found.group(2))
+
+
 def arguments():
+    low, high = nx_range()
     where = globals().get("out", "build/npn13g2")
-    counts = [int(word) for word in str(globals().get("nx", "1 2 3 4 5 6 7 8 9 10")).replace(",", " ").split()]
-    if any(count < 1 or count > 10 for count in counts):
-        raise ValueError(f"Nx must lie in 1..10, not {counts}")
+    text = str(globals().get("nx", " ".join(str(count) for count in range(low, high + 1))))
+    counts = [int(word) for word in text.replace(",", " ").split()]
+    if any(count < low or count > high for count in counts):
+        raise ValueError(f"Nx must lie in {low}..{high}, not {counts}")
     return where, counts
 
 

@@ -1,86 +1,13 @@
 # Comparator intent
 
 namespace eval zi {
-    # rppd typical sheet and head resistance, fitted to ngspice at 27 C
-    variable rppd_sheet 260.0
-    variable rppd_head 70e-6
-    variable vt 0.02585
+    # bias currents that zi_cmp_bias delivers into IBT and IBK
     variable ibt 100e-6
     variable ibk 10e-6
-    variable rppd_longest 4.5
-}
-
-# Length in um of an rppd of OHMS at width W um
-proc zi::rppd_length {ohms w} {
-    variable rppd_sheet
-    variable rppd_head
-    set body [expr {$ohms - $rppd_head / ($w * 1e-6)}]
-    if {$body <= 0} {
-        error "zi::rppd_length: $ohms ohm is below the head resistance at w = $w um"
-    }
-    set l [expr {$body * ($w + 0.006) / $rppd_sheet}]
-    if {$l < 0.5} {
-        error "zi::rppd_length: $ohms ohm needs l = [format %.3f $l] um at w = $w um, below 0.5 um"
-    }
-    return [expr {round($l * 100) / 100.0}]
-}
-
-# Emitter resistor of a mirror output at CURRENT from a reference at REFERENCE
-#   Both devices see the same base line, so the output's resistor takes the drop
-#   of the reference's resistor less the VBE step from the current densities.
-proc zi::mirror_ohms {drop reference ref_nx current nx} {
-    variable vt
-    set step [expr {$vt * log(($current / $nx) / ($reference / $ref_nx))}]
-    return [expr {($drop - $step) / $current}]
-}
-
-proc zi::npn {name group stage c b e nx} {
-    return [dict create name $name type npn13G2 nets [dict create c $c b $b e $e bn VSS] \
-                params [dict create Nx $nx] group $group stage $stage]
-}
-
-# Narrowest width from W up, in 0.5 um steps, at which an rppd of OHMS is at
-# least LEAST um long; low values are widened rather than drawn below the
-# generator's 0.5 um
-proc zi::rppd_width {ohms w {least 0.5}} {
-    for {set step 0} {$step < 16} {incr step} {
-        set width [expr {$w + 0.5 * $step}]
-        if {![catch {zi::rppd_length $ohms $width} l] && $l >= $least} {
-            return $width
-        }
-    }
-    error "zi::rppd_width: $ohms ohm has no width up to [expr {$w + 7.5}] um with l of at least $least um"
-}
-
-# One rppd, or a series string of equal segments where it would be longer than
-# fits between the VSS rails of an npn13G2 row. W is the least width.
-proc zi::rppd {name group stage a b ohms w {least 0.5}} {
-    variable rppd_longest
-    if {[catch {zi::rppd_length $ohms $w} l] || $l < $least} {
-        set w [zi::rppd_width $ohms $w $least]
-    }
-    set pieces 1
-    while {[zi::rppd_length [expr {$ohms / $pieces}] $w] > $rppd_longest} {
-        incr pieces
-    }
-    if {$pieces == 1} {
-        return [list [dict create name $name type rppd nets [dict create 1 $a 2 $b bn VSS] \
-                    params [dict create w $w l [zi::rppd_length $ohms $w]] group $group stage $stage]]
-    }
-    set l [zi::rppd_length [expr {$ohms / $pieces}] $w]
-    set devices {}
-    set from $a
-    for {set piece 1} {$piece <= $pieces} {incr piece} {
-        set to [expr {$piece == $pieces ? $b : "[string tolower $name]_$piece"}]
-        lappend devices [dict create name ${name}_$piece type rppd nets [dict create 1 $from 2 $to bn VSS] \
-                             params [dict create w $w l $l] group $group stage $stage]
-        set from $to
-    }
-    return $devices
 }
 
 # Devices of one latch stage
-proc zi::cmp_stage {stage values inp inn track latch} {
+proc zi::cmp_stage {command stage values inp inn track latch} {
     set tag [string toupper $stage]
     set s _$stage
     set ibias [dict get $values ibias]
@@ -105,23 +32,29 @@ proc zi::cmp_stage {stage values inp inn track latch} {
     lappend devices [zi::npn Q8$tag latch $stage op$s on$s L$s 1]
 
     # loads, at least 1 um long so that the contact heads do not set their value
-    lappend devices {*}[zi::rppd RL1$tag load $stage VCC op$s $rl 1.0 1.0]
-    lappend devices {*}[zi::rppd RL2$tag load $stage VCC on$s $rl 1.0 1.0]
+    zi::from_arguments $command [expr {$stage eq "m" ? "-rl" : "-rls"}] {
+        lappend devices {*}[zi::rppd RL1$tag load $stage VCC op$s $rl 1.0 1.0]
+        lappend devices {*}[zi::rppd RL2$tag load $stage VCC on$s $rl 1.0 1.0]
+    }
 
     # tail source, its degeneration split in two halves that sit either side of the axis
     set nx [dict get $values ntail]
     lappend devices [zi::npn QT$tag tail $stage tail$s bt te$s $nx]
-    set degeneration [expr {2 * [zi::mirror_ohms 0.3 $ibt 1 $ibias $nx]}]
-    lappend devices {*}[zi::rppd RTP$tag degeneration $stage te$s VSS $degeneration 1.0]
-    lappend devices {*}[zi::rppd RTN$tag degeneration $stage te$s VSS $degeneration 1.0]
+    zi::from_arguments $command {-ibias -ntail} {
+        set degeneration [expr {2 * [zi::mirror_ohms 0.3 $ibt 1 $ibias $nx]}]
+        lappend devices {*}[zi::rppd RTP$tag degeneration $stage te$s VSS $degeneration 1.0]
+        lappend devices {*}[zi::rppd RTN$tag degeneration $stage te$s VSS $degeneration 1.0]
+    }
 
     # keep-alive source, lower device and two cascodes
     if {$ikeep > 0} {
         lappend devices [zi::npn QK1$tag keepalive $stage k1$s IBK ke$s 2]
         lappend devices [zi::npn QK2$tag keepalive $stage k2$s va k1$s 1]
         lappend devices [zi::npn QK3$tag keepalive $stage L$s IBT k2$s 1]
-        lappend devices {*}[zi::rppd RK$tag degeneration $stage ke$s VSS \
-                             [zi::mirror_ohms 0.2 $ibk 1 $ikeep 2] 0.5]
+        zi::from_arguments $command -ikeep {
+            lappend devices {*}[zi::rppd RK$tag degeneration $stage ke$s VSS \
+                                 [zi::mirror_ohms 0.2 $ibk 1 $ikeep 2] 0.5]
+        }
     }
     return $devices
 }
@@ -157,44 +90,22 @@ proc zi::cmp_follower {name stage in out current shift cascode {bypass 0}} {
 # CMOS output stage
 
 namespace eval zi {
-    variable output_defaults {
-        ishift 300e-6
-        drop 1.35
-        rclamp 7000
-        rbias 20000
-    }
-}
-
-# A square cap_cmim of C farad, from the kit's 1.5 fF/um2 and 0.19 fF/um
-proc zi::cmim {name group stage top bottom farad} {
-    set side [expr {(-4 * 0.19 + sqrt(16 * 0.19 * 0.19 + 4 * 1.5 * $farad * 1e15)) / (2 * 1.5)}]
-    set side [expr {max(2.0, round($side * 20) / 20.0)}]
-    return [dict create name $name type cap_cmim nets [dict create 1 $top 2 $bottom] \
-                params [dict create w $side l $side] group $group stage $stage]
-}
-
-proc zi::mos {name type d g s b w l {ng 1}} {
-    return [dict create name $name type $type nets [dict create d $d g $g s $s b $b] \
-                params [dict create w $w l $l ng $ng] group cmos stage o]
-}
-
-# Value of KEY from the comparator values, or the output stage default
-proc zi::output_value {values key} {
-    variable output_defaults
-    if {[dict exists $values $key]} {
-        return [dict get $values $key]
-    }
-    return [dict get $output_defaults $key]
+    # shift drop below QP and QN, gate clamp and bias resistors of the output stage
+    variable output_drop 1.35
+    variable output_rclamp 7000
+    variable output_rbias 20000
 }
 
 # Devices from QP and QN to the rail-to-rail output Q
 proc zi::cmp_output {values} {
     variable ibt
-
-    set ishift [zi::output_value $values ishift]
-    set drop [zi::output_value $values drop]
-    set rclamp [zi::output_value $values rclamp]
-    set rbias [zi::output_value $values rbias]
+    variable output_drop
+    variable output_rclamp
+    variable output_rbias
+    set ishift [dict get $values ishift]
+    set drop $output_drop
+    set rclamp $output_rclamp
+    set rbias $output_rbias
 
     foreach side {P N} {
         set lower [string tolower $side]
@@ -233,53 +144,102 @@ proc zi::cmp_output {values} {
     return $devices
 }
 
+namespace eval zi {
+    # Arguments of zi::cmp and zi::cmp_intent: default, range, kind, and the
+    # reason where the range is not plain
+    variable cmp_arguments {
+        -ibias   {2.0m 0.5m 4m number "tail current of each stage"}
+        -ikeep   {100u 10u 200u zero "0 builds zi_cmp_ref; at 10 uA the keep-alive degeneration is already a string of nine rppd segments, and above 200 uA the latch pair's loop gain during track, I1 / (2 VT) x RL, passes 0.8 at 210 ohm"}
+        -rl      {210 50 1000 number "master load"}
+        -rls     {195 50 1000 number "slave load"}
+        -nin     {1 1 10 int "Nx of the kit's npn13G2"}
+        -ntail   {4 1 10 int "Nx of the kit's npn13G2"}
+        -ifollow {0.5m 0.1m 1.2m number "below 0.1 mA the follower's emitter resistance passes the load's, and the sink is drawn with at most Nx = 2 at 0.6 mA each"}
+        -iout    {0.3m 0.1m 1.2m number "below 0.1 mA the follower's emitter resistance passes the load's, and the sink is drawn with at most Nx = 2 at 0.6 mA each"}
+        -shift   {0.3 0 0.6 number "the slave's tail loses the same headroom; 0.6 V is twice the drawn shift"}
+        -bypass  {0 0 200f number "schematic study only"}
+        -ishift  {300u 100u 600u number "output stage shift current, one Nx = 1 sink"}
+    }
+
+    # Swing of each latch, ibias x RL. Below 0.2 V, twice the 4 VT that steers
+    # 98 % of a pair's current, the next stage does not switch fully, and above
+    # 0.5 V the cross-coupled pair's base-collector junction, forward biased by
+    # the whole swing, starts to saturate.
+    variable cmp_swing {0.2 0.5}
+
+    # Most current per Nx of the tail, near the npn13G2's peak fT
+    variable cmp_tail_per_nx 1.0e-3
+
+    # Narrower ranges of zi::cmp, whose core is drawn for these sizes
+    variable cmp_drawn {
+        -nin     {1 1 1 int "the core's input columns are drawn for Nx = 1"}
+        -ntail   {4 4 4 int "the core's tail taps are drawn for Nx = 4"}
+        -shift   {0.3 0.1 0.6 number "the core draws the master shift resistor, so it cannot be 0"}
+        -bypass  {0 0 0 number "the core draws no shift bypass, which only the schematic study uses"}
+    }
+
+    # Core resistors, each drawn as one rppd, and the arguments that set them
+    variable cmp_core_resistors {
+        RL1M -rl RL2M -rl RL1S -rls RL2S -rls
+        RTPM {-ibias -ntail} RTNM {-ibias -ntail} RTPS {-ibias -ntail} RTNS {-ibias -ntail}
+        RSHPM {-shift -ifollow} RSHNM {-shift -ifollow}
+        RFSPM -ifollow RFSNM -ifollow RFSPS -iout RFSNS -iout
+    }
+}
+
 # Circuit intent of zi_cmp_ms (I1 above zero) or zi_cmp_ref (I1 = 0)
 proc zi::cmp_intent {args} {
-    set values [zi::parse_args zi::cmp_intent {
-        -ibias   {2.0m positive}
-        -ikeep   {100u nonneg}
-        -rl      {210 positive}
-        -rls     {195 positive}
-        -nin     {1 int}
-        -ntail   {4 int}
-        -ifollow {0.5m positive}
-        -iout    {0.3m positive}
-        -shift   {0.3 nonneg}
-        -bypass  {0 nonneg}
-        -ishift  {300u positive}
-    } $args]
-    dict for {key value} $values {
-        dict set values $key [zi::si $value]
-    }
-    foreach flag {nin ntail} {
-        dict set values $flag [expr {int([dict get $values $flag])}]
-        if {[dict get $values $flag] > 10} {
-            error "zi::cmp_intent: argument -$flag must lie in 1..10: '[dict get $values $flag]'"
+    return [zi::cmp_intent_of zi::cmp_intent $args]
+}
+
+# Intent from the arguments of COMMAND, the command that the user typed
+proc zi::cmp_intent_of {command arguments} {
+    variable cmp_arguments
+    variable cmp_swing
+    variable cmp_tail_per_nx
+    variable ibt
+    variable ibk
+    set values [zi::parse_args $command $cmp_arguments $arguments]
+
+    # checks across arguments
+    lassign $cmp_swing low high
+    foreach {flag load} {-rl rl -rls rls} {
+        set swing [expr {[dict get $values ibias] * [dict get $values $load]}]
+        if {$swing < $low || $swing > $high} {
+            error "$command: arguments -ibias [format %g [dict get $values ibias]] and $flag [format %g [dict get $values $load]] give a swing of [format %.3g $swing] V, outside $low..$high V"
         }
+    }
+    set per_nx [expr {[dict get $values ibias] / [dict get $values ntail]}]
+    if {$per_nx > $cmp_tail_per_nx * (1 + 1e-9)} {
+        error "$command: arguments -ibias [format %g [dict get $values ibias]] and -ntail [dict get $values ntail] give [format %.3g [expr {$per_nx * 1e3}]] mA per Nx of the tail, above [format %g [expr {$cmp_tail_per_nx * 1e3}]] mA"
     }
     set ikeep [dict get $values ikeep]
     set keep [expr {$ikeep > 0}]
-    variable ibt
-    variable ibk
 
     # latch stages, the master tracks while CKP is high
-    set devices [zi::cmp_stage m $values INP INN CKP CKN]
-    lappend devices {*}[zi::cmp_stage s $values ip_s in_s CKN CKP]
+    set devices [zi::cmp_stage $command m $values INP INN CKP CKN]
+    lappend devices {*}[zi::cmp_stage $command s $values ip_s in_s CKN CKP]
 
     # master followers with level shift
     set ifollow [dict get $values ifollow]
     set shift [dict get $values shift]
     set bypass [dict get $values bypass]
-    lappend devices {*}[zi::cmp_follower P m op_m ip_s $ifollow $shift vb $bypass]
-    lappend devices {*}[zi::cmp_follower N m on_m in_s $ifollow $shift vb $bypass]
+    zi::from_arguments $command {-ifollow -shift} {
+        lappend devices {*}[zi::cmp_follower P m op_m ip_s $ifollow $shift vb $bypass]
+        lappend devices {*}[zi::cmp_follower N m on_m in_s $ifollow $shift vb $bypass]
+    }
 
     # output followers
     set iout [dict get $values iout]
-    lappend devices {*}[zi::cmp_follower P s op_s QP $iout 0 IBT]
-    lappend devices {*}[zi::cmp_follower N s on_s QN $iout 0 IBT]
+    zi::from_arguments $command -iout {
+        lappend devices {*}[zi::cmp_follower P s op_s QP $iout 0 IBT]
+        lappend devices {*}[zi::cmp_follower N s on_s QN $iout 0 IBT]
+    }
 
     # CMOS output in the VDD domain
-    lappend devices {*}[zi::cmp_output $values]
+    zi::from_arguments $command -ishift {
+        lappend devices {*}[zi::cmp_output $values]
+    }
 
     # tail bias diode and cascode lines
     lappend devices [zi::npn QB bias b bt bt be 1]
@@ -299,9 +259,14 @@ proc zi::cmp_intent {args} {
     lappend ports VCC VDD VSS
     set inputs [expr {$keep ? {INP INN CKP CKN IBT IBK} : {INP INN CKP CKN IBT}}]
 
+    # currents that the bias pins take, IBK only where the keep-alive source is
+    set currents [dict create IBT $ibt]
+    if {$keep} { dict set currents IBK $ibk }
+
     return [dict create \
         cell [expr {$keep ? "zi_cmp_ms" : "zi_cmp_ref"}] \
         ports $ports \
+        currents $currents \
         supplies {VCC VDD VSS} \
         directions [list input $inputs output {QP QN Q} inout {VCC VDD VSS}] \
         behaviour {
@@ -352,28 +317,43 @@ proc zi::cmp_aux_floorplan {devices} {
 # Build zi_cmp_ms, or zi_cmp_ref when -ikeep is 0: the mirror-symmetric core
 # on top, the bias and output parts in rows below it
 proc zi::cmp {args} {
+    variable intents
+    variable cmp_arguments
+    variable cmp_drawn
+    variable cmp_core_resistors
+    set intent [zi::cmp_intent_of zi::cmp $args]
+    set cell [dict get $intent cell]
+
+    # sizes that the core is drawn for
+    foreach {flag entry} $cmp_drawn {
+        set value [dict get $intent values [string range $flag 1 end]]
+        set text [lindex $args [expr {[lsearch -exact $args $flag] + 1}]]
+        if {[lsearch -exact $args $flag] < 0} { set text [lindex [dict get $cmp_arguments $flag] 0] }
+        zi::in_range zi::cmp $flag $value $text $entry
+    }
+    set names [lmap device [dict get $intent devices] { dict get $device name }]
+    dict for {name flags} $cmp_core_resistors {
+        if {$name ni $names} {
+            set pieces [llength [lsearch -all -regexp $names "^${name}_\[0-9\]+\$"]]
+            set words [expr {[llength $flags] > 1 ? "arguments [join $flags { and }] make" : "argument $flags makes"}]
+            error "zi::cmp: $words $name a string of $pieces rppd segments, and the core draws it as one"
+        }
+    }
+    build_as $cell {
+        cmp_draw $intent
+    }
+    set intents($cell) $intent
+    return $cell
+}
+
+# Draw the comparator of INTENT into the edit cell
+proc zi::cmp_draw {intent} {
     variable mirror_map
     variable mirror_dx
     variable mirror_dy
     variable mirror_places
     variable cmp_pairs
-    variable intents
     variable wire
-    set intent [zi::cmp_intent {*}$args]
-    set cell [dict get $intent cell]
-
-    # The core has no place for the shift bypass, which only the schematic study uses
-    if {[dict get $intent values bypass] > 0} {
-        error "zi::cmp: argument -bypass is for the schematic study; the layout draws no bypass"
-    }
-    setup
-    if {[cellname list exists $cell] ne 0} {
-        cellname delete $cell
-    }
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
-    set intents($cell) $intent
     set devices [intent_devices $intent]
     set pairs $cmp_pairs
     foreach name [dict keys $devices] {
@@ -495,7 +475,7 @@ proc zi::cmp {args} {
     set height [snap [expr {ceil($top / 3.78 - 1e-9) * 3.78}]]
     outline $width $height
     property LEFclass BLOCK
-    return $cell
+    return
 }
 
 # Mirror-symmetric core

@@ -1,4 +1,4 @@
-# Device placement for zinc-rowguard blocks
+# Device records and placement
 
 namespace eval zi {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -7,6 +7,102 @@ namespace eval zi {
     variable resistors [dict create]
     variable transistors [dict create]
     variable ready 0
+
+    # rppd typical sheet and head resistance, fitted to ngspice at 27 C
+    variable rppd_sheet 260.0
+    variable rppd_head 70e-6
+    variable rppd_longest 4.5
+    variable rppd_pieces 20
+    variable vt 0.02585
+
+    # Nx range of the kit's npn13G2 PCell
+    variable npn_nx {1 10}
+}
+
+# Length in um of an rppd of OHMS at width W um
+proc zi::rppd_length {ohms w} {
+    variable rppd_sheet
+    variable rppd_head
+    set body [expr {$ohms - $rppd_head / ($w * 1e-6)}]
+    if {$body <= 0} {
+        error "zi::rppd_length: $ohms ohm is below the head resistance at w = $w um"
+    }
+    set l [expr {$body * ($w + 0.006) / $rppd_sheet}]
+    if {$l < 0.5} {
+        error "zi::rppd_length: $ohms ohm needs l = [format %.3f $l] um at w = $w um, below 0.5 um"
+    }
+    return [expr {round($l * 100) / 100.0}]
+}
+
+# Emitter resistor of a mirror output at CURRENT from a reference at REFERENCE
+#   Both devices see the same base line, so the output's resistor takes the drop
+#   of the reference's resistor less the VBE step from the current densities.
+proc zi::mirror_ohms {drop reference ref_nx current nx} {
+    variable vt
+    set step [expr {$vt * log(($current / $nx) / ($reference / $ref_nx))}]
+    return [expr {($drop - $step) / $current}]
+}
+
+proc zi::npn {name group stage c b e nx} {
+    return [dict create name $name type npn13G2 nets [dict create c $c b $b e $e bn VSS] \
+                params [dict create Nx $nx] group $group stage $stage]
+}
+
+# Narrowest width from W up, in 0.5 um steps, at which an rppd of OHMS is at
+# least LEAST um long; low values are widened rather than drawn below the
+# generator's 0.5 um
+proc zi::rppd_width {ohms w {least 0.5}} {
+    for {set step 0} {$step < 16} {incr step} {
+        set width [expr {$w + 0.5 * $step}]
+        if {![catch {zi::rppd_length $ohms $width} l] && $l >= $least} {
+            return $width
+        }
+    }
+    error "zi::rppd_width: $ohms ohm has no width up to [expr {$w + 7.5}] um with l of at least $least um"
+}
+
+# One rppd, or a series string of equal segments where it would be longer than
+# fits between the VSS rails of an npn13G2 row. W is the least width.
+proc zi::rppd {name group stage a b ohms w {least 0.5}} {
+    variable rppd_longest
+    variable rppd_pieces
+    if {[catch {zi::rppd_length $ohms $w} l] || $l < $least} {
+        set w [zi::rppd_width $ohms $w $least]
+    }
+    set pieces 1
+    while {[zi::rppd_length [expr {$ohms / $pieces}] $w] > $rppd_longest} {
+        incr pieces
+        if {$pieces > $rppd_pieces} {
+            error "zi::rppd: $name of [format %.4g $ohms] ohm needs more than $rppd_pieces segments"
+        }
+    }
+    if {$pieces == 1} {
+        return [list [dict create name $name type rppd nets [dict create 1 $a 2 $b bn VSS] \
+                    params [dict create w $w l [zi::rppd_length $ohms $w]] group $group stage $stage]]
+    }
+    set l [zi::rppd_length [expr {$ohms / $pieces}] $w]
+    set devices {}
+    set from $a
+    for {set piece 1} {$piece <= $pieces} {incr piece} {
+        set to [expr {$piece == $pieces ? $b : "[string tolower $name]_$piece"}]
+        lappend devices [dict create name ${name}_$piece type rppd nets [dict create 1 $from 2 $to bn VSS] \
+                             params [dict create w $w l $l] group $group stage $stage]
+        set from $to
+    }
+    return $devices
+}
+
+# A square cap_cmim of C farad, from the kit's 1.5 fF/um2 and 0.19 fF/um
+proc zi::cmim {name group stage top bottom farad} {
+    set side [expr {(-4 * 0.19 + sqrt(16 * 0.19 * 0.19 + 4 * 1.5 * $farad * 1e15)) / (2 * 1.5)}]
+    set side [expr {max(2.0, round($side * 20) / 20.0)}]
+    return [dict create name $name type cap_cmim nets [dict create 1 $top 2 $bottom] \
+                params [dict create w $side l $side] group $group stage $stage]
+}
+
+proc zi::mos {name type d g s b w l {ng 1}} {
+    return [dict create name $name type $type nets [dict create d $d g $g s $s b $b] \
+                params [dict create w $w l $l ng $ng] group cmos stage o]
 }
 
 # Set up Magic for reproducible device cells

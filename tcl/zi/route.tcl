@@ -286,27 +286,55 @@ proc zi::draw_ties {name where} {
     return $rails
 }
 
+# Draw a cell under a temporary name by running BODY in the caller, and put
+# it in place of CELL only when BODY ends without an error. A failed build
+# leaves an earlier CELL as it was.
+proc zi::build_as {cell body} {
+    setup
+    set temporary ${cell}__building
+    if {[cellname list exists $temporary] ne 0} {
+        cellname delete $temporary
+    }
+    set previous [cellname list window]
+    cellname create $temporary
+    load $temporary
+    box values 0 0 0 0
+    if {[catch {uplevel 1 $body} message options]} {
+        if {[cellname list exists $previous] ne 0 && $previous ne $temporary} {
+            load $previous
+        } else {
+            load
+        }
+        cellname delete $temporary
+        return -options $options $message
+    }
+    if {[cellname list exists $cell] ne 0} {
+        cellname delete $cell
+    }
+    cellname rename $temporary $cell
+    load $cell
+}
+
 # Build the block of an intent on a floorplan in a new Magic cell.
 # floorplan: rows (bottom first, each a list of device names from the left),
 # and optionally orient (name: 0, h, v or 180), gap (um between devices in a
 # row) and channel (least um between rows).
 proc zi::block {intent floorplan} {
+    variable intents
+    set cell [dict get $intent cell]
+    build_as $cell {
+        set result [block_cell_draw $intent $floorplan]
+    }
+    set intents($cell) $intent
+    return [dict replace $result cell $cell]
+}
+
+# Draw the block of an intent into the edit cell
+proc zi::block_cell_draw {intent floorplan} {
     variable spine_width
     variable edge
     variable wire
-    setup
     set cell [dict get $intent cell]
-    if {[cellname list exists $cell] ne 0} {
-        error "cell $cell already exists"
-    }
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
-
-    # Keep the intent for the views of the cell
-    variable intents
-    set intents($cell) $intent
-
     set devices [intent_devices $intent]
     set drawn [block_draw $devices $floorplan [dict get $intent ports]]
     foreach key {channels track_y placed_terminals spine spine_bottom spine_top columns right top placed} {
@@ -566,7 +594,13 @@ proc zi::outline {width height} {
     units {*}$saved
 }
 
-# Save the cell and the cells below it as .mag, and the whole as GDS, in a folder
+# Save the cell and the cells below it as .mag, and the whole as GDS, in a folder.
+# Magic reports one kind of problem on every write, and any other stops the build:
+# the npn13G2 cells are copied from the kit PCell's GDS, while Magic forms pSD
+# afresh from its own layers wherever cells meet, and its pSD rule does not
+# give the PCell's shape. There the copied pSD lies outside Magic's flat result
+# ("parent and child disagree"), the written GDS keeps the PCell's pSD, and
+# Magic adds its own pSD in the parent.
 proc zi::write_block {cell folder} {
     file mkdir $folder
     set folder [file normalize $folder]
@@ -576,8 +610,37 @@ proc zi::write_block {cell folder} {
         cellname filepath $name $folder
     }
     writeall force {*}$names
+    feedback clear
     gds write [file join $folder $cell.gds]
-    if {[feedback count] > 0} {
-        feedback why
+    set count [feedback count]
+    set text ""
+    if {$count > 0} {
+        set saved [file join $folder $cell.feedback]
+        file delete $saved
+        feedback save $saved
+        set text [read_text $saved]
+        file delete $saved
     }
+    feedback clear
+    set other [gds_problems $cell $count $text]
+    if {[llength $other]} {
+        file delete [file join $folder $cell.gds]
+        error "zi::write_block: gds write of $cell reported [llength $other] problems of another kind, first: [lindex $other 0]"
+    }
+    return $count
+}
+
+# Problems other than the known pSD note in the saved feedback TEXT of a GDS
+# write of CELL, which Magic counted as COUNT
+proc zi::gds_problems {cell count text} {
+    set known "CIF error in cell $cell, layer PSD: parent and child disagree on CIF"
+    set texts [regexp -all -inline -line {^feedback add "([^"]*)"} $text]
+    if {[llength $texts] != 2 * $count} {
+        return [list "$count problems counted, [expr {[llength $texts] / 2}] read from the saved feedback"]
+    }
+    set other {}
+    foreach {line problem} $texts {
+        if {$problem ne $known} { lappend other $problem }
+    }
+    return $other
 }

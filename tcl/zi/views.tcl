@@ -23,24 +23,6 @@ proc zi::write_file {path text} {
     file rename -force $path.tmp $path
 }
 
-# Drop Magic's timestamps so that a rebuilt view equals the committed one
-proc zi::strip_timestamps {path} {
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set kept {}
-    foreach line $lines {
-        if {[regexp {^timestamp } $line]} { continue }
-        lappend kept $line
-    }
-    zi::write_file $path [join $kept \n]
-}
-
-# Typical Liberty whose delays the Verilog views take
-proc zi::typical_liberty {} {
-    return [file join $zi::root views lib zi_rowguard_tt.lib]
-}
-
 # Middle entry of a Liberty table of one cell's pin, by table kind
 proc zi::liberty_middle {path cell pin kind} {
     set handle [open $path]
@@ -62,8 +44,8 @@ proc zi::liberty_middle {path cell pin kind} {
     return [string trim [lindex $row [expr {[llength $row] / 2}]]]
 }
 
-# Verilog model from the intent's behaviour
-proc zi::verilog_text {intent} {
+# Verilog model from the intent's behaviour, with the delays of LIBERTY
+proc zi::verilog_text {intent liberty} {
     set cell [dict get $intent cell]
     set ports [dict get $intent ports]
     set supplies [dict get $intent supplies]
@@ -71,7 +53,7 @@ proc zi::verilog_text {intent} {
     foreach port $ports {
         if {$port ni $supplies} { lappend signals $port }
     }
-    set lines [list "// $cell, written by zi::views from the generator's intent" \
+    set lines [list "// $cell, written by scripts/write_verilog.tcl from the generator's intent" \
                    "`timescale 1ns/1ps" "module $cell ([join $signals {, }]);"]
     foreach {direction names} [dict get $intent directions] {
         set names [lmap name $names { expr {$name in $signals ? $name : [continue]} }]
@@ -85,37 +67,71 @@ proc zi::verilog_text {intent} {
 
     # clock-to-Q delay from the middle of the typical Liberty tables
     if {"Q" in $signals} {
-        set liberty [zi::typical_liberty]
         if {![file exists $liberty]} {
-            error "zi::views: $liberty is missing, so $cell's Verilog has no delay"
+            error "zi::verilog_text: $liberty is missing, so $cell's Verilog has no delay"
         }
         set rise [zi::liberty_middle $liberty $cell Q cell_rise]
         set fall [zi::liberty_middle $liberty $cell Q cell_fall]
-        lset lines 0 "[lindex $lines 0], delays from views/lib/zi_rowguard_tt.lib"
+        lset lines 0 "[lindex $lines 0], delays from [file tail $liberty]"
         lappend lines "  specify" "    (negedge CKP => (Q +: INP)) = ($rise, $fall);" "  endspecify"
     }
     lappend lines "endmodule"
     return "[join $lines \n]\n"
 }
 
-# LEF abstract of the cell as Magic sees it
-proc zi::write_lef {cell path} {
+# LEF text of the cell as Magic sees it, written through FOLDER
+proc zi::lef_text {cell folder} {
     load $cell
     select top cell
-    set dir [file dirname $path]
-    file mkdir $dir
+    file mkdir $folder
     set here [pwd]
-    cd $dir
-    lef write $cell -hide
+    cd $folder
+    set failed [catch {lef write $cell -hide} message]
     cd $here
+    if {$failed} {
+        error "zi::views: lef write of $cell failed: $message"
+    }
+    set text [zi::read_text [file join $folder $cell.lef]]
+    set body [regsub {^#[^\n]*\n} $text ""]
+    return "# $cell, written by zi::views from the Magic layout\n$body"
+}
+
+# .mag text of the cell without Magic's timestamps, written through FOLDER
+proc zi::mag_text {cell folder} {
+    load $cell
+    file mkdir $folder
+    set previous [cellname filepath $cell]
+    cellname filepath $cell [file normalize $folder]
+    set failed [catch {writeall force $cell} message]
+    cellname filepath $cell $previous
+    if {$failed} {
+        error "zi::views: writing $cell.mag failed: $message"
+    }
+    set kept {}
+    foreach line [split [zi::read_text [file join $folder $cell.mag]] \n] {
+        if {[regexp {^timestamp } $line]} { continue }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+proc zi::read_text {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set body [regsub {^#[^\n]*\n} $text ""]
-    zi::write_file $path "# $cell, written by zi::views from the Magic layout\n$body"
+    return $text
 }
 
-# Write the .mag, CDL, LEF and Verilog views of CELL
+# Stop unless every port of the intent is a pin of the view TEXT
+proc zi::check_pins {cell kind text pattern ports} {
+    foreach port $ports {
+        if {![regexp -line [string map [list PORT $port] $pattern] $text]} {
+            error "zi::views: the $kind view of $cell has no pin $port, so no view was written"
+        }
+    }
+}
+
+# Write the .mag, CDL and LEF views of CELL, all or none
 proc zi::views {args} {
     variable intents
     if {[llength $args] != 1} {
@@ -126,25 +142,37 @@ proc zi::views {args} {
         error "zi::views: cell '$cell' has not been generated in this session"
     }
     set intent $intents($cell)
+    set ports [dict get $intent ports]
     set dir [zi::views_dir]
 
-    # mag view
-    load $cell
-    file mkdir [file join $dir mag]
-    set magpath [file join $dir mag $cell.mag]
-    set previous [cellname filepath $cell]
-    cellname filepath $cell [file normalize [file join $dir mag]]
-    writeall force $cell
-    cellname filepath $cell $previous
-    zi::strip_timestamps $magpath
+    # form every text in a staging folder first
+    set staging [file join [zi::staging_root] views_$cell]
+    file delete -force $staging
+    set texts [dict create]
+    if {[catch {
+        dict set texts mag $cell.mag [zi::mag_text $cell [file join $staging mag]]
+        dict set texts cdl $cell.cdl [zi::cdl_text $intent]
+        dict set texts lef $cell.lef [zi::lef_text $cell [file join $staging lef]]
+        zi::check_pins $cell mag [dict get $texts mag $cell.mag] {^rlabel .* PORT$} $ports
+        zi::check_pins $cell CDL [dict get $texts cdl $cell.cdl] {^\.SUBCKT .* PORT( |$)} $ports
+        zi::check_pins $cell LEF [dict get $texts lef $cell.lef] {^\s*PIN PORT$} $ports
+    } message options]} {
+        file delete -force $staging
+        return -options $options $message
+    }
+    file delete -force $staging
 
-    # cdl view
-    zi::write_file [file join $dir cdl $cell.cdl] [zi::cdl_text $intent]
-
-    # lef view
-    zi::write_lef $cell [file join $dir lef $cell.lef]
-
-    # verilog view
-    zi::write_file [file join $dir verilog $cell.v] [zi::verilog_text $intent]
+    # then write them
+    dict for {kind files} $texts {
+        dict for {name text} $files {
+            zi::write_file [file join $dir $kind $name] $text
+        }
+    }
     return $dir
+}
+
+# Folder for staged views, outside the views folder
+proc zi::staging_root {} {
+    variable build
+    return [file join $build staging]
 }

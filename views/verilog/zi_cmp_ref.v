@@ -1,4 +1,4 @@
-// zi_cmp_ref, written by zi::views from the generator's intent, delays from views/lib/zi_rowguard_tt.lib
+// zi_cmp_ref, written by scripts/write_verilog.tcl from the generator's intent, delays from zi_rowguard_tt.lib
 `timescale 1ns/1ps
 module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, Q, IBT);
   input INP, INN, CKP, CKN, IBT;
