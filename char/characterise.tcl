@@ -1,24 +1,41 @@
 # Comparator characterisation
 #   tclsh char/characterise.tcl CELL CORNER NETLIST FOLDER
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here corners.tcl]
-source [file join $here measure.tcl]
-source [file join $here liberty.tcl]
+namespace eval zi::char {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join $zi::char::here corners.tcl]
+source [file join $zi::char::here measure.tcl]
+source [file join $zi::char::here liberty.tcl]
 
 namespace eval zi::char {
-    # CML levels below VCC and the decision input
-    variable clock_high 0.45
-    variable clock_low 0.85
-    variable input_cm 1.25
-    variable input_step 0.01
-    variable ibt 100e-6
-    variable ibk 10e-6
-
     # table of the CKP to Q arc: 20-80 % clock transition (ns) by Q load (pF)
     variable transitions {0.01 0.04}
     variable loads {0.002 0.01 0.03}
     variable period 1.2e-9
+}
+
+# Currents of the bias pins from the generator's intent. Each must go to a
+# port of the netlist, since a current into a node of nothing else leaves no
+# operating point.
+proc zi::char::bias_currents {cell ports} {
+    variable here
+    lappend ::auto_path [file join [file dirname $here] tcl]
+    package require zi
+    set intent [zi::library_intent $cell]
+    if {![dict exists $intent currents]} {
+        error "the intent of $cell gives no bias currents"
+    }
+    set currents [dict get $intent currents]
+    dict for {pin current} $currents {
+        if {$pin ni $ports} {
+            error "the intent of $cell feeds $pin, which the netlist lacks"
+        }
+        if {![string is double -strict $current] || $current <= 0} {
+            error "the intent of $cell gives $pin a current of '$current'"
+        }
+    }
+    return $currents
 }
 
 proc zi::char::main {arguments} {
@@ -32,19 +49,21 @@ proc zi::char::main {arguments} {
     }
     set netlist [file normalize $netlist]
     set ports [subckt_ports $netlist $cell]
+    set setup [dict create cell $cell corner $corner netlist $netlist ports $ports \
+                   currents [bias_currents $cell $ports] levels [levels $cell]]
     puts "characterising $cell at $corner from $netlist"
 
     set decks [dict create]
     foreach pin [input_pins $ports] {
         foreach partner [partners $pin] {
-            dict set decks cap_${pin}_$partner [capacitance_deck $cell $corner $netlist $ports $pin $partner]
+            dict set decks cap_${pin}_$partner [capacitance_deck $setup $pin $partner]
         }
     }
     set clocked [expr {"Q" in $ports}]
     if {$clocked} {
         foreach transition [set zi::char::transitions] {
             foreach load [set zi::char::loads] {
-                dict set decks arc_${transition}_$load [arc_deck $cell $corner $netlist $ports $transition $load]
+                dict set decks arc_${transition}_$load [arc_deck $setup $transition $load]
             }
         }
     }

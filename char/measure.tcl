@@ -19,13 +19,13 @@ proc zi::char::input_pins {ports} {
     return [lmap port $ports { expr {$port in {INP INN CKP CKN} ? $port : [continue]} }]
 }
 
-# Deck lines shared by every measurement; IBK is fed only where the cell has
-# the pin, since a current into a node of nothing else leaves no operating point
-proc zi::char::deck_head {title corner netlist ports} {
-    set lines [list "* $title" [models $corner] ".include $netlist" \
-        "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0" "Ibt VCC IBT [set zi::char::ibt]"]
-    if {"IBK" in $ports} {
-        lappend lines "Ibk VCC IBK [set zi::char::ibk]"
+# Deck lines shared by every measurement, with the bias currents of the
+# cell's intent
+proc zi::char::deck_head {setup title} {
+    dict with setup {}
+    set lines [list "* $title" [models $corner] ".include $netlist" "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0"]
+    dict for {pin current} $currents {
+        lappend lines "I[string tolower [string range $pin 1 end]] VCC $pin $current"
     }
     return [join $lines \n]
 }
@@ -34,11 +34,7 @@ proc zi::char::deck_head {title corner netlist ports} {
 # latches at t = 0 in the arc deck, so its outputs start equal: without that
 # the operating point of zi_cmp_ms did not converge at ss.
 proc zi::char::instance {cell ports} {
-    return "xdut [join $ports] $cell\n.ic v(xdut.op_s)=[level 0.17] v(xdut.on_s)=[level 0.17]"
-}
-
-proc zi::char::level {offset} {
-    return [format "{vcc-%g}" $offset]
+    return "xdut [join $ports] $cell\n.ic v(xdut.op_s)={vcc-0.17} v(xdut.on_s)={vcc-0.17}"
 }
 
 # Levels of the partner in the capacitance decks of a pin; the clock pair has
@@ -51,26 +47,19 @@ proc zi::char::partners {pin} {
 # is driven as it is in use, CKN ramping against CKP, so that the coupling
 # between them counts twice. INN is the reference of INP, so it is held at
 # PARTNER (low or high) while INP moves, and the other way round.
-proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
-    variable clock_high
-    variable clock_low
-    variable input_cm
-    variable input_step
-    set input_low [expr {$input_cm + $input_step * 5}]
-    set input_high [expr {$input_cm - $input_step * 5}]
-    set levels [dict create INP [list $input_low $input_high] INN [list $input_low $input_high] \
-                    CKP [list $clock_low $clock_high] CKN [list $clock_low $clock_high]]
+proc zi::char::capacitance_deck {setup pin partner} {
+    dict with setup {}
     set pairs [dict create INP INN INN INP CKP CKN CKN CKP]
     set other_pin [dict get $pairs $pin]
     set clock [expr {$pin in {CKP CKN}}]
     set title [expr {$clock ? "$other_pin against it" : "partner $partner"}]
-    set lines [list [deck_head "$cell $pin capacitance at $corner, $title" $corner $netlist $ports]]
+    set lines [list [deck_head $setup "$cell $pin capacitance at $corner, $title"]]
     set ramp "0 %s 1n %s 1.02n %s 2n %s 2.02n %s 3n %s"
     foreach other {INP INN CKP CKN} {
         if {$other eq $pin || $other ni $ports} { continue }
-        lassign [dict get $levels $other] low high
+        lassign [pin_levels $levels $other $corner] low high
         if {$other eq $other_pin && $clock} {
-            lappend lines "V$other $other 0 PWL([format $ramp {*}[lmap value [list $high $high $low $low $high $high] { level $value }]])"
+            lappend lines "V$other $other 0 PWL([format $ramp {*}[lmap value [list $high $high $low $low $high $high] { level_text $value }]])"
             continue
         }
         if {$other eq $other_pin} {
@@ -78,10 +67,10 @@ proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
         } else {
             set held [expr {$other in {INN CKN} ? $high : $low}]
         }
-        lappend lines "V$other $other 0 [level $held]"
+        lappend lines "V$other $other 0 [level_text $held]"
     }
-    lassign [dict get $levels $pin] low high
-    lappend lines "V$pin $pin 0 PWL([format $ramp {*}[lmap value [list $low $low $high $high $low $low] { level $value }]])"
+    lassign [pin_levels $levels $pin $corner] low high
+    lappend lines "V$pin $pin 0 PWL([format $ramp {*}[lmap value [list $low $low $high $high $low $low] { level_text $value }]])"
     lappend lines "Vmeter $pin ${pin}_dut 0"
     set dut_ports [lmap port $ports { expr {$port eq $pin ? "${pin}_dut" : $port} }]
     lappend lines "xdut [join $dut_ports] $cell"
@@ -90,46 +79,47 @@ proc zi::char::capacitance_deck {cell corner netlist ports pin partner} {
         "meas tran low avg i(vmeter) from=2.8n to=2.99n" \
         "meas tran rise integ i(vmeter) from=0.99n to=1.3n" \
         "meas tran fall integ i(vmeter) from=1.99n to=2.3n" \
-        "echo swing = [expr {abs($high - $low)}]" \
+        "echo swing = [level_span $low $high $corner]" \
         "quit" ".endc" ".end"
     return [join $lines \n]
 }
 
 # CKP falling to Q, rising at the third decision and falling at the fourth
-proc zi::char::arc_deck {cell corner netlist ports transition load} {
-    variable clock_high
-    variable clock_low
-    variable input_cm
-    variable input_step
+proc zi::char::arc_deck {setup transition load} {
     variable period
+    dict with setup {}
     set ramp [expr {$transition * 1e-9 / 0.6}]
     set half [expr {$period / 2.0}]
-    set lines [list [deck_head "$cell CKP to Q at $corner, $transition ns, $load pF" $corner $netlist $ports]]
+    set lines [list [deck_head $setup "$cell CKP to Q at $corner, $transition ns, $load pF"]]
     set width [expr {$half - $ramp}]
+    lassign [pin_levels $levels CKP $corner] clock_low clock_high
+    lassign [pin_levels $levels CKN $corner] inverse_low inverse_high
     lappend lines [format "Vckp CKP 0 PULSE(%s %s %.6g %.6g %.6g %.6g %.6g)" \
-        [level $clock_high] [level $clock_low] $half $ramp $ramp $width $period]
+        [level_text $clock_high] [level_text $clock_low] $half $ramp $ramp $width $period]
     lappend lines [format "Vckn CKN 0 PULSE(%s %s %.6g %.6g %.6g %.6g %.6g)" \
-        [level $clock_low] [level $clock_high] $half $ramp $ramp $width $period]
+        [level_text $inverse_low] [level_text $inverse_high] $half $ramp $ramp $width $period]
 
-    # decisions negative, negative, positive, negative at the logic levels
-    # (100 mV), each settled a quarter period before its edge; the first two
-    # only settle Q
-    set low [expr {$input_cm + $input_step * 5}]
-    set high [expr {$input_cm - $input_step * 5}]
+    # decisions negative, negative, positive, negative at the input levels,
+    # each settled a quarter period before its edge; the first two only
+    # settle Q
     set rise_at [expr {$period * 1.75}]
     set fall_at [expr {$period * 2.75}]
-    set points [list 0 [level $low] $rise_at [level $low] [expr {$rise_at + 10e-12}] [level $high] \
-                    $fall_at [level $high] [expr {$fall_at + 10e-12}] [level $low]]
-    lappend lines "Vinp INP 0 PWL([join $points])"
-    set points [list 0 [level $high] $rise_at [level $high] [expr {$rise_at + 10e-12}] [level $low] \
-                    $fall_at [level $low] [expr {$fall_at + 10e-12}] [level $high]]
-    lappend lines "Vinn INN 0 PWL([join $points])"
+    foreach pin {INP INN} {
+        lassign [pin_levels $levels $pin $corner] low high
+
+        # swap the levels of INN so that it moves against INP
+        if {$pin eq "INN"} {
+            lassign [list $low $high] high low
+        }
+        set points [list 0 [level_text $low] $rise_at [level_text $low] [expr {$rise_at + 10e-12}] [level_text $high] \
+                        $fall_at [level_text $high] [expr {$fall_at + 10e-12}] [level_text $low]]
+        lappend lines "V[string tolower $pin] $pin 0 PWL([join $points])"
+    }
     lappend lines "Cload Q 0 ${load}p" [instance $cell $ports]
 
     # Measure levels are numbers, because .control cannot read .param values
-    set facts [corner $corner]
-    set vdd [dict get $facts vdd]
-    set middle [expr {[dict get $facts vcc] - ($clock_high + $clock_low) / 2.0}]
+    set vdd [dict get [corner $corner] vdd]
+    set middle [level_value [level_middle $clock_low $clock_high] $corner]
     set half [expr {0.5 * $vdd}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]

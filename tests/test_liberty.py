@@ -6,6 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PORTS = "INP INN CKP CKN QP QN Q IBT IBK VCC VDD VSS"
 
 
 def tcl(script):
@@ -94,6 +96,58 @@ def test_pin_without_swing_fails():
 def test_unknown_corner_fails():
     ok, output = tcl("zi::char::corner nokit")
     assert not ok and "unknown corner" in output
+
+
+# Bias currents and decks
+def test_bias_currents_come_from_the_intent():
+    print("bias currents of both cells against their intents")
+    script = (f"lappend auto_path {ROOT / 'tcl'}\npackage require zi\n"
+              "lmap cell {zi_cmp_ms zi_cmp_ref} {\n"
+              "    set ports [dict get [zi::library_intent $cell] ports]\n"
+              "    list [zi::char::bias_currents $cell $ports] [dict get [zi::library_intent $cell] currents]\n"
+              "}")
+    ok, output = tcl(script)
+    assert ok, output
+    ok, pairs = tcl(f"lmap pair {{{output}}} {{ expr {{[lindex $pair 0] eq [lindex $pair 1]}} }}")
+    assert pairs == "1 1"
+    ok, pins = tcl(f"lmap pair {{{output}}} {{ dict keys [lindex $pair 0] }}")
+    assert pins == "{IBT IBK} IBT"
+
+
+def test_current_without_its_pin_fails():
+    print("zi_cmp_ms intent against a netlist without IBK")
+    ok, output = tcl(f"zi::char::bias_currents zi_cmp_ms {{{PORTS.replace(' IBK', '')}}}")
+    assert not ok and "feeds IBK, which the netlist lacks" in output
+
+
+@pytest.mark.parametrize("currents,lines", [
+    ("IBT 100e-6 IBK 10e-6", ["Ibt VCC IBT 100e-6", "Ibk VCC IBK 10e-6"]),
+    ("IBT 100e-6", ["Ibt VCC IBT 100e-6"]),
+])
+def test_deck_head_feeds_given_currents(currents, lines):
+    print(f"deck head with currents {currents}")
+    setup = f"cell zi_cmp_ms corner tt netlist NETLIST ports {{{PORTS}}} currents {{{currents}}} levels {{}}"
+    ok, output = tcl(f"zi::char::deck_head {{{setup}}} title")
+    assert ok, output
+    assert [line for line in output.splitlines() if line.startswith("I")] == lines
+
+
+@pytest.mark.parametrize("name,make", [
+    ("zi_cmp_ms_tt_cap_INN_high", "capacitance_deck $setup INN high"),
+    ("zi_cmp_ms_tt_arc_0.04_0.002", "arc_deck $setup 0.04 0.002"),
+    ("zi_cmp_ms_ss_cap_CKP_against", "capacitance_deck $setup CKP against"),
+])
+def test_decks_keep_their_text(name, make):
+    print(f"{name} from the levels and corners of the small sign-off case")
+    corner = name.split("_")[3]
+    script = (f"set zi::char::library_file {CASES / 'toml' / 'small.toml'}\n"
+              "set zi::char::pdk_root PDK\n"
+              f"set setup [dict create cell zi_cmp_ms corner {corner} netlist NETLIST ports {{{PORTS}}} "
+              "currents {IBT 100e-6 IBK 10e-6} levels [zi::char::levels zi_cmp_ms]]\n"
+              f"zi::char::{make}")
+    ok, output = tcl(script)
+    assert ok, output
+    assert output + "\n" == (CASES / "char" / f"{name}.sp").read_text()
 
 
 def test_middle_of_table_is_read(tmp_path):

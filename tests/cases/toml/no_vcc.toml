@@ -1,0 +1,8 @@
+# A corner without its VCC
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {}
