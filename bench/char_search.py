@@ -3,9 +3,6 @@
 
 import argparse
 import os
-import re
-import shutil
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -17,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import char_deck  # noqa: E402
 import cmp  # noqa: E402
 import rate  # noqa: E402
+from cmp import log, seconds  # noqa: E402
 
 # Differential inputs of the threshold search, -3.1 mV to +3.1 mV in 0.1 mV steps. The
 # thresholds of the extracted layout lie between -1 mV and +1.5 mV at tt and ss.
@@ -45,20 +43,24 @@ RATE_PERIODS = {
 # needed exists to run this test in.
 RATE_TEST = {"tt": 34e-12, "ss": 48e-12}
 
-VARIANTS = {"0": ("zi_cmp_ms", 0.0), "50": ("zi_cmp_ms", 5e-6), "100": ("zi_cmp_ms", 10e-6),
-            "ref": ("zi_cmp_ref", None)}
-
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"interrupted due to error|unable to open|no such vector|undefined parameter",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 class SearchError(RuntimeError):
     pass
 
 
-def log(text):
-    print(text, flush=True)
+def variants():
+    """Cell and IBK current of each I1 variant, by I1 in uA or ref for the reference cell."""
+    main = cmp.main_cell()
+    found = {name.removeprefix("i"): (main, ibk) for name, ibk in char_deck.sweep(main)}
+    found["ref"] = (cmp.reference_cell(), None)
+    return found
+
+
+def full_variant():
+    """Variant at the main cell's full keep-alive current, which sign-off judges."""
+    name, _ = char_deck.signed(cmp.main_cell())
+    return name.removeprefix("i")
 
 
 def setting(value, variable):
@@ -66,32 +68,6 @@ def setting(value, variable):
     if not value:
         raise SearchError(f"no {variable} and no option in its place")
     return value
-
-
-def ngspice(deck, folder, timeout=1800):
-    """Run one deck in its own folder; any ngspice error raises."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in environment:
-        shutil.copy(cmp.SPICEINIT, folder / ".spiceinit")
-        environment.update(PDK=cmp.PDK, PDK_ROOT=cmp.PDK_ROOT)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout,
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SearchError(f"ngspice ran past {timeout} s in {folder}")
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    if result.returncode != 0:
-        raise SearchError(f"ngspice exited with {result.returncode} in {folder}")
-    if found := FAILURE.search(text):
-        raise SearchError(f"ngspice in {folder}: {found.group(0).strip()}")
-    return text
 
 
 class Bench:
@@ -102,28 +78,22 @@ class Bench:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SearchError(f"{path}: no such file")
-        self.ports = {cell: char_deck.ports_of(cell) for cell in ("zi_cmp_ms", "zi_cmp_ref")}
+        self.intents = {cell: char_deck.intent_of(cell) for cell in cmp.library_cells()}
+        self.variants = variants()
 
     def start(self, text):
         return [text, f".include {self.header}", f".include {self.netlist}", ""]
 
     def rate_deck(self, variant, period):
-        cell, ibk = VARIANTS[variant]
+        if variant not in self.variants:
+            raise SearchError(f"no I1 variant {variant}; known: {', '.join(self.variants)}")
+        cell, ibk = self.variants[variant]
         name = f"v{variant}"
-        half = rate.INPUT / 2
-        edge = rate.edge(period)
-        high, low = char_deck.level(cmp.CLOCK_HIGH), char_deck.level(cmp.CLOCK_LOW)
-        positive, negative = char_deck.level(cmp.INPUT_CM - half), char_deck.level(cmp.INPUT_CM + half)
-        seconds = char_deck.seconds
-        clock = f"0 {seconds(edge)} {seconds(edge)} {seconds(period / 2 - edge)} {seconds(period)}"
-        change = f"{seconds(period)} {seconds(edge)} {seconds(edge)} {seconds(period - edge)} {seconds(2 * period)}"
         lines = self.start(f"{cell} decisions at {period * 1e12:g} ps, I1 variant {variant}")
-        lines += char_deck.supplies(self.ports[cell], [(name, ibk)]) + [""]
+        lines += char_deck.supplies(self.intents[cell], [(name, ibk)]) + [""]
         lines += ["* clock and input, 10 mV changing sign at every rising CKP",
-                  f"Vckp CKP 0 PULSE({low} {high} {clock})", f"Vckn CKN 0 PULSE({high} {low} {clock})",
-                  f"Vinp INP 0 PULSE({positive} {negative} {change})",
-                  f"Vinn INN 0 PULSE({negative} {positive} {change})", ""]
-        body, _ = char_deck.instances_of(cell, self.ports[cell], [(name, ibk)])
+                  *cmp.clock_pulse(period), *cmp.alternating_input(period), ""]
+        body, _ = char_deck.instances_of(self.intents[cell], [(name, ibk)])
         lines += body + ["", ".control", "set num_threads=1",
                          f"tran {seconds(period / 200)} {seconds(rate.stop_time(period))} 0 {seconds(period / 50)}",
                          "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -133,7 +103,7 @@ class Bench:
     def decides(self, variant, period):
         """Errors among the judged decisions at one period, and the smallest |QP - QN|."""
         folder = self.folder / f"rate_{variant}_{period * 1e12:g}ps"
-        ngspice(self.rate_deck(variant, period), folder)
+        cmp.run(self.rate_deck(variant, period), folder, outputs=["out.txt"])
         names = [f"v(qp_v{variant})", f"v(qn_v{variant})"]
         table = rate.read_table(folder / "out.txt", names)
         errors, smallest = rate.judge(table["time"], table[names[0]] - table[names[1]], period)
@@ -144,21 +114,22 @@ class Bench:
 
     def threshold_deck(self, searches, inputs):
         """One instance for each search, every one with its own prior sign and tested input."""
-        lines = self.start(f"zi_cmp_ms threshold after a prior decision, {len(searches)} searches")
+        found = self.intents[cmp.main_cell()]
+        lines = self.start(f"{found.cell} threshold after a prior decision, {len(searches)} searches")
         instances = [(name, ibk) for name, ibk, _ in searches]
-        lines += char_deck.supplies(self.ports["zi_cmp_ms"], instances) + [""]
+        lines += char_deck.supplies(found, instances) + [""]
         lines += char_deck.clock_pulse() + [""]
         lines += ["* inputs, the prior sign for three periods, then the tested input"]
         for (name, _, prior), value in zip(searches, inputs):
             values = [prior * rate.INPUT] * PRIOR + [value]
             lines += char_deck.input_pwl(values, f"_{name}")
         shared = tuple(port for port in char_deck.SHARED if port not in ("INP", "INN"))
-        body, _ = char_deck.instances_of("zi_cmp_ms", self.ports["zi_cmp_ms"], instances, shared)
+        body, _ = char_deck.instances_of(found, instances, shared)
         stop = rate.judge_time(char_deck.PERIOD, TESTED) + char_deck.PERIOD / 4
         probes = " ".join(f"v(QP_{name}) v(QN_{name})" for name, _, _ in searches)
         lines += [""] + body + ["", ".control", "set num_threads=1",
-                                f"tran {char_deck.seconds(char_deck.PERIOD / 200)} {char_deck.seconds(stop)} 0 "
-                                f"{char_deck.seconds(char_deck.PERIOD / 50)}",
+                                f"tran {seconds(char_deck.PERIOD / 200)} {seconds(stop)} 0 "
+                                f"{seconds(char_deck.PERIOD / 50)}",
                                 "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                                 f"wrdata out.txt {probes}", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -166,7 +137,7 @@ class Bench:
     def tested_decisions(self, searches, inputs, step):
         """Sign of the tested decision of every search, from one run."""
         folder = self.folder / f"threshold_{step}"
-        ngspice(self.threshold_deck(searches, inputs), folder)
+        cmp.run(self.threshold_deck(searches, inputs), folder, outputs=["out.txt"])
         names = [name for search, _, _ in searches for name in (f"v(qp_{search})", f"v(qn_{search})")]
         table = rate.read_table(folder / "out.txt", names)
         when = rate.judge_time(char_deck.PERIOD, TESTED)
@@ -191,7 +162,10 @@ def together(searches, values, batch):
 
     def run_step():
         try:
-            answers[:] = batch(list(asked), steps[0])
+            result = list(batch(list(asked), steps[0]))
+            if len(result) != len(searches):
+                raise rate.OutputError(f"a step gave {len(result)} answers for {len(searches)} searches")
+            answers[:] = result
         except Exception as error:  # noqa: BLE001
             failures.append(error)
             answers[:] = [False] * len(searches)
@@ -205,7 +179,14 @@ def together(searches, values, batch):
             asked[position] = value
             barrier.wait()
             return answers[position]
-        found[position] = rate.search(values, run)
+        # A search that stops breaks the barrier, so the others stop too
+        try:
+            found[position] = rate.search(values, run)
+        except threading.BrokenBarrierError:
+            pass
+        except Exception as error:  # noqa: BLE001
+            failures.append(error)
+            barrier.abort()
 
     threads = [threading.Thread(target=one, args=(position,)) for position in range(len(searches))]
     for thread in threads:
@@ -253,8 +234,9 @@ def command_max_rate(bench, arguments):
 
 
 def command_offset(bench, arguments):
-    searches = [(f"{label}{'p' if prior > 0 else 'n'}", ibk, prior)
-                for label, ibk in char_deck.SWEEP["zi_cmp_ms"] for prior in (1, -1)]
+    main = cmp.main_cell()
+    sweep = char_deck.sweep(main)
+    searches = [(f"{label}{'p' if prior > 0 else 'n'}", ibk, prior) for label, ibk in sweep for prior in (1, -1)]
     log(f"offset: {len(searches)} threshold searches together, {rate.run_count(len(THRESHOLDS))} runs over "
         f"{THRESHOLDS[0] * 1e3:g} to {THRESHOLDS[-1] * 1e3:g} mV")
     indices = together(searches, THRESHOLDS, lambda inputs, step: bench.tested_decisions(searches, inputs, step))
@@ -263,9 +245,11 @@ def command_offset(bench, arguments):
         value = threshold(THRESHOLDS, index)
         thresholds[(name[:-1], prior)] = value
         print(f"threshold_{name} = {value * 1e3:.2f}", flush=True)
-    for label, _ in char_deck.SWEEP["zi_cmp_ms"][1:]:
-        name = "offset" if label == char_deck.SIGNED["zi_cmp_ms"] else f"offset_{label}"
-        print(f"{name} = {induced(thresholds, label) * 1e3:.2f}", flush=True)
+    reference, _ = sweep[0]
+    signed, _ = char_deck.signed(main)
+    for label, _ in sweep[1:]:
+        name = "offset" if label == signed else f"offset_{label}"
+        print(f"{name} = {induced(thresholds, label, reference) * 1e3:.2f}", flush=True)
     return 0
 
 
@@ -274,8 +258,9 @@ def command_rate_test(bench, arguments):
     if corner not in RATE_TEST:
         raise SearchError(f"no rate-test period for corner {corner}")
     period = RATE_TEST[corner]
-    log(f"rate_test: zi_cmp_ms at I1 = 100 uA, {period * 1e12:g} ps, {rate.DECISIONS} decisions")
-    errors = bench.decides("100", period)
+    variant = full_variant()
+    log(f"rate_test: {cmp.main_cell()} at I1 = {variant} uA, {period * 1e12:g} ps, {rate.DECISIONS} decisions")
+    errors = bench.decides(variant, period)
     print(f"rate_test_errors = {len(errors)}", flush=True)
     print(f"rate_test = {0 if errors else 1}", flush=True)
     return 0
@@ -284,14 +269,20 @@ def command_rate_test(bench, arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator searches on the netlist that sign-off supplies")
     parser.add_argument("command", choices=("max_rate", "offset", "rate_test"))
-    parser.add_argument("--variant", nargs="+", default=["100"], choices=sorted(VARIANTS),
-                        help="I1 in uA, or ref, for max_rate; the first one prints max_rate")
+    parser.add_argument("--variant", nargs="+", default=None,
+                        help="I1 in uA, or ref, for max_rate; the first one prints max_rate "
+                             "(default: the full keep-alive current of the library cell)")
     parser.add_argument("--header", help="in place of $SIGNOFF_HEADER")
     parser.add_argument("--netlist", help="in place of $SIGNOFF_NETLIST")
     parser.add_argument("--dir", help="in place of $SIGNOFF_DIR")
     parser.add_argument("--corner", help="in place of $SIGNOFF_CORNER")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.variant is None:
+            arguments.variant = [full_variant()]
+        unknown = [name for name in arguments.variant if name not in variants()]
+        if unknown:
+            raise SearchError(f"no I1 variant {', '.join(unknown)}; known: {', '.join(variants())}")
         bench = Bench(setting(arguments.header, "SIGNOFF_HEADER"), setting(arguments.netlist, "SIGNOFF_NETLIST"),
                       setting(arguments.dir, "SIGNOFF_DIR"))
         command = {"max_rate": command_max_rate, "offset": command_offset, "rate_test": command_rate_test}

@@ -15,14 +15,13 @@ sys.path.insert(0, str(HERE))
 
 import cmp  # noqa: E402
 import rate  # noqa: E402
+from cmp import log  # noqa: E402
 
 JOBS = 2
 RESULTS = cmp.ROOT / "build" / "outstage_runs"
 
-# generator arguments other than -ikeep, from --knob
+# generator arguments from --knob
 KNOBS = {}
-
-VDD = cmp.VDD
 
 # Wiring estimate of the output nets, farad
 OUTPUT_WIRING = {"xp_o": 5e-15, "xn_o": 5e-15, "yp_o": 5e-15, "yn_o": 5e-15,
@@ -52,6 +51,9 @@ SLOW_PERIODS = 4
 SLOW_EDGE = 100e-12
 DELAY_PERIODS = 8
 
+# VCC ramp times of the start-up bench, each with IBT driven and with IBT open
+RAMPS = ((1e-6, False), (1e-3, False), (1e-6, True), (1e-3, True))
+
 # ngspice stalled (2e-24 s step in Q4S) at the first slow clock edge with a 1.6 ps limit
 MAXIMUM_STEP = 0.5e-12
 
@@ -60,43 +62,44 @@ MAXIMUM_STEP = 0.5e-12
 RATE_STEP = 1 / 200
 RATE_STEP_LIMIT = 5e-12
 
-# Same truncation tolerance as the sign-off runs
-OPTIONS = ".options trtol=2"
-
 
 class NotRun(cmp.BenchError):
     pass
 
 
-def log(text):
-    print(text, flush=True)
-
-
 # Schematic
 def variant(name):
-    """Keep-alive current of the intent and I1, both in A (name is ref or I1 in uA)."""
-    return (0.0, 0.0) if name == "ref" else (100e-6, float(name) * 1e-6)
+    """Cell and I1 of a variant: ref, or I1 in uA for the main cell."""
+    if name == "ref":
+        return cmp.reference_cell(), 0.0
+    try:
+        return cmp.main_cell(), float(name) * 1e-6
+    except ValueError:
+        raise cmp.BenchError(f"variant {name!r} is neither ref nor I1 in uA")
 
 
 def intent(name):
-    ikeep, _ = variant(name)
-    cdl, devices = cmp.intent(f"{ikeep:g}", **KNOBS)
-    text = cmp.with_wiring(cdl)
+    """Subcircuit text with the wiring estimate, and the intent, of a variant."""
+    cell, i1 = variant(name)
+    knobs = {key: value for key, value in KNOBS.items() if cell == cmp.main_cell() or key != "ikeep"}
+    found = cmp.intent(cell, **knobs)
+    found.ibk(i1)
+    text = cmp.with_wiring(found.cdl)
     wires = "\n".join(f"Cw_{net} {net} VSS {value:.3g}" for net, value in OUTPUT_WIRING.items())
-    return text.replace(".ENDS", wires + "\n.ENDS", 1), devices
+    return text.replace(".ENDS", wires + "\n.ENDS", 1), found
 
 
 def header(title, corner):
-    text, vcc = cmp.header(title, corner)
-    return text + OPTIONS + "\n.include sg13g2_stdcell.spice\n", vcc, VDD[corner]
+    text, facts = cmp.header(title, corner)
+    return text + ".include sg13g2_stdcell.spice\n", facts.vcc, facts.vdd
 
 
-def bias_sources(ports, i1, on=None, rise=1e-9):
+def bias_sources(found, i1, on=None, rise=1e-9):
     """IBT and IBK from a 5 V node of their own, switched on from ON over RISE when given."""
     lines = ["Vbias vbias 0 5"]
-    currents = [("Ibt", "IBT", cmp.IBT)]
-    if "IBK" in ports:
-        currents.append(("Ibk", "IBK", i1 * cmp.IBK_PER_I1))
+    currents = [("Ibt", "IBT", found.currents["IBT"])]
+    if "IBK" in found.ports:
+        currents.append(("Ibk", "IBK", found.ibk(i1)))
     for name, pin, value in currents:
         if on is None:
             lines.append(f"{name} vbias {pin} {value:.6g}")
@@ -130,24 +133,12 @@ def controls(step, stop, names, maximum=None):
 
 
 # Runs
-def stalled(text):
-    """Reason that an ngspice log shows an unfinished transient, or an empty string."""
-    for sign in ("Timestep too small", "timestep too small", "simulation(s) aborted",
-                 "Transient solution failed", "doAnalyses: iteration limit"):
-        if sign in text:
-            return sign
-    return ""
-
-
 def simulate(deck, folder, names, stop):
     """Run a deck and return its table; a stall, crash or short output raises NotRun."""
     try:
-        cmp.run(deck, folder)
+        cmp.run(deck, folder, outputs=["out.txt"])
     except cmp.BenchError as error:
         raise NotRun(str(error))
-    reason = stalled((folder / "ngspice.log").read_text(errors="replace"))
-    if reason:
-        raise NotRun(f"{folder}: ngspice log shows '{reason}'")
     try:
         table = rate.read_table(folder / "out.txt", names)
     except rate.OutputError as error:
@@ -251,31 +242,28 @@ def q_errors(time_axis, q, vdd, period, latency, first=rate.FIRST, count=rate.DE
 
 
 # Operating points
-def clock_pwl(first, second, start):
+def clock_sources(start):
     """Long phases, OP_PERIODS fast periods, then SLOW_PERIODS slow ones."""
-    edge = rate.edge(OP_PERIOD)
-    points = [(0, first), (OP_TRACK, first), (OP_TRACK + edge, second), (start, second)]
-    for index in range(OP_PERIODS):
-        begin = start + index * OP_PERIOD
-        points += [(begin + edge, first), (begin + OP_PERIOD / 2, first),
-                   (begin + OP_PERIOD / 2 + edge, second), (begin + OP_PERIOD, second)]
+    high, low = cmp.level(cmp.LEVELS.clock_high), cmp.level(cmp.LEVELS.clock_low)
     slow = start + OP_PERIODS * OP_PERIOD
+    points = []
     for index in range(SLOW_PERIODS):
         begin = slow + index * SLOW_PERIOD
-        points += [(begin + SLOW_EDGE, first), (begin + SLOW_PERIOD / 2, first),
-                   (begin + SLOW_PERIOD / 2 + SLOW_EDGE, second), (begin + SLOW_PERIOD, second)]
-    return "PWL(" + " ".join(f"{moment:.6g} {level:.4f}" for moment, level in points) + ")"
+        points += [(begin + SLOW_EDGE, high), (begin + SLOW_PERIOD / 2, high),
+                   (begin + SLOW_PERIOD / 2 + SLOW_EDGE, low), (begin + SLOW_PERIOD, low)]
+    return cmp.phase_clock(OP_TRACK, start, OP_PERIOD, OP_PERIODS, points)
 
 
-def input_pwl(sign, common, start):
+def input_pwl(sign, start):
     """One sign through the long phases and fast periods, alternating in the slow ones."""
     half = sign * rate.INPUT / 2
     slow = start + OP_PERIODS * OP_PERIOD
-    points = [(0, common + half), (slow, common + half)]
+    first, second = cmp.level(cmp.LEVELS.input_cm - half), cmp.level(cmp.LEVELS.input_cm + half)
+    points = [(0, first), (slow, first)]
     for index in range(SLOW_PERIODS):
-        level = common + (half if index % 2 == 0 else -half)
+        level = first if index % 2 == 0 else second
         points += [(slow + index * SLOW_PERIOD + 1e-12, level), (slow + (index + 1) * SLOW_PERIOD, level)]
-    return "PWL(" + " ".join(f"{moment:.6g} {level:.5f}" for moment, level in points) + ")"
+    return cmp.pwl(points)
 
 
 def settled_levels(time_axis, voltage, nets, moments, vdd):
@@ -293,20 +281,17 @@ def settled_levels(time_axis, voltage, nets, moments, vdd):
 
 def op_run(name, corner):
     _, i1 = variant(name)
-    cdl, devices = intent(name)
-    cell, ports = cmp.cell_name(cdl)
-    title, vcc, vdd = header(f"* zi output stage operating points, {cell} I1={i1:g} {corner}", corner)
-    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
-    common = vcc - cmp.INPUT_CM
+    cdl, found = intent(name)
+    devices = found.devices
+    title, vcc, vdd = header(f"* zi output stage operating points, {found.cell} I1={i1:g} {corner}", corner)
     start = 2 * OP_TRACK
     slow = start + OP_PERIODS * OP_PERIOD
     stop = slow + SLOW_PERIODS * SLOW_PERIOD
     nets = nets_of(devices)
     names = ["i(vcc)", "i(vdd)", *map(vector, nets)]
-    lines = [title, cdl, f"Vcc VCC 0 {vcc}", f"Vdd VDD 0 {vdd}", *bias_sources(ports, i1),
-             cmp.dut_line(cell, ports), *loads(),
-             f"Vckp CKP 0 {clock_pwl(high, low, start)}", f"Vckn CKN 0 {clock_pwl(low, high, start)}",
-             f"Vinp INP 0 {input_pwl(1, common, start)}", f"Vinn INN 0 {input_pwl(-1, common, start)}",
+    lines = [title, cdl, "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}", *bias_sources(found, i1),
+             cmp.dut_line(found.cell, found.ports), *loads(), *clock_sources(start),
+             f"Vinp INP 0 {input_pwl(1, start)}", f"Vinn INN 0 {input_pwl(-1, start)}",
              *controls(OP_PERIOD / 100, stop, names, MAXIMUM_STEP)]
     folder = RESULTS / f"op_{name}_{corner}"
     table = simulate("\n".join(lines), folder, names, stop)
@@ -395,8 +380,8 @@ def verdict(failed, missed, good, bad):
 # Start-up
 def ramp_run(name, corner, ramp, open_ibt):
     _, i1 = variant(name)
-    cdl, devices = intent(name)
-    cell, ports = cmp.cell_name(cdl)
+    cdl, found = intent(name)
+    devices, cell, ports = found.devices, found.cell, found.ports
     label = f"{ramp * 1e6:g}us" + ("_open" if open_ibt else "")
     title, vcc, vdd = header(f"* zi output stage start-up, {cell} {corner} ramp {label}", corner)
 
@@ -405,19 +390,20 @@ def ramp_run(name, corner, ramp, open_ibt):
     on = ramp + max(ramp * 0.1, 1e-6)
     rise = ramp * 0.1
     stop = on + 2 * rise
-    bias = bias_sources(ports, i1, on, rise)
+    bias = bias_sources(found, i1, on, rise)
     if open_ibt:
         bias = [line for line in bias if not line.startswith("Ibt")]
 
     # clock and input follow VCC, clipped at ground
-    stimulus = [f"Bckp CKP 0 V=max(v(VCC)-{cmp.CLOCK_HIGH}, 0)",
-                f"Bckn CKN 0 V=max(v(VCC)-{cmp.CLOCK_LOW}, 0)",
-                f"Binp INP 0 V=max(v(VCC)-{cmp.INPUT_CM - rate.INPUT / 2}, 0)",
-                f"Binn INN 0 V=max(v(VCC)-{cmp.INPUT_CM + rate.INPUT / 2}, 0)"]
+    levels = cmp.LEVELS
+    stimulus = [f"Bckp CKP 0 V=max(v(VCC)-{levels.clock_high:g}, 0)",
+                f"Bckn CKN 0 V=max(v(VCC)-{levels.clock_low:g}, 0)",
+                f"Binp INP 0 V=max(v(VCC)-{levels.input_cm - rate.INPUT / 2:g}, 0)",
+                f"Binn INN 0 V=max(v(VCC)-{levels.input_cm + rate.INPUT / 2:g}, 0)"]
     nets = nets_of(devices)
     names = ["v(vcc)", *map(vector, nets)]
     step = ramp / 2000
-    lines = [title, cdl, f"Vcc VCC 0 PWL(0 0 {ramp:.6g} {vcc})", f"Vdd VDD 0 {vdd}", *bias,
+    lines = [title, cdl, f"Vcc VCC 0 PWL(0 0 {ramp:.6g} {vcc})", "Vdd VDD 0 {vdd}", *bias,
              cmp.dut_line(cell, ports), *loads(), *stimulus, *controls(step, stop, names, step)]
     folder = RESULTS / f"ramp_{name}_{corner}_{label}"
     result = {"variant": name, "corner": corner, "case": label, "vdd": vdd}
@@ -449,9 +435,8 @@ def ramp_run(name, corner, ramp, open_ibt):
 
 
 def command_ramp(arguments):
-    cases = [(1e-6, False), (1e-3, False), (1e-6, True), (1e-3, True)]
     jobs = [(name, corner, ramp, open_ibt) for corner in arguments.corner for name in arguments.variant
-            for ramp, open_ibt in cases]
+            for ramp, open_ibt in RAMPS]
     log(f"ramp: {len(jobs)} runs, {JOBS} at a time, VDD held at its corner value, bias on after the ramp")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda job: guarded(ramp_run, *job), jobs))
@@ -482,21 +467,10 @@ def ramp_table(results):
 # Q rate and delay
 def rate_deck(name, corner, period, stop):
     _, i1 = variant(name)
-    cdl, _ = intent(name)
-    cell, ports = cmp.cell_name(cdl)
-    title, vcc, vdd = header(f"* zi output stage rate, {cell} {corner} T={period:g}", corner)
-    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
-    common = vcc - cmp.INPUT_CM
-    half = rate.INPUT / 2
-    edge = rate.edge(period)
-    lines = [title, cdl, f"Vcc VCC 0 {vcc}", f"Vdd VDD 0 {vdd}", *bias_sources(ports, i1),
-             cmp.dut_line(cell, ports), *loads(),
-             f"Vckp CKP 0 PULSE({low:.4f} {high:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
-             f"Vckn CKN 0 PULSE({high:.4f} {low:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
-             f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
-             f"{period - edge:.5g} {2 * period:.5g})",
-             f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
-             f"{period - edge:.5g} {2 * period:.5g})",
+    cdl, found = intent(name)
+    title, _, vdd = header(f"* zi output stage rate, {found.cell} {corner} T={period:g}", corner)
+    lines = [title, cdl, "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}", *bias_sources(found, i1),
+             cmp.dut_line(found.cell, found.ports), *loads(), *cmp.clock_pulse(period), *cmp.alternating_input(period),
              *controls(period / 200, stop, ["v(q)", "i(vdd)"], min(period * RATE_STEP, RATE_STEP_LIMIT))]
     return "\n".join(lines), vdd
 
@@ -553,25 +527,36 @@ def command_qrate(arguments):
                    "a search found no passing period in the list")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="zi comparator output stage benches")
     parser.add_argument("command", choices=("op", "ramp", "qrate"))
-    parser.add_argument("--corner", nargs="+", choices=sorted(VDD))
-    parser.add_argument("--variant", nargs="+", default=["100"], help="I1 in uA, or ref for zi_cmp_ref")
+    parser.add_argument("--corner", nargs="+", choices=list(cmp.CORNERS))
+    parser.add_argument("--variant", nargs="+", default=None,
+                        help="I1 in uA, or ref for the reference cell; by default the full ikeep of the intent")
     parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
     parser.add_argument("--runs", default=None, help="folder for the runs, build/outstage_runs by default")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     global RESULTS
+    if any("=" not in item for item in arguments.knob):
+        parser.error("--knob takes key=value")
     KNOBS.update(dict(item.split("=", 1) for item in arguments.knob))
     if arguments.runs:
         RESULTS = Path(arguments.runs).resolve()
     if KNOBS:
         log("knobs: " + " ".join(f"-{key} {value}" for key, value in sorted(KNOBS.items())))
-    defaults = {"op": ["tt", "ss", "ff", "hv_cold", "hv_hot"], "ramp": ["tt", "ss", "ff"], "qrate": ["tt", "ss"]}
+    defaults = {"op": list(cmp.CORNERS), "ramp": ["tt", "ss", "ff"], "qrate": ["tt", "ss"]}
     arguments.corner = arguments.corner or defaults[arguments.command]
     RESULTS.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    status = {"op": command_op, "ramp": command_ramp, "qrate": command_qrate}[arguments.command](arguments)
+    command = {"op": command_op, "ramp": command_ramp, "qrate": command_qrate}[arguments.command]
+    try:
+        if arguments.variant is None:
+            name, _, _ = cmp.intent(cmp.main_cell(), **KNOBS).sweep()[-1]
+            arguments.variant = [name.removeprefix("i")]
+        status = command(arguments)
+    except cmp.BenchError as error:
+        print(f"{arguments.command} failed: {error}", file=sys.stderr, flush=True)
+        return 2
     log(f"{arguments.command}: done in {time.time() - started:.0f} s")
     return status
 

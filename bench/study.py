@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cmp  # noqa: E402
 import rate  # noqa: E402
 import wiring  # noqa: E402
+from cmp import log  # noqa: E402
 
 JOBS = 3
-I1_VALUES = (0.0, 50e-6, 100e-6)
 RL_VALUES = (210.0,)
 RATE_CORNERS = ("tt", "ss")
 OP_CORNERS = ("tt", "ss", "hv_cold", "hv_hot", "ff")
@@ -28,6 +28,10 @@ TRACK = 2e-9
 OP_PERIOD = 140e-12
 OP_PERIODS = 16
 GROUPS = ("input", "steering", "latch", "tail", "keepalive", "follower", "sink", "output", "bias")
+
+# Period list and judged decisions of the rate search
+PERIODS = rate.PERIODS
+DECISIONS = rate.DECISIONS
 
 # Limits of the operating-point bench
 VCE_LIMIT = 1.6
@@ -54,15 +58,23 @@ DELAY_COUNT = 4
 DELAY_LIMIT = 15e-12
 
 
-def log(text):
-    print(text, flush=True)
-
-
-def variant(name, rl):
-    """Cell, I1 and generator I1 of a study variant (ref, or I1 in uA)."""
+def variant(name):
+    """Cell and I1 of a study variant: ref, or I1 in uA for the main cell."""
     if name == "ref":
-        return 0.0, 0.0
-    return float(name) * 1e-6, 100e-6
+        return cmp.reference_cell(), 0.0
+    try:
+        i1 = float(name) * 1e-6
+    except ValueError:
+        raise cmp.BenchError(f"variant {name!r} is neither ref nor I1 in uA")
+    if not i1 >= 0:
+        raise cmp.BenchError(f"variant {name!r} is a negative I1")
+    return cmp.main_cell(), i1
+
+
+def intent_of(cell, rl, knobs):
+    """Intent of CELL at RL with the study's generator arguments; ikeep applies to the main cell only."""
+    arguments = {key: value for key, value in knobs.items() if cell == cmp.main_cell() or key != "ikeep"}
+    return cmp.intent(cell, **{**arguments, "rl": rl})
 
 
 def tag(value):
@@ -76,10 +88,11 @@ def netlist_path(source, cell):
 
 
 def dut(name, rl, setup):
-    """Subcircuit text and devices of a variant, with its wiring or as extracted."""
-    i1, ikeep = variant(name, rl)
-    cdl, devices = cmp.intent(ikeep, rl=rl, **setup["knobs"])
-    cell, ports = cmp.cell_name(cdl)
+    """I1, subcircuit text and intent of a variant, with its wiring or as extracted."""
+    cell, i1 = variant(name)
+    found = intent_of(cell, rl, setup["knobs"])
+    cdl, ports = found.cdl, found.ports
+    found.ibk(i1)
     if setup.get("extracted"):
         path = netlist_path(setup["extracted"], cell)
         if not path.is_file():
@@ -91,17 +104,18 @@ def dut(name, rl, setup):
                                  f"instead of {cell} {ports}")
 
         # refuse a layout that no longer matches the intent at this RL
-        if wiring.device_sizes(text) != wiring.device_sizes(cdl):
-            raise cmp.BenchError(f"{path}: devices differ from zi::cmp_intent at RL = {rl:g}; "
+        differences = wiring.size_differences(cdl, text)
+        if differences:
+            raise cmp.BenchError(f"{path}: devices differ from {found.call} ({'; '.join(differences[:3])}); "
                                  "rebuild the layout and extract it again")
-        return i1, text, devices, cell, ports
+        return i1, text, found
     if setup.get("wiring") == "budget":
-        return i1, cmp.with_budget(cdl), devices, cell, ports
+        return i1, cmp.with_budget(cdl), found
     if setup.get("wiring"):
         capacitance = wiring.net_capacitance(netlist_path(setup["wiring"], cell))
         text, _ = wiring.with_layout_wiring(cdl, capacitance)
-        return i1, text, devices, cell, ports
-    return i1, cmp.with_wiring(cdl), devices, cell, ports
+        return i1, text, found
+    return i1, cmp.with_wiring(cdl), found
 
 
 def study_root(command, setup):
@@ -118,24 +132,16 @@ def study_root(command, setup):
 
 # Rate bench
 def rate_deck(name, rl, corner, period, setup, stop=None, vectors=("v(QP)", "v(QN)")):
-    i1, cdl, _, cell, ports = dut(name, rl, setup)
-    title, vcc = cmp.header(f"* zi comparator rate, {cell} I1={i1:g} RL={rl:g} {corner} T={period:g}", corner)
-    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
-    common = vcc - cmp.INPUT_CM
-    half = setup.get("input", rate.INPUT) / 2
-    edge = rate.edge(period)
-    lines = [title, cdl, *cmp.supplies(vcc, ports, i1, corner), cmp.dut_line(cell, ports),
+    i1, cdl, found = dut(name, rl, setup)
+    title, facts = cmp.header(f"* zi comparator rate, {found.cell} I1={i1:g} RL={rl:g} {corner} T={period:g}",
+                              corner)
+    lines = [title, cdl, *cmp.supplies(found, i1), cmp.dut_line(found.cell, found.ports),
              f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
-             f"Vckp CKP 0 PULSE({low:.4f} {high:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
-             f"Vckn CKN 0 PULSE({high:.4f} {low:.4f} 0 {edge:.5g} {edge:.5g} {period / 2 - edge:.5g} {period:.5g})",
-             f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
-             f"{period - edge:.5g} {2 * period:.5g})",
-             f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {period:.5g} {edge:.5g} {edge:.5g} "
-             f"{period - edge:.5g} {2 * period:.5g})",
-             *start_hint(setup.get("start", "free"), vcc),
+             *cmp.clock_pulse(period), *cmp.alternating_input(period, amplitude=setup.get("input", rate.INPUT)),
+             *start_hint(setup.get("start", "free"), facts.vcc),
              ".control",
              "set num_threads=1",
-             f"tran {period / 200:.5g} {stop or rate.stop_time(period):.5g} 0 {period / 100:.5g}",
+             f"tran {period / 200:.5g} {stop or (rate.FIRST + DECISIONS + 1) * period:.5g} 0 {period / 100:.5g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata out.txt " + " ".join(vectors),
              ".endc", ".end", ""]
@@ -163,10 +169,10 @@ def start_state(start, difference):
 
 def rate_run(name, rl, corner, period, setup, root):
     folder = root / f"rate_{name}_rl{tag(rl)}_{corner}_{period * 1e12:.0f}ps"
-    cmp.run(rate_deck(name, rl, corner, period, setup), folder)
+    cmp.run(rate_deck(name, rl, corner, period, setup), folder, outputs=["out.txt"])
     table = rate.read_table(folder / "out.txt", ["v(qp)", "v(qn)"])
     start_state(setup.get("start", "free"), float(table["v(qp)"][0] - table["v(qn)"][0]))
-    errors, smallest = rate.judge(table["time"], table["v(qp)"] - table["v(qn)"], period)
+    errors, smallest = rate.judge(table["time"], table["v(qp)"] - table["v(qn)"], period, count=DECISIONS)
     result = {"period": period, "errors": len(errors), "smallest": smallest,
               "first": errors[0] if errors else None, "last": errors[-1] if errors else None}
     (folder / "result.json").write_text(json.dumps(result))
@@ -177,8 +183,8 @@ def rate_run(name, rl, corner, period, setup, root):
 
 
 def rate_search(name, rl, corner, setup, root):
-    index = rate.search(rate.PERIODS, lambda period: rate_run(name, rl, corner, period, setup, root))
-    text = rate.describe(rate.PERIODS, index)
+    index = rate.search(PERIODS, lambda period: rate_run(name, rl, corner, period, setup, root))
+    text = rate.describe(PERIODS, index)
     log(f"{name:>4} RL={rl:g} {corner}: {text}")
     return {"variant": name, "rl": rl, "corner": corner, "index": index, "text": text}
 
@@ -187,8 +193,8 @@ def command_rate(arguments, setup):
     root = study_root("rate", setup)
     jobs = [(name, rl, corner) for corner in arguments.corner for rl in arguments.rl
             for name in arguments.variant]
-    log(f"rate: {len(jobs)} searches of {rate.run_count(len(rate.PERIODS))} runs, "
-        f"{len(rate.PERIODS)} periods from {rate.PERIODS[0] * 1e12:g} to {rate.PERIODS[-1] * 1e12:g} ps")
+    log(f"rate: {len(jobs)} searches of {rate.run_count(len(PERIODS))} runs, "
+        f"{len(PERIODS)} periods from {PERIODS[0] * 1e12:g} to {PERIODS[-1] * 1e12:g} ps")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda job: rate_search(*job, setup, root), jobs))
     path = root / f"rate_{'_'.join(arguments.corner)}.json"
@@ -217,51 +223,34 @@ def command_check(arguments, setup):
 
 
 # Operating-point bench
-def clock_pwl(first, second, period, edge, start):
-    """FIRST through the first long phase, SECOND through the next, then clocked from START."""
-    points = [(0, first), (TRACK, first), (TRACK + edge, second), (start, second)]
-    for index in range(OP_PERIODS):
-        begin = start + index * period
-        points += [(begin + edge, first), (begin + period / 2, first),
-                   (begin + period / 2 + edge, second), (begin + period, second)]
-    return "PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in points) + ")"
-
-
 def op_deck(name, rl, corner, setup):
-    i1, cdl, devices, cell, ports = dut(name, rl, setup)
-    title, vcc = cmp.header(f"* zi comparator operating points, {cell} I1={i1:g} RL={rl:g} {corner}", corner)
-    high, low = vcc - cmp.CLOCK_HIGH, vcc - cmp.CLOCK_LOW
-    common = vcc - cmp.INPUT_CM
-    half = rate.INPUT / 2
+    i1, cdl, found = dut(name, rl, setup)
+    devices = found.devices
+    title, facts = cmp.header(f"* zi comparator operating points, {found.cell} I1={i1:g} RL={rl:g} {corner}",
+                              corner)
     period = OP_PERIOD
-    edge = rate.edge(period)
     start = 2 * TRACK
     stop = start + OP_PERIODS * period
     nets = sorted({net for device in devices for net in device["nets"].values()
                    if net not in ("VSS", "VCC")})
     vectors = [f"v({net})" if net == net.upper() else f"v(xdut.{net})" for net in nets]
-    ckp = clock_pwl(high, low, period, edge, start)
-    ckn = clock_pwl(low, high, period, edge, start)
-    lines = [title, cdl, *cmp.supplies(vcc, ports, i1, corner), cmp.dut_line(cell, ports),
+    lines = [title, cdl, *cmp.supplies(found, i1), cmp.dut_line(found.cell, found.ports),
              f"CQP QP 0 {cmp.OUTPUT_LOAD:.3g}", f"CQN QN 0 {cmp.OUTPUT_LOAD:.3g}",
-             f"Vckp CKP 0 {ckp}", f"Vckn CKN 0 {ckn}",
-             f"Vinp INP 0 PULSE({common + half:.5f} {common - half:.5f} {start + period:.5g} {edge:.5g} "
-             f"{edge:.5g} {period - edge:.5g} {2 * period:.5g})",
-             f"Vinn INN 0 PULSE({common - half:.5f} {common + half:.5f} {start + period:.5g} {edge:.5g} "
-             f"{edge:.5g} {period - edge:.5g} {2 * period:.5g})",
+             *cmp.phase_clock(TRACK, start, period, OP_PERIODS), *cmp.alternating_input(period, start),
              ".control",
              "set num_threads=1",
              f"tran {period / 100:.5g} {stop:.5g} 0 {period / 50:.5g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata out.txt i(Vcc) " + " ".join(vectors),
              ".endc", ".end", ""]
-    return "\n".join(lines), devices, vectors, nets, vcc, (high, low, common), i1, ports
+    return "\n".join(lines), found, vectors, nets, facts.vcc, i1
 
 
 def op_run(name, rl, corner, setup, root):
-    deck, devices, vectors, nets, vcc, levels, i1, ports = op_deck(name, rl, corner, setup)
+    deck, found, vectors, nets, vcc, i1 = op_deck(name, rl, corner, setup)
+    devices = found.devices
     folder = root / f"op_{name}_rl{tag(rl)}_{corner}"
-    cmp.run(deck, folder)
+    cmp.run(deck, folder, outputs=["out.txt"])
     table = rate.read_table(folder / "out.txt", ["i(vcc)", *vectors])
     time_axis = table["time"]
     voltage = {net: table[vector] for net, vector in zip(nets, vectors)}
@@ -273,7 +262,8 @@ def op_run(name, rl, corner, setup, root):
                  ((time_axis > 2 * TRACK - 0.2e-9) & (time_axis <= 2 * TRACK))
     clocked = time_axis > 2 * TRACK + 3 * OP_PERIOD
     result = {"variant": name, "rl": rl, "corner": corner, "vcc": vcc,
-              "clock_high": levels[0], "clock_low": levels[1], "input_cm": levels[2], "groups": {}}
+              "clock_high": vcc - cmp.LEVELS.clock_high, "clock_low": vcc - cmp.LEVELS.clock_low,
+              "input_cm": vcc - cmp.LEVELS.input_cm, "groups": {}}
     for window, label in ((long_phase, "track"), (clocked, "clocked")):
         for device in devices:
             if device["type"] != "npn13G2":
@@ -291,7 +281,7 @@ def op_run(name, rl, corner, setup, root):
     current = -table["i(vcc)"]
     result["icc_track"] = float(current[long_phase].mean())
     result["icc_clocked"] = float(current[clocked].mean())
-    result["ibias"] = cmp.IBT + (i1 * cmp.IBK_PER_I1 if "IBK" in ports else 0.0)
+    result["ibias"] = found.currents["IBT"] + (found.ibk(i1) or 0.0)
     for net in ("QP", "QN", "ip_s", "in_s", "L_m", "L_s", "c1p_m", "tail_m", "bt", "va", "vb", "IBT"):
         if net in voltage:
             result.setdefault("levels", {})[net] = [float(voltage[net][clocked].min()),
@@ -437,7 +427,7 @@ def delay_run(name, rl, corner, setup, root):
     folder = root / f"delay_{name}_rl{tag(rl)}_{corner}"
     stop = (DELAY_FIRST + DELAY_COUNT + 1) * period
     vectors = ["v(CKP)", "v(CKN)", "v(QP)", "v(QN)"]
-    cmp.run(rate_deck(name, rl, corner, period, setup, stop, vectors), folder)
+    cmp.run(rate_deck(name, rl, corner, period, setup, stop, vectors), folder, outputs=["out.txt"])
     table = rate.read_table(folder / "out.txt", vectors)
     delays = clock_to_output(table["time"], table["v(CKP)"] - table["v(CKN)"],
                              table["v(QP)"] - table["v(QN)"], DELAY_FIRST * period, DELAY_COUNT)
@@ -478,9 +468,9 @@ def delay_miss(corner, delays):
 
 # fT of npn13G2 against collector current
 def command_ft(arguments, setup):
-    folder = cmp.STUDY / "ft"
+    folder = study_root("ft", setup)
     volts = [0.76 + 0.01 * step for step in range(21)]
-    lines = ["* npn13G2 fT against collector current", ".lib cornerHBT.lib hbt_typ",
+    lines = ["* npn13G2 fT against collector current", f".lib cornerHBT.lib hbt_{cmp.corner_of('tt').hbt}",
              ".param nx=1", "Vc c 0 0.6", "Vb b 0 dc 0.85 ac 1", "X1 c b 0 0 npn13G2 Nx={nx}",
              ".control", "set num_threads=1"]
     for count in arguments.nx:
@@ -516,7 +506,8 @@ def command_ft(arguments, setup):
 
 # Device table of the intent
 def command_sizes(arguments, setup):
-    cdl, devices = cmp.intent(100e-6, rl=arguments.rl[0], **setup["knobs"])
+    found = intent_of(cmp.main_cell(), arguments.rl[0], setup["knobs"])
+    cdl, devices = found.cdl, found.devices
     sizes = {}
     for line in cdl.splitlines():
         if line.startswith("X"):
@@ -525,6 +516,7 @@ def command_sizes(arguments, setup):
             # the model is the last word before the parameters
             model = max(index for index, word in enumerate(words) if "=" not in word)
             sizes[words[0][1:]] = " ".join(word for word in words[model + 1:] if not word.startswith(("m=", "b=")))
+    log(f"{found.call} -rl {arguments.rl[0]:g}")
     log(f"{'device':8} {'group':12} {'stage':5} {'size':18} nets")
     for device in devices:
         nets = " ".join(f"{key}={value}" for key, value in device["nets"].items() if key != "bn")
@@ -532,12 +524,13 @@ def command_sizes(arguments, setup):
     return 0
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="zi comparator schematic study")
     parser.add_argument("command", choices=("rate", "check", "op", "delay", "ft", "sizes"))
-    parser.add_argument("--corner", nargs="+", default=None)
+    parser.add_argument("--corner", nargs="+", default=None, choices=list(cmp.CORNERS))
     parser.add_argument("--rl", nargs="+", type=float, default=None)
-    parser.add_argument("--variant", nargs="+", default=["0", "50", "100", "ref"])
+    parser.add_argument("--variant", nargs="+", default=None,
+                        help="I1 in uA, or ref; by default 0, half and full ikeep of the intent, and ref")
     parser.add_argument("--period", nargs="+", type=float, default=[40.0], help="ps, for check")
     parser.add_argument("--nx", nargs="+", type=int, default=[1, 2, 4])
     parser.add_argument("--knob", nargs="*", default=[], help="generator argument as key=value")
@@ -552,11 +545,13 @@ def main():
                         help="differential input of the rate and check runs in volts, for margin runs only")
     parser.add_argument("--extracted", default=None,
                         help="extracted netlist, or a folder of them by cell, simulated in place of the intent")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     if arguments.corner is None:
         arguments.corner = list(OP_CORNERS if arguments.command == "op" else RATE_CORNERS)
     if arguments.rl is None:
         arguments.rl = list(RL_VALUES)
+    if any("=" not in item for item in arguments.knob):
+        parser.error("--knob takes key=value")
     knobs = dict(item.split("=", 1) for item in arguments.knob)
     if arguments.wiring and arguments.extracted:
         parser.error("--wiring and --extracted exclude each other")
@@ -581,9 +576,16 @@ def main():
     if arguments.extracted:
         log(f"netlist: extracted, from {arguments.extracted}")
     started = time.time()
-    status = {"rate": command_rate, "check": command_check, "op": command_op, "delay": command_delay,
-              "ft": command_ft, "sizes": command_sizes}[
-        arguments.command](arguments, setup)
+    command = {"rate": command_rate, "check": command_check, "op": command_op, "delay": command_delay,
+               "ft": command_ft, "sizes": command_sizes}[arguments.command]
+    try:
+        if arguments.variant is None:
+            sweep = intent_of(cmp.main_cell(), arguments.rl[0], knobs).sweep()
+            arguments.variant = [name.removeprefix("i") for name, _, _ in sweep] + ["ref"]
+        status = command(arguments, setup)
+    except (cmp.BenchError, rate.OutputError, wiring.WiringError) as error:
+        print(f"{arguments.command} failed: {error}", file=sys.stderr, flush=True)
+        return 2
     log(f"{arguments.command}: done in {time.time() - started:.0f} s")
     return status
 

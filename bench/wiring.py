@@ -163,9 +163,13 @@ def with_layout_wiring(cdl, capacitance):
 
 
 def device_sizes(text):
-    """Count of devices by model and size, for holding an extracted netlist to its intent."""
+    """Count of devices by model and size, for holding an extracted netlist to its intent.
+
+    MOS devices count by finger as drawn: a CDL device of width w with ng
+    fingers is ng devices of w / ng, which is how extraction lists them.
+    """
     sizes = Counter()
-    for _, line in logical_lines(text):
+    for line_number, line in logical_lines(text):
         words = line.split()
         if words[0][0] not in "xX":
             continue
@@ -174,7 +178,10 @@ def device_sizes(text):
         for word in words[1:]:
             if "=" in word:
                 key, value = word.split("=", 1)
-                params[key.lower()] = round(number(value), 12)
+                try:
+                    params[key.lower()] = round(number(value), 12)
+                except ValueError:
+                    raise WiringError(f"line {line_number}: unparsed parameter {word!r}")
 
         # drop the CDL's default multiplier and bends, which extraction leaves out
         if params.get("m") == 1:
@@ -183,15 +190,28 @@ def device_sizes(text):
             del params["b"]
         model = plain[-1].lower()
 
-        # MOS fingers come out of extraction as devices of their own, with areas
-        # and perimeters that the CDL leaves out, so MOS count by total width
+        # count MOS fingers, leaving out the areas and perimeters that only extraction gives
         if model.startswith(("sg13_lv_", "sg13_hv_")):
-            sizes[(model, (("l", params.get("l")),))] += round(params.get("w", 0.0), 12)
+            fingers = params.get("ng", 1) * params.get("m", 1)
+            if "w" not in params or "l" not in params or fingers != int(fingers) or fingers < 1:
+                raise WiringError(f"line {line_number}: MOS without w, l or a whole finger count: {line!r}")
+            width = round(params["w"] / params.get("ng", 1), 12)
+            sizes[(model, (("l", params["l"]), ("w", width)))] += int(fingers)
             continue
         sizes[(model, tuple(sorted(params.items())))] += 1
-    for key, value in sizes.items():
-        sizes[key] = round(value, 12)
     return sizes
+
+
+def size_differences(intent, extracted):
+    """Devices whose count differs between the intent's CDL and an extracted netlist, as text."""
+    drawn, found = device_sizes(intent), device_sizes(extracted)
+    lines = []
+    for key in sorted(set(drawn) | set(found), key=str):
+        if drawn.get(key, 0) != found.get(key, 0):
+            model, params = key
+            size = " ".join(f"{name}={value:g}" for name, value in params)
+            lines.append(f"{model} {size}: {drawn.get(key, 0)} in the intent, {found.get(key, 0)} extracted")
+    return lines
 
 
 class Row(NamedTuple):

@@ -98,8 +98,9 @@ def test_deck_follows_sign_off_rules(kind):
 def test_new_ports_follow_the_intent():
     print("writing the decks for a port list with Q and VDD")
     ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "Q", "IBT", "IBK", "VCC", "VDD", "VSS"]
+    found = cmp.intent("zi_cmp_ms")._replace(ports=ports)
     for kind, (make, _) in char_deck.DECKS.items():
-        text = make("zi_cmp_ms", ports)
+        text = make(found)
         assert "Vdd VDD 0 {vdd}" in text, kind
         instances = [line.split() for line in text.splitlines() if line.startswith("xdut_")]
         assert instances, kind
@@ -138,7 +139,7 @@ def latch_stand_in(high, low, late=None):
 @pytest.mark.parametrize("high,low", [(0.7, 0.3), (0.3, 0.7)])
 def test_latch_vbe_just_past_limit(tmp_path, high, low):
     print(f"latch VBE of a stand-in with op_m {high} V and on_m {low} V over L, the higher one at 0.649 V at the read")
-    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    deck = char_deck.latch_vbe_deck(cmp.intent("zi_cmp_ms"))
     figures, _ = simulate(deck, tmp_path / "run", latch_stand_in(high, low, late=0.649))
     print(figures)
     assert figures["vbe_latch_i100"] == pytest.approx(0.649, abs=1e-4)
@@ -147,7 +148,7 @@ def test_latch_vbe_just_past_limit(tmp_path, high, low):
 
 def test_latch_vbe_reads_end_of_track(tmp_path):
     print("latch VBE of a stand-in that is 0.62 V early in the track and 0.66 V at its end")
-    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    deck = char_deck.latch_vbe_deck(cmp.intent("zi_cmp_ms"))
     figures, _ = simulate(deck, tmp_path / "run", latch_stand_in(0.62, 0.3, late=0.66))
     print(figures)
     assert figures["vbe_latch_i100"] == pytest.approx(0.66, abs=1e-4)
@@ -155,12 +156,14 @@ def test_latch_vbe_reads_end_of_track(tmp_path):
 
 def test_latch_vbe_without_node_l_fails(tmp_path):
     print("latch VBE of a stand-in without node L")
-    deck = char_deck.latch_vbe_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    deck = char_deck.latch_vbe_deck(cmp.intent("zi_cmp_ms"))
     cells = latch_stand_in(0.7, 0.3).replace("l_m", "other")
-    figures, log = simulate(deck, tmp_path / "run", cells)
-    print(figures)
+    with pytest.raises(cmp.RunError) as failure:
+        simulate(deck, tmp_path / "run", cells)
+    figures = dict(FIGURE.findall(failure.value.log))
+    print(failure.value, figures)
     assert "vbe_latch_i100" not in figures
-    assert re.search(r"(?m)^Error", log)
+    assert re.search(r"(?m)^Error", failure.value.log)
 
 
 # Swing
@@ -169,7 +172,7 @@ def test_swing_takes_least_instance(tmp_path, slope, least):
     print(f"swing of stand-ins whose amplitude changes by {slope} V per volt of IBK")
     amplitude = f"(0.15 + {slope} * V(kbias))"
     cells = stand_in(gain=300.0).replace("0.15 * tanh", f"{amplitude} * tanh")
-    figures, _ = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, _ = simulate(char_deck.swing_deck(cmp.intent("zi_cmp_ms")), tmp_path / "run", cells)
     print(figures)
     swings = {name: figures[f"swing_{name}"] for name in ("i0", "i50", "i100")}
     assert min(swings, key=swings.get) == least
@@ -181,7 +184,7 @@ def test_swing_takes_smaller_output(tmp_path, order):
     print(f"swing of a stand-in whose {order.upper()} swings 2 mV under the 0.25 V limit")
     sign = "+" if order == "qp" else "-"
     cells = stand_in(gain=300.0).replace(f"{sign} 0.15 * tanh", f"{sign} 0.124 * tanh")
-    figures, _ = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, _ = simulate(char_deck.swing_deck(cmp.intent("zi_cmp_ms")), tmp_path / "run", cells)
     print(figures)
     swings = {pin: figures[f"{pin}_high_i100"] - figures[f"{pin}_low_i100"] for pin in ("qp", "qn")}
     assert min(swings, key=swings.get) == order
@@ -198,7 +201,7 @@ def master_stand_in(high, low, slope=0.0):
 
 
 def swing_run(tmp_path, cells):
-    figures, log = simulate(char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, log = simulate(char_deck.swing_deck(cmp.intent("zi_cmp_ms")), tmp_path / "run", cells)
     print(figures)
     return figures, log
 
@@ -230,14 +233,14 @@ def test_master_swing_takes_least_instance(tmp_path, slope, least):
 def test_master_swing_without_master_nets_fails(tmp_path):
     print("master swing of a stand-in that has no op_m")
     cells = stand_in(gain=300.0).replace("Rmp op_m VSS 1meg\n", "")
-    deck = char_deck.swing_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms"))
+    deck = char_deck.swing_deck(cmp.intent("zi_cmp_ms"))
     with pytest.raises(cmp.BenchError):
         simulate(deck, tmp_path / "run", cells)
 
 
 # Current and delay
 def clocked(cell="zi_cmp_ms"):
-    return char_deck.clocked_deck(cell, char_deck.ports_of(cell))
+    return char_deck.clocked_deck(cmp.intent(cell))
 
 
 def test_current_just_past_limit(tmp_path):
@@ -282,10 +285,12 @@ def test_delay_takes_larger_edge(tmp_path, rise, fall):
 
 def test_delay_without_crossing_gives_no_figure(tmp_path):
     print("delay of a stand-in whose output never crosses")
-    figures, log = simulate(clocked(), tmp_path / "run", delay_stand_in(1.0, 1.0))
-    print(figures)
+    with pytest.raises(cmp.RunError) as failure:
+        simulate(clocked(), tmp_path / "run", delay_stand_in(1.0, 1.0))
+    figures = dict(FIGURE.findall(failure.value.log))
+    print(failure.value, figures)
     assert "delay" not in figures
-    assert re.search(r"(?im)^\s*error|failed", log)
+    assert re.search(r"(?im)^\s*error|failed", failure.value.log)
 
 
 def crossing(time, values, start, falling):
@@ -324,7 +329,7 @@ def test_delay_against_waveform_crossings(tmp_path):
 def test_sense_judging(tmp_path, gain, sense):
     print(f"sense of a stand-in with gain {gain}")
     cells = stand_in(gain=gain)
-    figures, _ = simulate(char_deck.sense_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, _ = simulate(char_deck.sense_deck(cmp.intent("zi_cmp_ms")), tmp_path / "run", cells)
     print(figures)
     assert figures["sense"] == sense
 
@@ -332,7 +337,7 @@ def test_sense_judging(tmp_path, gain, sense):
 def test_sense_catches_one_wrong_order(tmp_path):
     print("sense of a stand-in that keeps + after + and never turns to -")
     cells = stand_in(offset=-0.02)
-    figures, _ = simulate(char_deck.sense_deck("zi_cmp_ms", char_deck.ports_of("zi_cmp_ms")), tmp_path / "run", cells)
+    figures, _ = simulate(char_deck.sense_deck(cmp.intent("zi_cmp_ms")), tmp_path / "run", cells)
     print(figures)
     assert figures["decision_2"] > 0.1 and figures["decision_3"] > 0.1
     assert figures["sense"] == 0
@@ -425,7 +430,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 def test_failing_simulation_raises(tmp_path):
     print("a rate run whose cell is undefined")
     bench = search_bench(tmp_path, "* no cells\n")
-    with pytest.raises((char_search.SearchError, rate.OutputError)):
+    with pytest.raises(cmp.RunError):
         bench.decides("100", 60e-12)
 
 
@@ -445,7 +450,7 @@ def test_threshold_search_just_past_limit(tmp_path, slope):
     print(f"thresholds of stand-ins offset by {slope * 1e3:g} mV per volt of IBK")
     bench = search_bench(tmp_path, stand_in(gain=300.0, offset=0.05e-3, slope=slope, delay="140p"))
     searches = [(f"{label}{'p' if prior > 0 else 'n'}", ibk, prior)
-                for label, ibk in char_deck.SWEEP["zi_cmp_ms"] for prior in (1, -1)]
+                for label, ibk in char_deck.sweep("zi_cmp_ms") for prior in (1, -1)]
     calls = []
     indices = char_search.together(searches, char_search.THRESHOLDS,
                                    lambda inputs, step: calls.append(step) or bench.tested_decisions(searches, inputs, step))
@@ -453,7 +458,7 @@ def test_threshold_search_just_past_limit(tmp_path, slope):
     found = {(name[:-1], prior): char_search.threshold(char_search.THRESHOLDS, index)
              for (name, _, prior), index in zip(searches, indices)}
     print(found)
-    for (label, _), expected in zip(char_deck.SWEEP["zi_cmp_ms"], (0.0, 0.5, 1.0)):
+    for (label, _), expected in zip(char_deck.sweep("zi_cmp_ms"), (0.0, 0.5, 1.0)):
         for prior in (1, -1):
             assert found[(label, prior)] == pytest.approx(0.05e-3 + slope * expected, abs=0.05e-3)
     assert char_search.induced(found, "i100") == pytest.approx(1.1e-3, abs=1e-9)

@@ -149,13 +149,6 @@ def test_rate_list_bisects_in_a_fixed_count():
 
 
 # ngspice output
-def test_stall_in_the_log_is_found():
-    text = "doAnalyses: TRAN:  Timestep too small; time = 2.18e-06\ntran simulation(s) aborted\n"
-    print(f"stall sign: {outstage.stalled(text)}")
-    assert outstage.stalled(text)
-    assert outstage.stalled("No. of Data Rows : 4382\n") == ""
-
-
 def test_output_that_stops_early_is_not_run():
     with pytest.raises(outstage.NotRun):
         outstage.covers(np.array([0.0, 1e-9, 2e-9]), 3e-9)
@@ -169,7 +162,7 @@ def test_missing_or_garbled_output_is_not_run(tmp_path, monkeypatch, text):
     folder = tmp_path / "run"
 
     # Stand in for ngspice: write the log and the given output
-    def fake_run(deck, where):
+    def fake_run(deck, where, outputs=()):
         where.mkdir(parents=True)
         (where / "ngspice.log").write_text("No. of Data Rows : 3\n")
         if text is not None:
@@ -183,11 +176,10 @@ def test_missing_or_garbled_output_is_not_run(tmp_path, monkeypatch, text):
 
 
 def test_stalled_run_is_not_run(tmp_path, monkeypatch):
-    def fake_run(deck, where):
+    def fake_run(deck, where, outputs=()):
         where.mkdir(parents=True)
-        (where / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2e-06\n")
         (where / "out.txt").write_text("time v(q) i(vdd)\n0 1.2 1e-6\n1e-9 1.2 1e-6\n2e-9 1.2 1e-6\n")
-        return ""
+        raise outstage.cmp.RunError(f"ngspice in {where}: Timestep too small")
 
     monkeypatch.setattr(outstage.cmp, "run", fake_run)
     with pytest.raises(outstage.NotRun):
@@ -210,3 +202,19 @@ def test_deck_stop_is_not_rounded_below_the_request():
     tran = next(line for line in outstage.controls(1e-11, stop, ["v(q)"]) if line.startswith("tran"))
     print(f"{tran} for {stop:.12g} s")
     outstage.covers(np.array([0.0, float(tran.split()[2])]), stop)
+
+
+# Operating-point command on a short run
+def test_op_command(tmp_path, monkeypatch, capsys):
+    print("python3 bench/outstage.py op --corner tt, with 0.3 ns long phases and three 0.6 ns slow periods")
+    for name, value in (("OP_TRACK", 0.3e-9), ("OP_PERIODS", 4), ("SLOW_PERIOD", 0.6e-9), ("SLOW_PERIODS", 3),
+                        ("MAXIMUM_STEP", 2e-12), ("RESULTS", tmp_path), ("KNOBS", {})):
+        monkeypatch.setattr(outstage, name, value)
+    status = outstage.main(["op", "--corner", "tt", "--runs", str(tmp_path)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert "every VCE below 1.6 V" in printed
+    deck = (tmp_path / "op_100_tt" / "deck.sp").read_text().splitlines()
+    assert f".options {outstage.cmp.OPTIONS}" in deck
+    assert any(line.startswith("Vckp CKP 0 PWL(0p {vcc-") for line in deck)

@@ -1,5 +1,6 @@
 # Schematic study figures and limits
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import cmp  # noqa: E402
 import study  # noqa: E402
+import wiring  # noqa: E402
 
 CDL = """.SUBCKT zi_cmp_ms INP INN QP QN VCC VSS
 XQ7M on_m op_m L_m VSS npn13G2 Nx=1
@@ -231,3 +233,120 @@ def test_start_hints():
     print("initial conditions on the master outputs for the balanced and the latched start")
     assert study.start_hint("balanced", 3.3) == [".ic v(xdut.op_m)=3.1600 v(xdut.on_m)=3.1600"]
     assert study.start_hint("latched", 3.3) == [".ic v(xdut.op_m)=3.3000 v(xdut.on_m)=3.0200"]
+
+
+# Study commands on short runs
+def as_extracted(cdl):
+    """The intent's CDL in the form Magic extracts it: MOS fingers apart, without m=1, b=0 and ng."""
+    lines = []
+    for line in cdl.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            lines.append(line)
+            continue
+        plain = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        params = {key: value for key, value in params.items() if (key, value) not in (("m", "1"), ("b", "0"))}
+        fingers = int(params.pop("ng", "1"))
+        if fingers > 1:
+            params["w"] = f"{wiring.number(params['w']) / fingers * 1e6:g}u"
+        for index in range(fingers):
+            name = plain[0] if fingers == 1 else f"{plain[0]}_{index}"
+            lines.append(" ".join([name, *plain[1:], *(f"{key}={value}" for key, value in params.items())]))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    """A folder with the main cell as Magic would extract it from the current intent, without wiring."""
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    cell = cmp.main_cell()
+    (folder / f"{cell}.spice").write_text(as_extracted(cmp.intent(cell, rl=210.0).cdl))
+    return folder
+
+
+@pytest.fixture
+def short(monkeypatch):
+    """One 60 ps rate run of two decisions, 0.3 ns track phases and a delay read from decision 2."""
+    monkeypatch.setattr(study, "PERIODS", (60e-12,))
+    monkeypatch.setattr(study, "DECISIONS", 2)
+    monkeypatch.setattr(study, "TRACK", 0.3e-9)
+    monkeypatch.setattr(study, "OP_PERIODS", 4)
+    monkeypatch.setattr(study, "DELAY_FIRST", 2)
+    monkeypatch.setattr(study, "DELAY_COUNT", 1)
+
+
+def study_command(capsys, *argv):
+    print("python3 bench/study.py " + " ".join(argv))
+    status = study.main(list(argv))
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return status, captured.out, captured.err
+
+
+def test_as_extracted_splits_fingers():
+    print("extraction form of a two-finger pmos")
+    text = as_extracted("XMP0 a b VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 m=1\n")
+    assert text.splitlines() == ["XMP0_0 a b VDD VDD sg13_lv_pmos w=2u l=0.26u",
+                                 "XMP0_1 a b VDD VDD sg13_lv_pmos w=2u l=0.26u"]
+
+
+def test_rate_command(tmp_path, capsys, short):
+    status, printed, _ = study_command(capsys, "rate", "--rl", "210", "--wiring", "budget", "--variant", "100",
+                                       "--corner", "tt", "--start", "balanced", "--runs", str(tmp_path))
+    assert status == 0
+    assert "fastest entry passes" in printed
+    assert (tmp_path / "rate_budget_balanced" / "rate_tt.json").is_file()
+
+
+def test_check_command_on_extracted_netlist(tmp_path, capsys, short, extracted):
+    status, printed, _ = study_command(capsys, "check", "--extracted", str(extracted), "--variant", "50",
+                                       "--corner", "ss", "--period", "60", "--runs", str(tmp_path))
+    assert status == 0
+    assert re.search(r"(?m)^\s*50 RL=210 ss T=60 ps: pass$", printed)
+
+
+def test_check_refuses_extraction_with_a_finger_less(tmp_path, capsys, extracted):
+    path = extracted / f"{cmp.main_cell()}.spice"
+    lines = path.read_text().splitlines()
+    finger = next(index for index, line in enumerate(lines) if line.startswith("XMP1_"))
+    path.write_text("\n".join(lines[:finger] + lines[finger + 1:]) + "\n")
+    status, printed, error = study_command(capsys, "check", "--extracted", str(extracted), "--variant", "100",
+                                           "--corner", "tt", "--runs", str(tmp_path))
+    assert status != 0
+    counts = re.search(r"sg13_lv_pmos l=2\.6e-07 w=2e-06: (\d+) in the intent, (\d+) extracted", error)
+    assert "devices differ" in error and counts
+    assert int(counts.group(1)) - int(counts.group(2)) == 1
+    assert " pass" not in printed
+
+
+def test_op_command(tmp_path, capsys, short):
+    status, printed, _ = study_command(capsys, "op", "--rl", "210", "--wiring", "budget", "--variant", "100",
+                                       "--corner", "tt", "--runs", str(tmp_path))
+    assert status == 0
+    assert re.search(r"(?m)^100\s+210 tt\s+meets every limit$", printed)
+    deck = (tmp_path / "op_budget" / "op_100_rl210_tt" / "deck.sp").read_text()
+    assert f".options {cmp.OPTIONS}" in deck.splitlines()
+
+
+def test_delay_command_on_extracted_netlist(tmp_path, capsys, short, extracted):
+    status, printed, _ = study_command(capsys, "delay", "--extracted", str(extracted), "--variant", "100",
+                                       "--corner", "tt", "--runs", str(tmp_path))
+    assert status == 0
+    delay = float(re.search(r"(?m)^100\s+RL=210 tt\s+([\d.]+) ps$", printed).group(1))
+    assert 1 < delay < study.DELAY_LIMIT * 1e12
+
+
+def test_ft_command(tmp_path, capsys):
+    status, printed, _ = study_command(capsys, "ft", "--nx", "1", "--runs", str(tmp_path))
+    assert status == 0
+    peak = float(re.search(r"(?m)^Nx=1: peak fT (\d+) GHz", printed).group(1))
+    assert 100 < peak < 1000
+
+
+def test_sizes_command(capsys):
+    status, printed, _ = study_command(capsys, "sizes", "--rl", "210")
+    assert status == 0
+    assert "-rl 210" in printed
+    assert re.search(r"(?m)^Q7M\s+latch", printed)

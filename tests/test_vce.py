@@ -65,18 +65,20 @@ def fake_devices(order, keep):
     return devices if order == "forward" else devices[::-1]
 
 
-def simulate_log(deck, folder, vcc, corner="tt", cells=""):
-    """Run a sign-off deck in ngspice as sign-off does, with models, cells, .param vcc, vdd and .temp."""
-    models, _, temp = cmp.CORNERS[corner]
-    title, body = deck.split("\n", 1)
-    text = (f"{title}\n.lib cornerHBT.lib hbt_{models}\n.lib cornerRES.lib res_{models}\n"
-            f".lib cornerMOSlv.lib mos_{cmp.MOS[models]}\n"
-            f"{cells}\n.param vcc={vcc} vdd=1.2\n.temp {temp}\n{body}")
-    return cmp.run(text, folder, timeout=600)
+def stand_in_intent(cell, ports, devices):
+    """Intent of a stand-in cell at ikeep 100 uA, with IBK 10 uA where it has the pin."""
+    currents = {"IBT": 100e-6, **({"IBK": 10e-6} if "IBK" in ports else {})}
+    return cmp.Intent("stand-in", cell, ports, currents, {"ikeep": 100e-6}, devices, "")
 
 
 def simulate(deck, folder, vcc, corner="tt", cells=""):
-    log = simulate_log(deck, folder, vcc, corner, cells)
+    """Run a sign-off deck in ngspice as sign-off does, with models, cells, .param vcc, vdd and .temp."""
+    found = cmp.CORNERS[corner]
+    title, body = deck.split("\n", 1)
+    text = (f"{title}\n.lib cornerHBT.lib hbt_{found.hbt}\n.lib cornerRES.lib res_{found.res}\n"
+            f".lib cornerMOSlv.lib mos_{found.process}\n"
+            f"{cells}\n.param vcc={vcc} vdd={found.vdd}\n.temp {found.temp}\n{body}")
+    log = cmp.run(text, folder, timeout=600)
     return {name: float(value) for name, value in FIGURE.findall(log)}
 
 
@@ -84,7 +86,7 @@ def simulate(deck, folder, vcc, corner="tt", cells=""):
 def test_maxima_of_stand_in_ref(tmp_path, order):
     print(f"largest VCE of a stand-in zi_cmp_ref, devices in {order} order")
     ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
-    deck = vce_deck.deck("zi_cmp_ref", ports, fake_devices(order, keep=False))
+    deck = vce_deck.deck(stand_in_intent("zi_cmp_ref", ports, fake_devices(order, keep=False)))
     cells = STAND_IN.format(cell="zi_cmp_ref", ibk="", keep="")
     figures = simulate(deck, tmp_path / "run", 3.3, cells=cells)
     print(figures)
@@ -99,7 +101,7 @@ def test_maxima_of_stand_in_ref(tmp_path, order):
 def test_maxima_across_instances(tmp_path, order):
     print(f"largest VCE over three stand-in zi_cmp_ms instances, devices in {order} order")
     ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "IBK", "VCC", "VSS"]
-    deck = vce_deck.deck("zi_cmp_ms", ports, fake_devices(order, keep=True))
+    deck = vce_deck.deck(stand_in_intent("zi_cmp_ms", ports, fake_devices(order, keep=True)))
     cells = STAND_IN.format(cell="zi_cmp_ms", ibk="IBK", keep=KEEP)
     figures = simulate(deck, tmp_path / "run", 3.0, cells=cells)
     print(figures)
@@ -115,7 +117,7 @@ def test_maxima_across_instances(tmp_path, order):
 def test_vce_just_past_limit(tmp_path):
     print("largest VCE of a stand-in zi_cmp_ref whose d2 reaches 1.601 V in the last clocked period")
     ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
-    deck = vce_deck.deck("zi_cmp_ref", ports, fake_devices("forward", keep=False))
+    deck = vce_deck.deck(stand_in_intent("zi_cmp_ref", ports, fake_devices("forward", keep=False)))
     cells = STAND_IN.format(cell="zi_cmp_ref", ibk="", keep="").replace(spike(LAST, 0.3, 1.4), spike(LAST, 0.3, 1.601))
     figures = simulate(deck, tmp_path / "run", 3.3, cells=cells)
     print(figures)
@@ -150,7 +152,7 @@ def test_gate_maximum(tmp_path, order):
     ]
     if order == "reverse":
         devices = devices[::-1]
-    deck = vce_deck.deck("zi_cmp_ref", ports, devices)
+    deck = vce_deck.deck(stand_in_intent("zi_cmp_ref", ports, devices))
     assert deck.count("let gate_g1_ref") == 1
     figures = simulate(deck, tmp_path / "run", 3.3, cells=GATE_STAND_IN)
     print(figures)
@@ -161,12 +163,12 @@ def test_gate_without_net_is_refused():
     devices = [{"name": "D1", "type": "npn13G2", "group": "input", "nets": {"c": "n1", "e": "VSS"}},
                {"name": "M1", "type": "sg13_lv_nmos", "group": "cmos", "nets": {"d": "x", "s": "VSS"}}]
     with pytest.raises(vce_deck.DeckError):
-        vce_deck.deck("zi_cmp_ref", ["INP", "VCC", "VSS"], devices)
+        vce_deck.deck(stand_in_intent("zi_cmp_ref", ["INP", "VCC", "VSS"], devices))
 
 
 def test_committed_decks_match_generator(tmp_path):
     print("regenerating vce_ms.sp and vce_ref.sp")
-    for cell in vce_deck.INSTANCES:
+    for cell in cmp.library_cells():
         fresh = vce_deck.write(cell, tmp_path)
         committed = ROOT / "bench" / fresh.name
         assert committed.read_text() == fresh.read_text(), f"{committed} is stale"
@@ -184,9 +186,10 @@ def test_deck_follows_sign_off_rules(name):
         assert forbidden not in lowered
     cell = "zi_cmp_ms" if name == "vce_ms.sp" else "zi_cmp_ref"
     instances = [line for line in lines if line.startswith("xdut_")]
-    assert len(instances) == len(vce_deck.INSTANCES[cell])
+    found = cmp.intent(cell)
+    devices = found.devices
+    assert len(instances) == len(vce_deck.instances(found))
     assert all(line.split()[-1] == cell for line in instances)
-    cdl, devices = cmp.intent(100e-6 if cell == "zi_cmp_ms" else 0.0)
     npns = [device for device in devices if device["type"] == "npn13G2"]
     gates = vce_deck.gate_nets(devices)
     assert gates
@@ -213,43 +216,59 @@ def test_sequence_keeps_long_track_phases():
 def test_missing_net_voids_run(tmp_path):
     print("largest VCE of a stand-in zi_cmp_ref without its tail net")
     ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "VCC", "VSS"]
-    deck = vce_deck.deck("zi_cmp_ref", ports, fake_devices("forward", keep=False))
+    deck = vce_deck.deck(stand_in_intent("zi_cmp_ref", ports, fake_devices("forward", keep=False)))
     cells = STAND_IN.format(cell="zi_cmp_ref", ibk="", keep="").replace("Vtail tail", "Vtail other")
-    log = simulate_log(deck, tmp_path / "run", 3.3, cells=cells)
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    print(figures)
 
-    # sign-off voids a run whose log holds an ngspice error
+    # sign-off voids a run whose log holds an ngspice error, and so does the bench runner
+    with pytest.raises(cmp.RunError) as failure:
+        simulate(deck, tmp_path / "run", 3.3, cells=cells)
+    figures = dict(FIGURE.findall(failure.value.log))
+    print(failure.value, figures)
     assert "vce_tail" not in figures
-    assert re.search(r"(?m)^Error: .*xdut_ref\.tail", log)
+    assert re.search(r"(?m)^Error: .*xdut_ref\.tail", failure.value.log)
 
 
 def test_device_without_emitter_refused():
     print("refusing an npn without an emitter net")
     devices = [{"name": "Q1", "type": "npn13G2", "group": "input", "nets": {"c": "a", "b": "b"}}]
     with pytest.raises(vce_deck.DeckError):
-        vce_deck.deck("zi_cmp_ref", ["VCC", "VSS"], devices)
+        vce_deck.deck(stand_in_intent("zi_cmp_ref", ["VCC", "VSS"], devices))
 
 
 def test_unknown_group_refused():
     print("refusing an npn of an unknown group")
     devices = [{"name": "Q1", "type": "npn13G2", "group": "mystery", "nets": {"c": "a", "e": "b"}}]
     with pytest.raises(vce_deck.DeckError):
-        vce_deck.deck("zi_cmp_ref", ["VCC", "VSS"], devices)
+        vce_deck.deck(stand_in_intent("zi_cmp_ref", ["VCC", "VSS"], devices))
 
 
 def test_intent_without_npn_refused():
     print("refusing an intent without npn13G2")
     devices = [{"name": "R1", "type": "rppd", "group": "load", "nets": {"1": "a", "2": "b"}}]
     with pytest.raises(vce_deck.DeckError):
-        vce_deck.deck("zi_cmp_ref", ["VCC", "VSS"], devices)
+        vce_deck.deck(stand_in_intent("zi_cmp_ref", ["VCC", "VSS"], devices))
 
 
-def test_unknown_cell_refused():
-    print("refusing a cell without instances")
+def test_keep_alive_without_ikeep_refused():
+    print("refusing a cell that takes IBK but has no keep-alive current to sweep")
     devices = [{"name": "Q1", "type": "npn13G2", "group": "input", "nets": {"c": "a", "e": "b"}}]
-    with pytest.raises(vce_deck.DeckError):
-        vce_deck.deck("zi_cmp_other", ["VCC", "VSS"], devices)
+    found = stand_in_intent("zi_cmp_ms", ["IBK", "VCC", "VSS"], devices)._replace(values={"ikeep": 0.0})
+    with pytest.raises(cmp.BenchError):
+        vce_deck.deck(found)
+
+
+@pytest.mark.parametrize("ikeep,labels,currents", [
+    (100e-6, ["i0", "i50", "i100"], ["0u", "5u", "10u"]),
+    (60e-6, ["i0", "i30", "i60"], ["0u", "5u", "10u"]),
+])
+def test_instances_follow_the_intent_ikeep(ikeep, labels, currents):
+    print(f"instances of a stand-in zi_cmp_ms built at ikeep {ikeep * 1e6:g} uA")
+    ports = ["INP", "INN", "CKP", "CKN", "QP", "QN", "IBT", "IBK", "VCC", "VSS"]
+    found = stand_in_intent("zi_cmp_ms", ports, fake_devices("forward", keep=True))._replace(values={"ikeep": ikeep})
+    text = vce_deck.deck(found)
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("xdut_")] == [f"xdut_{label}"
+                                                                                           for label in labels]
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("Ibk_")] == currents
 
 
 def test_tail_against_operating_point(tmp_path):

@@ -123,3 +123,53 @@ def test_sizes_count_mos_by_total_width(tmp_path):
     assert wiring.device_sizes(cdl) == wiring.device_sizes(fingers)
     assert wiring.device_sizes(cdl) != wiring.device_sizes(narrower)
     assert wiring.device_sizes(cdl) != wiring.device_sizes(longer)
+
+
+# MOS fingers as drawn
+CASES = Path(__file__).resolve().parent / "cases" / "study"
+
+
+def test_extracted_fingers_match_the_intent():
+    print("output-stage MOS of zi_cmp_ms, CDL against Magic's extraction")
+    intent = (CASES / "output_intent.cdl").read_text()
+    extracted = (CASES / "output_extracted.spice").read_text()
+    assert wiring.size_differences(intent, extracted) == []
+
+
+@pytest.mark.parametrize("side", ["intent", "extracted"])
+def test_one_finger_more_is_found(side):
+    print(f"one pb_o finger more in the {side} netlist")
+    intent = (CASES / "output_intent.cdl").read_text()
+    extracted = (CASES / "output_extracted.spice").read_text()
+    finger = "X99 t_o pb_o VDD VDD sg13_lv_pmos w=2u l=0.26u\n"
+    if side == "intent":
+        intent += finger
+    else:
+        extracted += finger
+    differences = wiring.size_differences(intent, extracted)
+    print(differences)
+    expected = "7 in the intent, 6 extracted" if side == "intent" else "6 in the intent, 7 extracted"
+    assert len(differences) == 1 and differences[0].endswith(expected)
+
+
+def test_fingers_of_another_width_are_found():
+    print("four 2 um fingers against two 4 um fingers of the same total width")
+    intent = "XMP1 t g VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 m=1\n"
+    wider = "".join(f"X{index} t g VDD VDD sg13_lv_pmos w=4u l=0.26u\n" for index in range(2))
+    assert len(wiring.size_differences(intent, wider)) == 2
+
+
+def test_multiplier_counts_fingers():
+    print("a CDL device with m=2 and ng=2 against four extracted fingers")
+    intent = "XMP1 t g VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 m=2\n"
+    fingers = "".join(f"X{index} t g VDD VDD sg13_lv_pmos w=2u l=0.26u\n" for index in range(4))
+    assert wiring.size_differences(intent, fingers) == []
+
+
+@pytest.mark.parametrize("line", ["X1 t g VDD VDD sg13_lv_pmos w=2u l=0.26x.u\n",
+                                  "X1 t g VDD VDD sg13_lv_pmos l=0.26u\n",
+                                  "X1 t g VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1.5\n"])
+def test_garbled_mos_fails(line):
+    print(f"device line {line.strip()!r}")
+    with pytest.raises(wiring.WiringError):
+        wiring.device_sizes(line)
