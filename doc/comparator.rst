@@ -1,1464 +1,405 @@
-Comparator
-==========
+Comparator guide
+================
 
 zi_cmp_ms is a clocked master-slave comparator built from npn13G2 HBTs and
-rppd resistors. It follows the improved design of A 16-GHz Ultra-High-Speed
-Si-SiGe HBT Comparator (Sections II.A and II.B). zi_cmp_ref is the same circuit
-without the keep-alive devices and without the IBK pin, and it is kept as the
-reference for the keep-alive study. Both cells come from the Tcl procedure
-``zi::cmp_intent``, which runs in plain ``tclsh``::
+rppd resistors, with a CMOS output stage that hands each decision to kit logic
+in the VDD domain. It follows the improved design of A 16-GHz Ultra-High-Speed
+Si-SiGe HBT Comparator (Sections II.A and II.B). zi_cmp_ref is the same
+circuit without the keep-alive current I1 and without the IBK pin, and it is
+kept as the reference for the keep-alive study.
+
+The schematic and layout study behind both cells, with its operating-point,
+rate, wiring and output-stage tables, is in the Comparator study.
+
+Design
+------
+
+Latch stages
+~~~~~~~~~~~~
+
+The cell has two latch stages, a master and a slave. Each stage has an input
+pair (Q1, Q2) that is always on, with its emitters on a degenerated tail
+source (QT). Two steering pairs stack on the input pair. While the stage
+tracks, Q3 and Q5 pass the input pair's collector currents to the loads RL1
+and RL2. While it latches, Q4 and Q6 pass the same currents into node L, the
+joined emitters of the cross-coupled pair Q7 and Q8.
+
+The master tracks while CKP is high and the slave tracks while CKN is high.
+A decision is therefore taken at the falling edge of CKP and held at QP and QN
+until the next falling edge.
+
+Both tails are set for 2 mA. The master load is 210 Ω and the slave load is
+195 Ω. The tail degeneration is drawn as two equal resistors in parallel, one
+on each side of the cell's axis of symmetry.
+
+Followers
+~~~~~~~~~
+
+The master outputs drive the slave through emitter followers at 0.5 mA. A
+600 Ω rppd in each follower's emitter shifts the slave's input down by 0.3 V.
+The slave outputs drive QP and QN through a second pair of followers at
+0.3 mA. Every follower sink is a degenerated npn with a cascode above it. The
+master sinks have their cascode on vb and the slave sinks on IBT.
+
+Bias
+~~~~
+
+IBT enters the top of a resistor string that ends in the tail bias diode QB.
+The diode's base line (bt) feeds every tail and sink, and the string taps give
+the cascode lines va and vb. Each mirror output has its emitter resistor set
+for a 0.3 V drop less the VBE step from the ratio of current densities. Note
+that the mirrors run below their setting, because the base currents of the
+tails and sinks load bt and because the tail devices' own series resistance
+raises their VBE.
+
+Keep-alive current
+~~~~~~~~~~~~~~~~~~
+
+In zi_cmp_ms a keep-alive source of I1 = 100 uA per stage flows into node L,
+so Q7 and Q8 stay partly on while the stage tracks. The source is a
+degenerated npn (QK1) mirrored 10 to 1 from the IBK diode QBK, with two
+cascode devices above it (QK2 on va, QK3 on IBT). The cascodes are needed
+because node L sits near VCC − 0.9 V and because the lower device carries no
+current at I1 = 0.
+
+On the drawn cell I1 does not raise the maximum clock rate. Its function is
+held by the latch VBE row of the table under Signed-off figures, which the
+cut keep-alive source fails. The Comparator study gives the rate runs
+(section Keep-alive study).
+
+CMOS output stage
+~~~~~~~~~~~~~~~~~
+
+Q carries the decision in the VDD domain, so kit flip-flops can capture it.
+Each side takes QP (or QN) down through a 4.5 kΩ rppd (ROSP, ROSN) that
+carries 0.3 mA from a cascoded, degenerated npn sink on bt and va. The rppd is
+drawn as segments beside the slave followers, so that QP and QN carry little
+wiring and only the shifted node travels to the output rows.
+
+A second npn (QOLP, QOLN) follows the shifted node with its collector on VDD
+and a 7 kΩ resistor to VSS. Its emitter is the gate node (yp_o, yn_o). When
+the sink carries no current, the base-collector junction of that device clamps
+the gate node to about VDD, so the thin-oxide gates stay safe while the bias
+is off. A PMOS pair with an NMOS mirror load turns yp_o and yn_o into one
+node, and two inverters drive Q. The pair's tail is mirrored from a PMOS diode
+with a 20 kΩ resistor to VSS, so the CMOS part needs no bias line.
+
+Pins and levels
+---------------
+
+The CML levels are the drive levels of every bench, given relative to VCC.
+The output and bias-pin voltages are those of the operating-point bench at
+the drawn point with the wiring budget (``python3 bench/study.py op --rl 210
+--wiring budget --variant 0 50 100 ref``), at tt (VCC = 3.3 V, 25 °C) and ss
+(3.135 V, 125 °C). The Q levels are from ``python3 bench/outstage.py op
+--corner tt ss --variant 100`` at the drawn point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 10 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Layer
+     - Level or current
+   * - INP, INN
+     - input
+     - VCC, CML
+     - Metal3
+     - common mode VCC − 1.25 V
+   * - CKP, CKN
+     - input
+     - VCC, CML
+     - Metal4
+     - high VCC − 0.45 V, low VCC − 0.85 V. The master tracks while CKP is
+       high.
+   * - QP, QN
+     - output
+     - VCC, CML
+     - Metal3
+     - high 2.46 V at tt and 2.38 V at ss, 0.33 V to 0.40 V lower when low.
+       Decision after the falling edge of CKP, held for one period.
+   * - Q
+     - output
+     - VDD, CMOS
+     - Metal3
+     - 0 V and VDD (1.200 V and 0 V at tt, 1.079 V and 0 V at ss).
+       Decision after the falling edge of CKP.
+   * - IBT
+     - input
+     - VCC, bias
+     - Metal3
+     - 100 uA into the pin, pin at 2.13 V (hv_hot) to 2.33 V (hv_cold)
+   * - IBK
+     - input
+     - VCC, bias
+     - Metal3
+     - 10 uA into the pin for I1 = 100 uA, zi_cmp_ms only
+   * - VCC
+     - power
+     - VCC
+     - Metal5
+     - 3.3 V ± 5 % (3.135 V at ss)
+   * - VDD
+     - power
+     - VDD
+     - Metal3
+     - 1.2 V (1.08 V at ss, 1.32 V at ff)
+   * - VSS
+     - ground
+     - shared
+     - Metal3
+     - 0 V, ground and substrate
+
+The review points hv_cold and hv_hot use typical models at VCC = 3.465 V, at
+−40 °C and 125 °C.
+
+Building the cell
+-----------------
+
+Build every cell of the library with::
+
+    make lib
+
+This writes the kit's npn13G2 PCells with KLayout, generates each cell in
+Magic and writes its views into ``build/views/``, extracts the layouts with
+``signoff extract`` and characterises the extracted netlists into the typical
+Liberty file. ``make LIB_CORNER=ss liberty`` writes the slow Liberty file.
+``make views`` copies a fresh build over the committed views in ``views/``.
+
+Each cell is one call of the generator ``zi::cmp``. The library's build calls
+are kept in ``tcl/zi/library.tcl``:
+
+=================================== ==========
+Call                                Cell
+=================================== ==========
+``zi::cmp -ibias 2.0m -ikeep 100u`` zi_cmp_ms
+``zi::cmp -ikeep 0``                zi_cmp_ref
+=================================== ==========
+
+Note that the table of generator calls in zinc-rowguard architecture gives
+``-ibias 1.0m`` for zi_cmp_ms, while its section Second drawing sets both
+tails at 2 mA. The library follows the second drawing, and the difference is
+listed in ``signoff/pending``.
+
+To run a call by hand, start Magic with the kit's set-up and load the
+package. The npn13G2 layouts must have been written by ``make npn`` first::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+    lappend auto_path tcl
+    package require zi
+    zi::cmp -ibias 2.0m -ikeep 100u
+    zi::views zi_cmp_ms
+
+``zi::cmp`` returns the name of the cell it built, which is zi_cmp_ms when
+``-ikeep`` is above zero and zi_cmp_ref when it is zero. ``zi::views CELL``
+writes the layout views of the cell into ``views/``, or into ``$ZI_VIEWS``
+when it is set.
+
+The circuit itself comes from ``zi::cmp_intent``, which takes the same
+arguments and runs in plain ``tclsh``. Its CDL text is the schematic that the
+study benches simulate::
 
     lappend auto_path tcl
     package require zi
     set intent [zi::cmp_intent -ibias 2.0m -ikeep 100u]
     puts [zi::cdl_text $intent]
 
-An ``-ikeep`` of 0 gives zi_cmp_ref. The schematic that the study benches
-simulate is the CDL text of that intent. The sign-off decks simulate the
-netlist that ``signoff extract`` writes from the layout.
-
-This is the second drawing of the comparator. The first one decided at
-13.2 GHz at tt and 9.6 GHz at ss, because its row placer spread each stage
-over several rows and loaded the master outputs with 10.6 fF and 13.3 fF of
-wiring and 4.4 fF between them. The second drawing places each latch stage
-mirror-symmetric about one axis and doubles the tail current.
-
-Circuit
--------
-
-Each latch stage has an input pair (Q1, Q2) that is always on, with its
-emitters on a degenerated tail source. The steering devices stack on the
-input pair. While the stage tracks, Q3 and Q5 pass the input pair's collector
-currents to the loads RL. While it latches, Q4 and Q6 pass the same currents
-into the emitters (node L) of the cross-coupled pair Q7 and Q8. The master
-tracks while CKP is high and the slave tracks while CKN is high, so a decision
-is taken at the falling edge of CKP and held at QP and QN until the next
-falling edge.
-
-In zi_cmp_ms a keep-alive source of I1 = 100 uA per stage flows into node L,
-so Q7 and Q8 stay partly on while the stage tracks. The source is a
-degenerated npn mirrored 10 to 1 from the IBK diode, with two cascode devices
-above it. The cascodes are needed because node L sits near VCC − 0.9 V and
-because at I1 = 0 the lower device carries no current.
-
-Both tails are set for 2 mA. The master load is 210 Ω and the slave load
-195 Ω. The master outputs drive the slave through emitter followers at
-0.5 mA, each with a 600 Ω rppd in its emitter that shifts the slave's input
-down by 0.3 V. The slave outputs drive QP and QN through a second pair of
-followers at 0.3 mA. Every follower sink is a degenerated npn with a cascode
-above it. The tail degeneration is drawn as two equal resistors in parallel,
-one on each side of the axis.
-
-IBT (100 uA) enters the top of a resistor string that ends in the tail bias
-diode QB. The diode's base line (bt) feeds every tail and sink, and the string
-taps give the cascode lines va and vb. Each mirror output has its emitter
-resistor set for a 0.3 V drop less the VBE step from the ratio of current
-densities. Note that the outputs run below their setting, because the base
-currents of the tails and sinks load bt and because the tail devices' own
-series resistance raises their VBE. On the extracted netlist each tail
-carries 1.69 mA at tt (0.218 V across its 129 Ω), and about 1.5 mA at ss.
-The swing rows below are measured with these currents. IBK (10 uA) enters its
-own degenerated diode, QBK.
-
-Pins
-----
-
-The levels are those of the operating-point bench at the drawn point, with
-the wiring budget, at tt (VCC = 3.3 V, 25 °C) and ss (3.135 V, 125 °C).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 10 40 40
-
-   * - Pin
-     - Direction
-     - Level
-     - Meaning
-   * - INP, INN
-     - input
-     - common mode VCC − 1.25 V
-     - signal and reference
-   * - CKP, CKN
-     - input
-     - high VCC − 0.45 V, low VCC − 0.85 V
-     - master tracks while CKP is high
-   * - QP, QN
-     - output
-     - high 2.46 V at tt and 2.38 V at ss, 0.33 V to 0.40 V lower when low
-     - decision after the falling edge of CKP, held for one period
-   * - Q
-     - output
-     - CMOS, 0 V and VDD
-     - decision after the falling edge of CKP, for kit logic, up to the
-       Q rate given under CMOS output
-   * - IBT
-     - input
-     - 100 uA, pin at 2.13 V to 2.33 V
-     - tail, sink and cascode bias
-   * - IBK
-     - input
-     - 10 uA for I1 = 100 uA
-     - keep-alive bias, zi_cmp_ms only
-   * - VCC
-     - power
-     - 3.3 V ± 5 %, on Metal5
-     - core supply
-   * - VDD
-     - power
-     - 1.2 V (1.08 V at ss, 1.32 V at ff)
-     - CMOS output supply
-   * - VSS
-     - ground
-     - 0 V
-     - ground and substrate
-
-The bias cell must hold IBT at its value with the pin between 2.13 V (hv_hot)
-and 2.33 V (hv_cold).
-
-Sizes
------
-
-Every npn13G2 has its fixed emitter length, so Nx is the only size. The
-switching devices have Nx = 1, which gives the highest fT near 1 mA (see fT of
-npn13G2 below). An rppd whose length would fall below the generator's least
-length at w = 1 um is widened in 0.5 um steps, and the loads are kept at least
-1 um long so that their contact heads do not set their value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 18 18 34
-
-   * - Devices (per stage)
-     - Group
-     - Size
-     - Note
-   * - Q1, Q2, Q3 to Q8
-     - input, steering, latch
-     - Nx = 1
-     -
-   * - RL1, RL2
-     - load
-     - w 2 um, l 1.35 um (master); w 2 um, l 1.23 um (slave)
-     - 210 Ω and 195 Ω
-   * - QT, RTP, RTN
-     - tail, degeneration
-     - Nx = 4, 2 × w 1 um l 0.73 um
-     - set for 2 mA
-   * - QK1, QK2, QK3, RK
-     - keepalive, degeneration
-     - Nx = 2, 1, 1, w 0.5 um l 2.81 um
-     - 100 uA, zi_cmp_ms only
-   * - QFP, QFN, RSHP, RSHN
-     - follower, shift (master)
-     - Nx = 1, w 1 um l 2.05 um
-     - 0.5 mA, 0.3 V shift
-   * - QFCP, QFSP, RFSP (and N)
-     - sink (master)
-     - Nx = 1, 1, w 1 um l 1.73 um
-     - cascode on vb
-   * - QFP, QFN (slave)
-     - follower
-     - Nx = 1
-     - 0.3 mA, drive QP and QN
-   * - QFCP, QFSP, RFSP (and N)
-     - sink (slave)
-     - Nx = 1, 1, w 1 um l 3.23 um
-     - cascode on IBT
-
-You can print the full device list with its nets by::
-
-    python3 bench/study.py sizes --rl 210
-
-Schematic study
----------------
-
-The resized point was chosen on the schematic before the layout was drawn
-again. Each entry below is the shortest passing period of a bisection over a
-fixed list of 63 periods (20 ps to 144 ps in 2 ps steps), so each search takes
-exactly 6 runs. The input is 10 mV differential and changes sign at every
-rising edge of CKP. Decision n is the sign of V(QP) − V(QN) at (n + 1.5)
-periods, and it must match the input sampled at the falling edge of CKP in
-period n with at least 100 mV. A run passes when decisions 2 to 65 are all
-correct. The runs at 210 Ω hold the master outputs equal for the operating
-point at t = 0 (``--start balanced``, see Held decision below). The runs at
-140 Ω left the operating point free, and ngspice found the balanced state in
-each of them.
-
-The wiring enters the schematic in one of three ways. The floorplan estimate
-(the default) adds 5 fF to each latch output, 3 fF to L and c1, and 8 fF to
-the follower emitters and slave inputs. The wiring budget
-(``--wiring budget``) adds 5 fF to op_m and on_m, 4 fF to L, 3 fF to every
-other fast net, and 1 fF between op and on of each stage as a capacitor
-between the two nets. ``--wiring FILE`` adds each net's summed capacitance
-from an extracted netlist to VSS.
-
-An exploration of the schematic suggested a start: both tails at 2 mA, RL 140 Ω
-in the master and 195 Ω in the slave, and a 50 fF bypass across each master
-shift resistor. At 140 Ω the master swing at ss is 0.207 V, below its
-0.25 V limit, so the master load was raised. The master swing at ss
-(I1 = 100 uA, budget wiring) is 0.242 V at 160 Ω, 0.274 V at 180 Ω, 0.306 V at
-200 Ω and 0.322 V at 210 Ω.
-
-Made by ``python3 bench/study.py rate --rl RL --variant 0 50 100 ref
---corner tt ss`` with the options in the table (``--wiring budget``,
-``--knob bypass=50f``), in ps for I1 = 0, 50 and 100 uA and zi_cmp_ref:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 14 29 29
-
-   * - RL
-     - Wiring
-     - Bypass
-     - tt
-     - ss
-   * - 140 Ω
-     - estimate
-     - 50 fF
-     - 28, 28, 28, 28
-     - 46, 44, 42, 46
-   * - 140 Ω
-     - budget
-     - 50 fF
-     - 28, 28, 28, 28
-     - 46, 44, 42, 44
-   * - 140 Ω
-     - budget
-     - none
-     - 34, 32, 32, 32
-     - 50, 50, 48, 50
-   * - 210 Ω
-     - budget
-     - 50 fF
-     - 30, 30, 30, 30
-     - 44, 44, 44, 42
-   * - 210 Ω
-     - estimate
-     - none
-     - 36, 36, 36, 36
-     - 52, 50, 50, 50
-   * - 210 Ω
-     - budget
-     - none
-     - 34, 34, 34, 34
-     - 50, 50, 50, 48
-
-The limits are 40 ps at tt and 55.5 ps at ss. The bypass saves 4 to 6 ps. It
-is not drawn in this release, because the cell meets both limits on its
-extracted netlist without it (34 ps and 48 ps, below), and each bypass would
-be a 31 um² cap_cmim whose Metal5 plate displaces the VCC straps. Other knobs
-moved the rate by at most 2 ps at RL 190 Ω: follower currents of 0.6 mA and
-0.25 mA, a slave load of 175 Ω or 215 Ω, a tail of Nx = 2 or 6 and an output
-shift current of 200 uA.
-
-Layout
-------
-
-.. image:: zi_cmp_ms.png
-   :width: 40%
-
-The picture is made by ``klayout -zz -rd gds=build/gds/zi_cmp_ms.gds -rd
-out=doc/zi_cmp_ms.png -rd size=600,2400 -r klayout/picture.py``. The cell is
-36.95 by 151.2 um (5,587 um²), and zi_cmp_ref is 36.62 by 136.08 um
-(4,983 um²). The first drawing was 7,584 um² and 6,192 um². The plan's goal
-of 2,500 um² is not reached: the npn13G2 PCell with its guard ring takes
-5.8 by 6.21 um even where rings are shared, and the 44 HBTs alone cover about
-1,600 um².
-
-The upper part is the core, drawn by ``zi::cmp_core_draw`` about one
-vertical axis. Each device of the left half has its partner at the mirror
-position on the right, and every wire of the left half is painted again as
-its mirror image. The rings of neighbouring npn13G2 overlap, so that their
-Activ strips are shared, and Metal1 on every ring with substrate contacts on
-the horizontal strips forms the VSS mesh of the core.
-
-Each latch stage takes two columns next to the axis, one for each half. From
-the top, the rows hold the tail device (on the axis), the input pair, the
-latch steering pair, the track steering pair, the latch pair and the
-keep-alive cascode QK3 (on the axis). The master is above the slave, so the
-master's outputs at the bottom of its column face the slave's inputs at the
-top of its own. The loads and followers of each stage sit in the outer
-columns beside its outputs. The master's shift resistor and sink cascode sit
-between the two stages, next to the slave's input.
-
-The nets of one stage run as follows:
-
-- The track steering and latch collectors (op and on) meet over the ring
-  between their rows, and a Metal3 track takes them to the load and the
-  follower in the outer column.
-- The steering emitters (c1p, c1n) and the input collector are joined by a
-  Metal4 column over the middle of each half column.
-- CKP and CKN reach the steering bases on Metal3 tracks that cross the whole
-  stage, and Metal4 trunks at both edges join the master's and the slave's
-  tracks. No clock line crosses an op or on wire.
-- Node L is a Metal4 riser on the axis from the keep-alive collector to the
-  latch steering collectors, with Metal3 stubs to the latch emitters.
-- The cross-coupling is the one part that is not a mirror image. The right
-  output drops at x = +4.3 um and crosses to the left latch base on Metal3,
-  and the left output drops at x = −4.3 um and crosses 0.5 um lower.
-
-The bias and output parts (bias string, keep-alive mirrors, output stage
-and CMOS inverters) are placed in rows by the generic row placer, drawn into
-the same cell below the core. Their tracks reach the core's edge trunks for
-bt, IBT, vb and the keep-alive cascode emitters. The output stage's shift
-resistor (ROSP, ROSN) is drawn as a string of segments beside the slave
-followers, so that only the slow shifted node travels to the rows below.
-
-Wiring budget
-~~~~~~~~~~~~~
-
-The summed wiring of each fast net, the sum of every capacitor that touches
-it in the extracted netlist with coupling counted in full on both nets, made
-by ``python3 bench/wiring.py budget build/extracted/zi_cmp_ms.spice``
-(femtofarad):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 14 14 14 14 22
-
-   * - Net
-     - P
-     - N
-     - Budget
-     - Mismatch
-     - Status
-   * - op_m, on_m
-     - 4.53
-     - 4.60
-     - 5
-     - 1.6 %
-     - met
-   * - op_s, on_s
-     - 4.57
-     - 4.50
-     - 3
-     - 1.4 %
-     - missed
-   * - c1p_m, c1n_m
-     - 2.69
-     - 2.69
-     - 3
-     - 0.0 %
-     - met
-   * - c1p_s, c1n_s
-     - 2.66
-     - 2.66
-     - 3
-     - 0.0 %
-     - met
-   * - INP, INN
-     - 1.32
-     - 1.32
-     -
-     - 0.0 %
-     - met
-   * - ip_s, in_s
-     - 2.69
-     - 2.70
-     - 3
-     - 0.0 %
-     - met
-   * - fp_m, fn_m
-     - 1.86
-     - 1.86
-     - 3
-     - 0.0 %
-     - met
-   * - QP, QN
-     - 2.78
-     - 2.73
-     - 3
-     - 1.6 %
-     - met
-   * - L_m
-     - 4.85
-     -
-     - 4
-     -
-     - missed
-   * - L_s
-     - 4.84
-     -
-     - 4
-     -
-     - missed
-   * - tail_m
-     - 3.51
-     -
-     - 3
-     -
-     - missed
-   * - tail_s
-     - 3.59
-     -
-     - 3
-     -
-     - missed
-   * - op_m to on_m
-     - 0.92
-     -
-     - 1
-     -
-     - met
-   * - op_s to on_s
-     - 0.92
-     -
-     - 1
-     -
-     - met
-
-Every matched pair is within 1.6 %, and the clock lines couple equally into
-both nets of every pair. The first drawing had 10.6 fF and 13.3 fF on op_m and
-on_m with 4.3 fF between them. The slave outputs carry the same wiring as the
-master's, against a tighter budget. Node L misses by about 0.85 fF, mostly
-in the pads and vias of the five devices on it, and the tail by about
-0.5 fF, of which the Nx = 4 tail device's collector pad is a large part. The
-misses are listed in ``signoff/pending``, and the rate limits are met with
-this wiring. zi_cmp_ref has the same figures within 0.03 fF, and its L_s
-meets its budget at 4.00 fF.
-
-Sign-off holds the budget with four rows per cell, from
-``python3 bench/wiring.py figures --cell CELL``: the largest ratio of a net's
-wiring to its budget, the larger op to on coupling, the largest pair
-mismatch and the largest clock mismatch.
-
-Keep-alive study
-----------------
-
-The study asks whether I1 raises the maximum clock rate. Made by
-``python3 bench/study.py rate --extracted build/extracted --rl 210 --variant
-0 50 100 ref --corner tt ss --start balanced`` on the netlist that
-``signoff extract`` writes, with I1 set through IBK (0, 5 and 10 uA):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 22 22 22 22
-
-   * - Corner
-     - I1 = 0
-     - I1 = 50 uA
-     - I1 = 100 uA
-     - zi_cmp_ref
-   * - tt
-     - 34 ps
-     - 34 ps
-     - 34 ps
-     - 32 ps
-   * - ss
-     - 48 ps
-     - 48 ps
-     - 48 ps
-     - 48 ps
-
-zi_cmp_ms at I1 = 100 uA and the same cell at I1 = 0 end at the same period at
-both corners, so no window exists where I1 is needed. A window narrower than
-8 ps counts as none. On the first drawing the window (78 ps to 86 ps at tt)
-came from the layout's offset, which I1 moved by about 4 mV. On the
-symmetric drawing the thresholds at I1 = 0 lie within ±1.3 mV of zero (see
-the I1 sweep), so there is nothing for I1 to move.
-
-The rate test therefore runs at zi_cmp_ms's own shortest period (34 ps at tt,
-48 ps at ss), and the fault that opens RK at its VSS end passes it. That
-fault entry, ``i1_cut_rate``, is a listed miss. The keep-alive function is
-held by the latch VBE row instead. With I1 = 100 uA the master latch pair
-keeps 0.780 V of VBE at tt and 0.676 V at ss after a long track phase, and
-the cut takes it to 0.602 V and 0.462 V, below the 0.65 V limit.
-
-Held decision
-~~~~~~~~~~~~~
-
-The master latches at t = 0 of every clocked bench, so the operating point can
-be a decision either way as well as the balanced state. npn13G2 heats itself,
-and a decision held from t = 0 leaves the latch device that was on several
-kelvin hotter (about 9 K at ss on the schematic). That heat takes about 5 ns to
-leave, and during that time it acts as an offset of several millivolts. The
-same search with the master held at one decision at t = 0 (``--start
-latched``) ends at 42 ps at tt and 60 ps at ss for zi_cmp_ms at I1 = 100 uA and
-for zi_cmp_ref, on the extracted netlist. Both miss the rate limits (25 GHz and
-18 GHz), and no point of the schematic study met them from a held decision.
-
-Every sign-off deck therefore holds the master outputs equal for the
-operating point (``.ic`` at VCC − 0.17 V), so that the figures do not depend on
-which solution ngspice finds. In use, allow about 5 ns of alternating input,
-or a larger input, after a long hold of one decision before you rely on
-decisions at the full rate. The miss is listed in ``signoff/pending``.
-
-Wire resistance
-~~~~~~~~~~~~~~~
-
-Sign-off extracts capacitance only (``parasitics = "c"``), because Magic's
-resistance extraction adds every coupling capacitor to both nets' ground
-capacitance, which would hide the asymmetry that the drawing controls. The
-cost of the wire resistance was measured once, with the rate search at tt on a
-scratch copy of the configuration with ``parasitics = "rc"`` on zi_cmp_ms
-(``signoff sim build/rc/zi_rc.toml max_rate --corner tt``). That run was made
-on the drawing with a 140 Ω master load, before the load was raised to 210 Ω,
-and it ended at 32 ps. The capacitance extraction ended at 32 ps too, on a
-copy of that drawing made shortly before, which differed only in where the
-output stage's shift resistor was placed. The wire resistance cost less than
-the 2 ps step of the list there.
-
-On the drawn cell the resistance-extracted netlist does not start: ngspice
-stops at the first time point (trouble in Q4M), with and without the balanced
-start, and with Gear integration, while its operating point alone converges.
-The cost on the drawn cell is therefore not measured, and this stands in
-``signoff/pending``.
-
-Operating points
-----------------
-
-The operating-point bench holds CKP high for 2 ns (master tracks), then CKN
-high for 2 ns (slave tracks), then clocks 16 periods of 140 ps with the
-alternating 10 mV input. The track columns take the largest VCE of each group
-over the last 0.2 ns of each long phase, and the clocked columns over the
-clocked window after three periods. The review points hv_cold and hv_hot use
-typical models at VCC = 3.465 V, at −40 °C and 125 °C.
-
-Made by ``python3 bench/study.py op --rl 210 --wiring budget --variant 0 50
-100 ref`` (volts, largest VCE at I1 = 100 uA, the larger of track and clocked):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Group
-     - tt
-     - ss
-     - hv_cold
-     - hv_hot
-     - ff
-     - limit
-   * - input
-     - 0.968
-     - 0.838
-     - 1.050
-     - 0.852
-     - 1.000
-     - 1.6
-   * - steering
-     - 1.489
-     - 1.400
-     - 1.548
-     - 1.391
-     - 1.539
-     - 1.6
-   * - latch
-     - 0.954
-     - 0.881
-     - 1.008
-     - 0.867
-     - 0.979
-     - 1.6
-   * - tail
-     - 1.072
-     - 1.127
-     - 1.091
-     - 1.458
-     - 1.152
-     - 1.6
-   * - keepalive
-     - 1.087
-     - 0.952
-     - 1.173
-     - 1.364
-     - 1.297
-     - 1.6
-   * - follower
-     - 1.246
-     - 1.089
-     - 1.346
-     - 1.098
-     - 1.312
-     - 1.6
-   * - sink
-     - 1.180
-     - 1.267
-     - 1.248
-     - 1.476
-     - 1.360
-     - 1.6
-   * - output
-     - 1.008
-     - 0.782
-     - 1.068
-     - 1.105
-     - 1.090
-     - 1.6
-   * - bias
-     - 0.790
-     - 0.691
-     - 0.853
-     - 0.685
-     - 0.848
-     - 1.6
-
-Every VCE stays below 1.6 V for I1 = 0, 50 and 100 uA and for zi_cmp_ref,
-within 0.03 V of the figures above. The smallest margin is in the steering
-group at hv_cold (Q3S during the clock crossings). The same run prints these
-figures (VCC current with IBT and IBK):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Corner
-     - VCC current, I1 = 100 uA
-     - VCC current, zi_cmp_ref
-     - QP swing
-     - Master swing
-     - Latch VBE end of track, I1 = 0 / 100 uA
-     - Slave input VBC
-   * - tt
-     - 5.58 mA
-     - 5.41 mA
-     - 0.344 V
-     - 0.372 V
-     - 0.48 / 0.79 V
-     - 0.41 V
-   * - ss
-     - 4.50 mA
-     - 4.38 mA
-     - 0.297 V
-     - 0.322 V
-     - 0.40 / 0.68 V
-     - 0.45 V
-   * - hv_cold
-     - 6.01 mA
-     - 5.81 mA
-     - 0.372 V
-     - 0.403 V
-     - 0.54 / 0.85 V
-     - 0.39 V
-   * - hv_hot
-     - 5.06 mA
-     - 4.92 mA
-     - 0.310 V
-     - 0.337 V
-     - 0.39 / 0.67 V
-     - 0.44 V
-   * - ff
-     - 6.11 mA
-     - 5.91 mA
-     - 0.347 V
-     - 0.375 V
-     - 0.53 / 0.85 V
-     - 0.41 V
-
-The VCC current limit of 6 mA applies at tt and ss. At hv_cold and ff, where
-no limit applies, the cell draws 6.0 mA and 6.1 mA.
-
-Largest VCE in sign-off
------------------------
-
-Sign-off holds the largest VCE to 1.6 V on the extracted netlist with two
-ngspice decks, ``bench/vce_ms.sp`` and ``bench/vce_ref.sp``. Both are written
-from ``zi::cmp_intent`` by ``python3 bench/vce_deck.py``, so every npn13G2 of
-the intent is probed, and you should rerun the generator rather than edit a
-deck. The decks take VCC from the corner parameter ``vcc`` and set every level
-relative to it. The master tracks for 0.5 ns from the operating point, which
-is already the settled state of a long master track phase. The slave then
-tracks for 2 ns, and 6 periods of 140 ps with the alternating 10 mV input
-follow. The slave's phase keeps 2 ns because at 125 °C the slave tail's VCE at
-the next edge still grows with its length. The zi_cmp_ms deck holds three
-instances with IBK at 0, 5 and 10 uA (I1 = 0, 50 and 100 uA). VCE of each
-device is the difference of its collector and emitter nets, and its maximum
-is taken over the run after the first 100 ps.
-
-The figures of ``signoff run signoff/zi_lib.toml`` (volts):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Point
-     - zi_cmp_ms vce_max
-     - zi_cmp_ref vce_max
-   * - tt
-     - 1.492
-     - 1.489
-   * - ss
-     - 1.404
-     - 1.401
-   * - tt, 3.465 V, −40 °C
-     - 1.550
-     - 1.547
-   * - tt, 3.465 V, 125 °C
-     - 1.483
-     - 1.478
-   * - ss, 3.465 V, −40 °C
-     - 1.561
-     - 1.557
-   * - ss, 3.465 V, 125 °C
-     - 1.478
-     - 1.470
-
-The smallest margin is 39 mV, in the steering group of zi_cmp_ms with slow
-HBT and resistor models at 3.465 V and −40 °C.
-
-Characterisation in sign-off
-----------------------------
-
-Sign-off measures the comparator on the netlist that ``signoff extract``
-writes, at tt and ss. The plain decks are written from ``zi::cmp_intent`` by
-``python3 bench/char_deck.py``, so their port lists follow the intent, and you
-should rerun the generator rather than edit a deck. The searches are commands
-of ``bench/char_search.py``, which include the header and netlist that sign-off
-hands over and run each ngspice run in the bench's own folder. Every clocked
-bench runs at 140 ps with edges of 35 ps, QP and QN each drive 8 fF, and the
-master outputs start equal (see Held decision).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 34 50
-
-   * - Bench
-     - Source
-     - Sequence and figure
-   * - ``swing``
-     - ``bench/swing.sp``
-     - 0.5 ns latched, 0.5 ns track and 1 ns hold at +100 mV, then the same at
-       −100 mV. ``swing`` is the least of QP high less QP low and QN high less
-       QN low, over I1 = 0, 50 and 100 uA. ``master_swing`` is the least
-       op_m − on_m while the master holds either decision.
-   * - ``clocked``
-     - ``bench/clocked.sp``
-     - Alternating 10 mV input for 19 periods at I1 = 100 uA, with a largest
-       step of 2.8 ps. ``current`` is the mean VCC current in mA with IBT and
-       IBK drawn from the cell's own VCC source, over 16 periods after 3.
-       ``delay`` runs from the falling CKP crossing (CKP = CKN) to the QP − QN
-       crossing of decision 4 (rising) and decision 5 (falling), and is the
-       larger of the two in ps.
-   * - ``sense``
-     - ``bench/sense.sp``
-     - Inputs + − + + − − +, decisions 2 to 6 judged as in the rate bench.
-       ``sense`` is 1 when every decision carries its input's sign by at least
-       100 mV, else 0.
-   * - ``latch_vbe``
-     - ``bench/latch_vbe.sp``
-     - The master latches for 0.5 ns, then tracks +10 mV for 3 ns at
-       I1 = 100 uA, with a largest step of 2 ps. ``vbe_latch_i100`` is the
-       higher master output less node L, read 50 ps before the end.
-   * - ``max_rate``
-     - ``python3 bench/char_search.py max_rate``
-     - The rate run of the keep-alive study at I1 = 100 uA, with a largest
-       step of a fiftieth of the period. The search bisects 15 periods, so it
-       takes exactly 4 runs: 26 to 54 ps in 2 ps steps at tt, and 42 to 54 ps,
-       55.5 ps and 58 to 70 ps at ss. The first run is at the row's limit
-       (40 ps at tt, 55.5 ps at ss). ``max_rate`` is the inverse of the
-       shortest passing period, in GHz. A search that ends at either end of
-       its list stops the bench with an error.
-   * - ``offset``
-     - ``python3 bench/char_search.py offset``
-     - Three periods of a ±10 mV prior decision, then the tested input, judged
-       one period later. Six instances (I1 = 0, 50 and 100 uA, each prior
-       sign) are searched together over 63 inputs from −3.1 mV to 3.1 mV in
-       0.1 mV steps, so the search takes exactly 6 runs. The threshold is the
-       midpoint between the last input that decides − and the first that
-       decides +. ``offset`` is the larger shift at I1 = 100 uA against
-       I1 = 0 over both prior signs, in mV. A threshold outside the list stops
-       the bench with an error.
-   * - ``rate_test``
-     - ``python3 bench/char_search.py rate_test``
-     - One rate run at I1 = 100 uA at 34 ps (tt) or 48 ps (ss), the shortest
-       passing periods of the keep-alive study. ``rate_test`` is 1 when all
-       64 decisions are right.
-   * - ``wiring``
-     - ``python3 bench/wiring.py figures --cell zi_cmp_ms``
-     - The wiring budget of the extracted netlist, once for every corner.
-
-The swing bench drives 100 mV because the bench measures levels, so a
-decision error would hide the swing. The decks of zi_cmp_ref
-(``swing_ref`` and ``clocked_ref``) have no rows and are run for the study.
-
-Sign-off rows
-~~~~~~~~~~~~~
-
-The figures below are those of ``signoff run signoff/zi_lib.toml`` on the
-extracted netlists, beside the first drawing's. The ``gate`` rows take
-``gate_max`` from the VCE deck, which reads every thin-oxide gate of the
-output stage.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 22 15 15 15 15
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - first drawing, tt
-     - first drawing, ss
-   * - swing
-     - at least 0.25 V
-     - 0.332 V
-     - 0.289 V
-     - 0.303 V
-     - 0.270 V
-   * - master_swing
-     - at least 0.25 V
-     - 0.357 V
-     - 0.310 V
-     -
-     -
-   * - current
-     - at most 6 mA
-     - 5.55 mA
-     - 4.47 mA
-     - 4.90 mA
-     - 3.96 mA
-   * - delay
-     - at most 15 ps, tt only
-     - 9.65 ps
-     - (15.9 ps)
-     - 15.6 ps
-     - (26.5 ps)
-   * - max_rate, max_rate_ss
-     - at least 25 GHz at tt, 18 GHz at ss
-     - 29.4 GHz
-     - 20.8 GHz
-     - 13.2 GHz
-     - 9.6 GHz
-   * - offset
-     - at most 1 mV
-     - 0.2 mV
-     - 0.2 mV
-     - 4.2 mV
-     - 5.6 mV
-   * - sense, rate_test
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - latch_vbe
-     - at least 0.65 V
-     - 0.780 V
-     - 0.676 V
-     - 0.787 V
-     - 0.683 V
-   * - vce
-     - below 1.6 V
-     - 1.492 V
-     - 1.404 V
-     - 1.485 V
-     - 1.395 V
-   * - vce_high_vcc, at 3.465 V
-     - below 1.6 V
-     - 1.550 V (−40 °C)
-     - 1.561 V (−40 °C)
-     - 1.544 V
-     - 1.557 V
-   * - gate
-     - at most 1.32 V
-     - 1.210 V
-     - 1.089 V
-     - 1.21 V
-     - 1.09 V
-   * - gate_high_vcc, at 3.465 V
-     - at most 1.32 V
-     - 1.212 V (−40 °C)
-     - 1.100 V (−40 °C)
-     - 1.212 V
-     - 1.101 V
-   * - wiring
-     - at most 1
-     - 1.52
-     -
-     - 8.76
-     -
-
-The master swing of the sign-off deck at I1 = 100 uA (0.375 V at tt and
-0.325 V at ss) agrees within 1 % with the settled op_m − on_m of the
-operating-point bench on the schematic with the wiring budget (0.372 V and
-0.322 V), a second simulation with its own stimulus and reading.
-
-The fault that swaps INP and INN gives a sense of 0 at both corners, and the
-fault that opens RK fails ``latch_vbe``. The wiring rows of both cells and the
-rate-test fault are listed in ``signoff/pending``.
-
-I1 sweep
+Every argument takes a number with an SI suffix (``2.0m``, ``100u``). The
+range is that of ``zi::cmp_intent``. Where ``zi::cmp`` draws fewer sizes, its
+own range follows in the last column.
+
+============== ======= ============== ============ ==========================================
+Argument       Default Range          ``zi::cmp``  Sets
+============== ======= ============== ============ ==========================================
+``-ibias``     2.0m    0.5m to 4m                  tail current of each latch stage, in A
+``-ikeep``     100u    0, 10u to 200u              keep-alive current I1 of each stage (0
+                                                   gives zi_cmp_ref)
+``-rl``        210     50 to 1000                  master load, in Ω
+``-rls``       195     50 to 1000                  slave load, in Ω
+``-nin``       1       1 to 10        1            Nx of the input pair
+``-ntail``     4       1 to 10        4            Nx of the tail device
+``-ifollow``   0.5m    0.1m to 1.2m                current of the master followers
+``-iout``      0.3m    0.1m to 1.2m                current of the output followers that
+                                                   drive QP and QN
+``-shift``     0.3     0 to 0.6       0.1 to 0.6   level shift of the master followers, in V
+``-bypass``    0       0 to 200f      0            capacitor across each master shift
+                                                   resistor, in F (schematic study only)
+``-ishift``    300u    100u to 600u                current in the output stage's shift
+                                                   resistor
+============== ======= ============== ============ ==========================================
+
+Generator arguments
+~~~~~~~~~~~~~~~~~~~
+
+The generator checks every argument before it draws anything. A value outside
+its range, an option given twice, an unknown option or a value that is not a
+number stops the call with one line that names the command you typed and the
+argument, for example::
+
+    zi::cmp: argument -rl must lie in 50..1000: '1meg' (master load)
+
+Where a range is not plain, the line gives its reason. Three checks join
+arguments:
+
+* The swing of each latch, ``-ibias`` times ``-rl`` or ``-rls``, must lie
+  between 0.2 V and 0.5 V. Below 0.2 V (twice the 4 VT that steers 98 % of a
+  pair's current) the next stage does not switch fully, and above 0.5 V the
+  cross-coupled pair saturates, because its base-collector junction is forward
+  biased by the whole swing. The loads are sized for 2 mA tails, so
+  ``zi::cmp -ibias 1.0m`` alone is refused (a slave swing of 0.195 V).
+* The tail carries at most 1 mA per Nx, near the npn13G2's peak fT.
+* ``zi::cmp`` draws the load, tail degeneration, master shift and follower
+  sink resistors of the core as one rppd each. A value that makes one of them a
+  string of segments (``-ifollow`` or ``-iout`` below about 0.25 mA at the
+  default shift) is refused with the resistor's name.
+
+Every cell is drawn under a temporary name and takes its own name only when
+placement and routing have succeeded, so a failed call leaves the cells of
+earlier calls as they were. ``zi::views`` forms the .mag, CDL and LEF texts
+first, checks that each carries every port of the cell, and writes them only
+when all three are ready. The Verilog view needs the clock-to-Q delay, so
+``make lib`` writes it with ``scripts/write_verilog.tcl`` after it has
+characterised the cells, from the typical Liberty file of the same run.
+
+Each GDS write of the comparator reports a few hundred problems of one kind,
+``CIF error in cell zi_cmp_ms, layer PSD: parent and child disagree on CIF``.
+The npn13G2 cells are copied from the kit PCell's GDS, while Magic forms pSD
+afresh from its own layers wherever cells meet, and its pSD rule does not give
+the PCell's shape. In each such place the copied pSD lies outside Magic's flat
+result. Every reported place touches an npn13G2 instance. The written GDS keeps
+the PCell's pSD and adds Magic's own in the parent, and the kit's DRC and LVS in
+sign-off run on that GDS. ``zi::write_block`` counts these notes and stops the
+build on a problem of any other kind.
+
+Using the cell in a block
+-------------------------
+
+Placement
+~~~~~~~~~
+
+Both cells are LEF blocks (CLASS BLOCK) whose height is a whole number of
+3.78 um rows. zi_cmp_ms is 36.95 by 151.2 um (40 rows) and zi_cmp_ref is 36.62
+by 136.08 um (36 rows). VCC is on Metal5, CKP and CKN on Metal4, and VSS, VDD
+and every other signal pin on Metal3. INP and INN sit near the top of the
+cell, QP and QN near its middle, IBT and IBK below them, and Q, VDD and VSS
+near the bottom.
+
+The LEF obstructs Metal1 to Metal4 over almost the whole cell, and Metal5 over
+the core's VCC straps (x 8.25 to 27.75 um, y 82.66 to 148.05 um in
+zi_cmp_ms). Routes can cross the cell on Metal5 outside that area and on
+TopMetal1 and TopMetal2.
+
+Supplies
 ~~~~~~~~
 
-Made by the sign-off decks (swing and offset, every I1 in one deck) and by
-``python3 bench/study.py delay --extracted build/extracted --rl 210`` for the
-delay, on the extracted netlists:
+VCC feeds the latch stages, followers and bias at 3.3 V ± 5 %. VDD feeds the
+CMOS part of the output stage and must stay in the kit's 1.2 V domain,
+because the gates of that stage are thin oxide. VSS is the ground of both
+domains and the substrate tie of the HBTs.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 22 16 16 16 16
+Bias pins
+~~~~~~~~~
 
-   * - Corner
-     - Figure
-     - I1 = 0
-     - I1 = 50 uA
-     - I1 = 100 uA
-     - zi_cmp_ref
-   * - tt
-     - swing
-     - 0.332 V
-     - 0.339 V
-     - 0.348 V
-     -
-   * - tt
-     - delay
-     - 10.6 ps
-     - 10.2 ps
-     - 9.7 ps
-     - 10.5 ps
-   * - tt
-     - maximum rate
-     - 29.4 GHz
-     - 29.4 GHz
-     - 29.4 GHz
-     - 31.3 GHz
-   * - tt
-     - induced offset
-     - reference
-     - 0.1 mV
-     - 0.2 mV
-     - no I1
-   * - ss
-     - swing
-     - 0.289 V
-     - 0.295 V
-     - 0.304 V
-     -
-   * - ss
-     - delay
-     - 16.7 ps
-     - 16.4 ps
-     - 15.9 ps
-     - 16.6 ps
-   * - ss
-     - maximum rate
-     - 20.8 GHz
-     - 20.8 GHz
-     - 20.8 GHz
-     - 20.8 GHz
-   * - ss
-     - induced offset
-     - reference
-     - 0.1 mV
-     - 0.2 mV
-     - no I1
+IBT takes 100 uA and IBK takes 10 uA, each fed from VCC into the pin. IBK
+sets I1 through the 10 to 1 mirror, so 10 uA gives I1 = 100 uA. zi_cmp_ref
+has no IBK pin. The bias cell zi_cmp_bias is not built yet and stands in
+``signoff/pending``. Until it is, feed each pin from a current source that
+holds its value with the IBT pin between 2.13 V and 2.33 V.
 
-The thresholds behind the induced offset (mV, input at which the decision
-turns to +) sit about 1 mV on either side of zero, lower after a + decision
-than after a − decision, and I1 moves both by less than 0.2 mV. The first
-drawing's thresholds at I1 = 0 were −7.3 and −4.9 mV at tt.
+Liberty view
+~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+The Liberty views are one file per corner, ``views/lib/zi_rowguard_tt.lib``
+and ``views/lib/zi_rowguard_ss.lib``, each holding both cells.
+``char/characterise.tcl`` runs ngspice on each cell's extracted netlist and
+writes the measured figures of the cell, and ``char/write_lib.tcl`` writes the
+Liberty file from those figures and the LEF views (area and pin directions).
+Only the typical file is rebuilt by ``make lib``.
 
-   * - Corner
-     - I1 = 0, after +
-     - I1 = 0, after −
-     - 50 uA, after +
-     - 50 uA, after −
-     - 100 uA, after +
-     - 100 uA, after −
-   * - tt
-     - −0.75
-     - 1.25
-     - −0.85
-     - 1.25
-     - −0.95
-     - 1.15
-   * - ss
-     - −0.35
-     - 1.15
-     - −0.45
-     - 1.05
-     - −0.55
-     - 0.95
+Each cell is a flip-flop clocked on the falling edge of CKP (``clocked_on :
+"!CKP"``) with ``next_state : "INP"``, and Q is its output. The view carries:
 
-CMOS output
------------
+- the capacitance of INP, INN, CKP and CKN, measured with each pin's partner
+  in its normal use (INN held while INP moves, CKN ramping against CKP),
+- one timing arc, CKP falling to Q, as a table of CKP transition (10 ps and
+  40 ps) by Q load (2 fF, 10 fF and 30 fF).
 
-Q carries the decision in the VDD domain, so kit flip-flops can capture it.
-``zi::cmp_output`` adds the stage to both cells. Each side takes QP (or QN)
-down through a 4.5 kΩ rppd that carries 0.3 mA from a cascoded, degenerated
-npn sink on bt and va. The rppd is drawn as three segments beside the slave
-follower, so that QP and QN carry little wiring and only the shifted node
-travels to the output rows. The sink is set for 0.3 mA, but it runs below that, so
-the shift is 1.15 V at tt and 1.01 V at ss (levels below). A second npn (QOLP, QOLN)
-follows the shifted node with its collector on VDD and a 7 kΩ resistor to
-VSS, and its emitter is the gate node (yp_o, yn_o). When the sink carries no
-current, the base-collector junction of that device clamps the gate node to
-about VDD. A PMOS pair with an NMOS mirror load turns yp_o and yn_o into one
-node, and two inverters drive Q. The pair's tail is mirrored from a PMOS
-diode with a 20 kΩ resistor to VSS, so the CMOS part needs no bias line.
+QP, QN, IBT and IBK carry their direction only, and the supplies are not in
+the view. OpenSTA can therefore time the flip-flops that capture Q, but no
+path through QP and QN. At ss the INP and INN capacitance of zi_cmp_ms
+(7.22 fF in the ss Liberty file) does not agree with sign-off's own ngspice,
+and both pins are listed in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 16 30 36
+The Verilog views model the same flip-flop and take their CKP-to-Q delay from
+the middle entry of the typical Liberty file that the same ``make lib`` has
+written. The CDL views are the
+schematics that sign-off compares the layout with.
 
-   * - Devices
-     - Type
-     - Size
-     - Nets (c b e, or d g s b)
-   * - ROSP, ROSN
-     - rppd
-     - 4.5 kΩ, 4 × w 1 um l 4.08 um
-     - QP to xp_o, QN to xn_o
-   * - QOCP, QOCN
-     - npn13G2
-     - Nx = 1
-     - xp_o va ocp_o (and N)
-   * - QOSP, QOSN
-     - npn13G2
-     - Nx = 1
-     - ocp_o bt osp_o (and N)
-   * - RODP, RODN
-     - rppd
-     - w 1 um l 3.23 um
-     - osp_o to VSS (and N)
-   * - QOLP, QOLN
-     - npn13G2
-     - Nx = 1
-     - VDD xp_o yp_o (and N)
-   * - ROLP, ROLN
-     - rppd
-     - 7 kΩ, 3 × w 0.5 um l 4.27 um
-     - yp_o to VSS (and N)
-   * - ROB
-     - rppd
-     - 20 kΩ, 9 × w 0.5 um l 4.05 um
-     - pb_o to VSS
-   * - MP0
-     - sg13_lv_pmos
-     - w 4 um l 0.26 um, 2 fingers
-     - pb_o pb_o VDD VDD
-   * - MP1
-     - sg13_lv_pmos
-     - w 8 um l 0.26 um, 4 fingers
-     - t_o pb_o VDD VDD
-   * - MP2, MP3
-     - sg13_lv_pmos
-     - w 2 um l 0.13 um
-     - d_o yp_o t_o VDD, out_o yn_o t_o VDD
-   * - MN1, MN2
-     - sg13_lv_nmos
-     - w 1 um l 0.26 um
-     - d_o d_o VSS VSS, out_o d_o VSS VSS
-   * - MN3, MP4
-     - sg13_lv_nmos, sg13_lv_pmos
-     - w 0.74 um, 1.12 um, l 0.13 um
-     - qb_o from out_o
-   * - MN4, MP5
-     - sg13_lv_nmos, sg13_lv_pmos
-     - w 1.48 um, 2.24 um, l 0.13 um
-     - Q from qb_o
-
-The bipolar devices belong to the output group of the VCE tables, and the MOS
-devices to the cmos group.
-
-Output testbench
-~~~~~~~~~~~~~~~~
-
-``bench/outstage.py`` builds the schematic from ``zi::cmp_intent`` with the
-floorplan wiring estimate, adds 2 fF to 5 fF on each output-stage net, and
-loads Q with the D pin of an sg13g2_dfrbp_1 and 10 fF. IBT and IBK come from
-ideal sources on a 5 V node of their own, so the VCC current excludes them.
-Every figure below is for zi_cmp_ms at I1 = 100 uA. A run that stalls,
-crashes or writes a short or garbled output is reported as not run and makes
-the command exit non-zero. It is never judged.
-
-The tables below ran on the first drawing's circuit (1 mA tails, 350 Ω loads,
-followers at 0.9 mA and 0.5 mA), which drove the same output stage. At the
-drawn point ``python3 bench/outstage.py op --corner tt ss --variant 100``
-gives a largest VCE of 1.488 V at tt and 1.404 V at ss, Q at 1.200 V and 0 V
-at tt (1.079 V and 0 V at ss), QP between 2.452 V and 2.106 V at tt, and a
-VDD current of 192 uA at tt and 182 uA at ss with Q toggling. The start-up
-and Q-rate runs were not repeated at the drawn point.
-
-Levels
-~~~~~~
-
-The operating-point run holds each stage in track for 2 ns, clocks 16 periods
-of 80 ps, then four periods of 2 ns with the input alternating. The levels are
-read 0.1 ns before the end of each slow period and sorted by the state of Q.
-Made by ``python3 bench/outstage.py op`` (volts, Q = 1 / Q = 0):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Net
-     - tt
-     - ss
-     - ff
-     - hv_cold
-     - hv_hot
-     - Note
-   * - QP
-     - 2.441 / 2.106
-     - 2.358 / 2.060
-     - 2.562 / 2.229
-     - 2.552 / 2.195
-     - 2.695 / 2.386
-     -
-   * - xp_o
-     - 1.286 / 0.952
-     - 1.345 / 1.047
-     - 1.407 / 1.074
-     - 1.313 / 0.955
-     - 1.639 / 1.330
-     - after the shift
-   * - yp_o
-     - 0.503 / 0.195
-     - 0.650 / 0.374
-     - 0.561 / 0.246
-     - 0.468 / 0.137
-     - 0.937 / 0.644
-     - PMOS gate
-   * - t_o
-     - 1.088 / 0.951
-     - 1.063 / 1.006
-     - 1.157 / 1.004
-     - 1.086 / 0.925
-     - 1.184 / 1.157
-     - pair tail
-   * - out_o
-     - 1.050 / 0.007
-     - 1.049 / 0.006
-     - 1.113 / 0.006
-     - 1.053 / 0.002
-     - 1.150 / 0.014
-     - pair output
-   * - Q
-     - 1.200 / 0.000
-     - 1.079 / 0.000
-     - 1.320 / 0.000
-     - 1.200 / 0.000
-     - 1.199 / 0.000
-     -
-
-yn_o and xn_o mirror yp_o and xp_o. The gate nodes sit between 0.14 V and
-0.94 V, and the difference between them is 0.27 V to 0.33 V at every point.
-At hv_hot the gate nodes sit highest and t_o comes within 16 mV to 43 mV of
-VDD, so MP1 works in its linear region there.
-
-The same run prints the largest VCE of every group, taken over the end of
-each long phase, the fast clocking and the slow clocking (volts):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 13 13 13 13 13 15
-
-   * - Group
-     - tt
-     - ss
-     - ff
-     - hv_cold
-     - hv_hot
-     - Worst device
-   * - output
-     - 1.028
-     - 0.830
-     - 1.103
-     - 1.090
-     - 1.135
-     - QOLP, or QOCN at ss and hv_hot
-   * - every group
-     - 1.473
-     - 1.374
-     - 1.524
-     - 1.535
-     - 1.508
-     - steering, or sink at hv_hot
-
-Every VCE stays below 1.6 V, and the output group keeps at least 0.46 V of
-margin.
-
-Supply current
-~~~~~~~~~~~~~~
-
-Made by ``python3 bench/outstage.py op``. The VCC current is the mean over
-the fast clocking, and the VDD current is the mean over the slow clocking
-(Q toggling every 2 ns) and over the long phases (Q still).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
-
-   * - Current
-     - tt
-     - ss
-     - ff
-     - hv_cold
-     - hv_hot
-   * - VCC
-     - 4.78 mA
-     - 3.84 mA
-     - 5.23 mA
-     - 5.14 mA
-     - 4.34 mA
-   * - VDD, Q toggling
-     - 192 uA
-     - 184 uA
-     - 255 uA
-     - 179 uA
-     - 284 uA
-   * - VDD, Q still
-     - 173 uA
-     - 163 uA
-     - 235 uA
-     - 161 uA
-     - 260 uA
-
-From the levels above, about 100 uA of the VDD current at tt flows in the
-7 kΩ resistors of QOLP and QOLN, about 30 uA in the bias diode and about
-60 uA in the pair's tail.
-
-Start-up
-~~~~~~~~
-
-The start-up run ramps VCC from 0 V to its corner value in 1 us or 1 ms
-while VDD stays at its corner value. The clock and input pins follow VCC at
-their usual offsets, clipped at 0 V. IBT and IBK stay at 0 during the ramp
-and are switched on afterwards over a tenth of the ramp (at 2 us and 1.1 ms).
-In the IBT-open case only IBK is switched on. The highest voltage is taken
-over the gate nodes of the output stage (yp_o, yn_o, pb_o, d_o, out_o,
-qb_o). A node of the inverters sits on VDD, so a gate passes at up to
-1.32 V plus 1 mV of numerical overshoot. When a whole run stalls, the bench
-reruns the case up to the bias start and reports the bias start as not run.
-Made by ``python3 bench/outstage.py ramp`` (volts):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 16 16 18 14 14 12
-
-   * - Corner
-     - Case
-     - Highest gate, ramp
-     - Highest gate, with bias start
-     - yp_o, yn_o
-     - xp_o, xn_o
-     - Output VCE
-   * - tt
-     - 1 us
-     - 1.200 (qb_o)
-     - not run
-     - 1.181
-     - 2.139
-     - 2.119
-   * - tt
-     - 1 ms
-     - 1.200 (qb_o)
-     - not run
-     - 1.181
-     - 2.140
-     - 2.114
-   * - tt
-     - 1 us, IBT open
-     - 1.200 (qb_o)
-     - 1.200 (qb_o)
-     - 1.181
-     - 2.139
-     - 2.129
-   * - tt
-     - 1 ms, IBT open
-     - 1.200 (qb_o)
-     - not run
-     - 1.181
-     - 2.140
-     - 2.114
-   * - ss
-     - 1 us
-     - 1.080 (qb_o)
-     - not run
-     - 1.063
-     - 1.946
-     - 1.920
-   * - ss
-     - 1 ms
-     - 1.080 (qb_o)
-     - not run
-     - 1.063
-     - 1.946
-     - 1.944
-   * - ss
-     - 1 us, IBT open
-     - 1.080 (qb_o)
-     - 1.080 (qb_o)
-     - 1.063
-     - 1.946
-     - 1.926
-   * - ss
-     - 1 ms, IBT open
-     - 1.080 (qb_o)
-     - not run
-     - 1.063
-     - 1.946
-     - 1.944
-   * - ff
-     - every case
-     - 1.320 (qb_o)
-     - 1.320 (qb_o)
-     - 1.301
-     - 2.307
-     - 2.296
-
-Every gate that was simulated stays at or below VDD, and the clamp holds
-yp_o and yn_o 17 mV to 19 mV below VDD with the bias off. Six bias starts did not
-run: at tt and ss, every case except the 1 us ramp with IBT open stalled
-in ngspice within 0.1 ms of the bias start (timestep below 1e-18 s in Q1M or
-QTM), so the table has no figure for the bias start there.
-
-Note that with the bias off the shifted nodes xp_o and xn_o rise to about
-VCC − 1.2 V, and QOCP and QOCN then see a VCE of 1.92 V to 2.30 V while
-their sinks are off. The 1.6 V VCE limit of the operating-point tables is
-not held during start-up, and this is not judged by the start-up run.
-
-Q rate and delay
-~~~~~~~~~~~~~~~~
-
-The delay is measured from the CKP falling crossing (CKP equal to CKN) to Q
-crossing VDD/2, at a 2 ns clock with edges of a quarter period, averaged
-over three rising and two falling crossings of Q. The rate search bisects a fixed list
-of 63 periods from 20 ps to 1.26 ns in 20 ps steps, so each search takes
-exactly 6 runs. The list spans periods from below the core's own limit to several
-times the Q delay. The input is 10 mV differential and changes sign every
-period, as in the keep-alive study. Decision n is read from Q at the CKP
-falling crossing of period n plus the larger slow-clock delay plus half a
-period, which is the middle of the interval that Q holds it. It must lie at
-least 0.3 VDD beyond VDD/2 on the correct side (above 0.8 VDD or below
-0.2 VDD). A run passes when decisions 2 to 65 (64 decisions) all do. Made by
-``python3 bench/outstage.py qrate``:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 18 18 26 24
-
-   * - Corner
-     - Q rise delay
-     - Q fall delay
-     - Shortest passing period
-     - Highest Q rate
-   * - tt
-     - 334 ps
-     - 278 ps
-     - 220 ps
-     - 4.5 GHz
-   * - ss
-     - 556 ps
-     - 558 ps
-     - 400 ps
-     - 2.5 GHz
-
-The core decides correctly far above these rates, so the CMOS stage sets the
-Q rate. At shorter periods some decisions miss the 0.3 VDD margin at their
-judging instant, and near the boundary these are single decisions (at ss,
-one decision of 64 failed at 360 ps and at 380 ps). Above the Q rate, use QP
-and QN. The mean VDD current at the 2 ns clock is 193 uA at tt and 184 uA
-at ss.
-
-Gate voltage in sign-off
+Clock rate and decisions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The VCE decks also print ``gate_max``, the highest voltage on any thin-oxide
-gate node of the output stage of zi_cmp_ms over the run after the first
-100 ps. The rows ``gate`` and ``gate_high_vcc`` hold it at most 1.32 V at tt
-and ss, and again at VCC = 3.465 V at −40 °C and 125 °C. From
-``signoff run signoff/zi_lib.toml`` (volts):
+QP and QN follow the core up to the rates under Signed-off figures. Q is
+limited by the CMOS stage. ``python3 bench/outstage.py qrate`` found a highest
+Q rate of 4.5 GHz at tt and 2.5 GHz at ss, on the first drawing's core circuit
+with the same output stage. The run was not repeated at the drawn point. Above
+that rate, use QP and QN.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+Every sign-off bench starts with the master outputs equal. After one decision
+has been held for a long time, the latch device that was on is several kelvin
+hotter. The rate search from such a start (``python3 bench/study.py rate
+--extracted build/extracted --rl 210 --variant 0 50 100 ref --corner tt ss
+--start latched``) ends at 42 ps at tt and 60 ps at ss, below the rate limits
+(Comparator study, section Held decision). Allow about 5 ns of alternating
+input, or a larger input, after a long hold before you rely on decisions at
+the full rate.
 
-   * - Point
-     - gate_max
-     - Limit
-   * - tt
-     - 1.210
-     - 1.32
-   * - ss
-     - 1.089
-     - 1.32
-   * - tt, 3.465 V, −40 °C
-     - 1.212
-     - 1.32
-   * - tt, 3.465 V, 125 °C
-     - 1.205
-     - 1.32
-   * - ss, 3.465 V, −40 °C
-     - 1.100
-     - 1.32
-   * - ss, 3.465 V, 125 °C
-     - 1.099
-     - 1.32
+Signed-off figures
+------------------
 
-The maximum lies up to 21 mV above VDD. The sign-off corners stop at
-VDD = 1.2 V, so the row does not cover ff, where VDD itself is 1.32 V.
+The table gives every sign-off row of the comparator with the figure of the
+run that made it. A row marked sign-off has the figure of ``signoff run
+signoff/zi_lib.toml`` on the extracted netlists, and a row marked wiring
+budget has the figure of ``python3 bench/wiring.py budget
+build/extracted/zi_cmp_ms.spice`` on the same netlist of zi_cmp_ms. The VCE
+and gate rows at 3.465 V give the worse of −40 °C and 125 °C, which is −40 °C
+in each case. The delay row runs at tt only, so its ss figure is given in
+parentheses for information.
 
-fT of npn13G2
--------------
+====================== ========================= ============ ========== =============
+Row                    Limit                     tt           ss         Run
+====================== ========================= ============ ========== =============
+swing                  at least 0.25 V           0.332 V      0.289 V    sign-off
+master_swing           at least 0.25 V           0.357 V      0.310 V    sign-off
+current                at most 6 mA              5.55 mA      4.47 mA    sign-off
+delay                  at most 15 ps, tt only    9.65 ps      (15.9 ps)  sign-off
+max_rate, max_rate_ss  at least 25 GHz at tt,    29.4 GHz     20.8 GHz   sign-off
+                       18 GHz at ss
+offset                 at most 1 mV              0.2 mV       0.2 mV     sign-off
+sense                  1                         1            1          sign-off
+rate_test              1                         1            1          sign-off
+latch_vbe              at least 0.65 V           0.780 V      0.676 V    sign-off
+vce                    below 1.6 V               1.492 V      1.404 V    sign-off
+vce_high_vcc           below 1.6 V               1.550 V      1.561 V    sign-off
+vce_ref                below 1.6 V               1.489 V      1.401 V    sign-off
+vce_high_vcc_ref       below 1.6 V               1.547 V      1.557 V    sign-off
+gate                   at most 1.32 V            1.210 V      1.089 V    sign-off
+gate_high_vcc          at most 1.32 V            1.212 V      1.100 V    sign-off
+wiring                 at most 1                 1.52, missed            sign-off
+wiring_coupling        at most 1 fF              0.92 fF                 wiring budget
+wiring_mismatch        at most 3 %               1.6 %                   wiring budget
+wiring_clock           at most 3 %               not stated              not stated
+wiring_ref and its     as zi_cmp_ms              not stated              not stated
+three rows
+====================== ========================= ============ ========== =============
 
-Made by ``python3 bench/study.py ft --nx 1 2 4`` (VCE = 0.6 V, 25 °C, fT taken
-as 10 GHz times the magnitude of h21 at 10 GHz):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Nx
-     - fT near 0.5 mA
-     - peak fT
-     - current per Nx at the peak
-   * - 1
-     - 244 GHz at 0.55 mA
-     - 316 GHz
-     - 2.0 mA
-   * - 2
-     - 173 GHz at 0.51 mA
-     - 317 GHz
-     - 2.0 mA
-   * - 4
-     - 120 GHz at 0.55 mA
-     - 317 GHz
-     - 2.1 mA
-
-Running the benches
--------------------
-
-Every bench is a Python script that writes its ngspice decks, runs each in
-its own folder under ``build/study/`` (or the folder that ``--runs`` names)
-with one ngspice thread, and keeps at most three runs going at a time
-(``--jobs`` sets another count). ngspice needs ``PDK_ROOT`` (default
-``/opt/pdk``). A missing or garbled ngspice output or extracted netlist stops
-the bench with an error, and ``--extracted`` refuses a netlist whose devices
-and sizes differ from ``zi::cmp_intent`` at the RL given. The search and
-judging rules live in ``bench/rate.py``, the wiring sums and budget in
-``bench/wiring.py`` and the VCE decks in ``bench/vce_deck.py``. They are
-tested by ``python3 -m pytest tests/test_rate.py tests/test_wiring.py
-tests/test_wiring_budget.py tests/test_vce.py tests/test_char.py
-tests/test_study.py``. ``bench/outstage.py`` keeps at most two runs going,
-and its rules are tested by ``python3 -m pytest tests/test_outstage.py``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 55 15 30
-
-   * - Command
-     - ngspice runs
-     - Time on this machine
-   * - ``python3 bench/study.py rate --rl 210 --wiring budget --variant 0 50 100 ref``
-     - 48
-     - 2.5 minutes
-   * - ``python3 bench/study.py rate --extracted build/extracted --rl 210 --variant 0 50 100 ref``
-     - 48
-     - 7.5 minutes
-   * - ``python3 bench/study.py op --rl 210 --wiring budget``
-     - 20
-     - 20 seconds
-   * - ``python3 bench/study.py delay --extracted build/extracted --rl 210``
-     - 8
-     - 20 seconds
-   * - ``python3 bench/wiring.py budget build/extracted/zi_cmp_ms.spice``
-     - none
-     - under 1 second
-   * - ``python3 bench/outstage.py op --corner tt ss``
-     - 2
-     - 1 minute
+The wiring rows hold figures of the extracted netlist, which no corner
+changes, so they have one column. The wiring budget run finds that the clock
+lines couple equally into both nets of every matched pair, but gives no
+figure for it. The wiring and wiring_ref rows are missed and listed in
+``signoff/pending``, together with the fault ``i1_cut_rate``: cutting I1 does
+not fail the rate test, because the cell decides at the same period without
+I1. The fault ``i1_cut_latch_vbe`` fails latch_vbe, and the fault that swaps
+INP and INN gives a sense of 0 at both corners.

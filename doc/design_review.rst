@@ -40,10 +40,11 @@ and the part stands in ``signoff/pending`` until it is built.
      - The keep-alive source's collector sits on node L. A degenerated 10:1
        mirror alone reaches 1.98 V VCE at 50 uA and has an open base at 0 uA.
      - The keep-alive source is cascoded.
-     - Keep-alive group of the operating-point table in the comparator guide,
-       for I1 = 0, 50 and 100 uA, after a long track phase and in steady
-       clocking (schematic), and the ``vce`` and ``vce_ref`` rows of
-       ``signoff/zi_lib.toml`` on the extracted netlists.
+     - Keep-alive group of the operating-point table in the Comparator
+       study (section Operating points), for I1 = 0, 50 and 100 uA, after a
+       long track phase and in steady clocking (schematic), and the ``vce``
+       and ``vce_ref`` rows of ``signoff/zi_lib.toml`` on the extracted
+       netlists.
    * - DR-4
      - high
      - A single master stage reached a higher clock rate without I1 than with
@@ -52,8 +53,8 @@ and the part stands in ``signoff/pending`` until it is built.
      - A schematic study of RL and I1 at tt and ss before layout. The rate
        test runs at such a clock only if one exists. Otherwise its fault is a
        listed miss, and a latch VBE row holds the keep-alive function.
-     - Keep-alive study in the comparator guide, on the extracted netlist of
-       the second drawing: I1 = 0, 50 and 100 uA end at the same period
+     - Comparator study, section Keep-alive study, on the extracted netlist
+       of the second drawing: I1 = 0, 50 and 100 uA end at the same period
        (34 ps at tt, 48 ps at ss), so no such clock exists. The
        ``latch_vbe`` row holds the keep-alive function, and the fault entry
        ``i1_cut_latch_vbe`` fails it. The ``rate_test`` row runs at
@@ -76,10 +77,11 @@ and the part stands in ``signoff/pending`` until it is built.
        noise study (pending).
    * - DR-7
      - medium
-     - 40 GHz at tt and 25 GHz at ss cannot be reached. One bare stage gave
-       34 GHz with no wiring and 19 GHz at ss.
-     - Limits of 25 GHz at tt and 18 GHz at ss, which stay the limits
-       whatever a layout reaches.
+     - One bare stage gave 34 GHz at tt with no wiring and 19 GHz at ss,
+       before the slave and the followers were added, so a layout's wiring
+       leaves little margin to the rate limits.
+     - The rate rows hold the specification's limits, 25 GHz at tt and
+       18 GHz at ss, whatever a layout reaches, and a miss stays listed.
      - The ``max_rate`` and ``max_rate_ss`` rows: 29.4 GHz at tt and
        20.8 GHz at ss on the extracted netlist of the second drawing (the
        first drawing reached 13.2 GHz and 9.6 GHz).
@@ -118,9 +120,9 @@ and the part stands in ``signoff/pending`` until it is built.
      - low
      - Equation (1) takes four times the step that node L really falls, and
        equation (2) counts a quarter of its capacitance.
-     - The comparator guide gives the paper's estimate and a corrected one,
+     - The Comparator study gives the paper's estimate and a corrected one,
        and compares the corrected one with ngspice.
-     - Hand calculation in the comparator guide (pending).
+     - Hand calculation in the Comparator study (pending).
 
 Second review of the plan
 -------------------------
@@ -141,10 +143,12 @@ The cases below came from a second reading of the plan and the specification.
        degeneration reaches 1.755 V at 3.465 V and 125 C.
      - Follower sinks are cascoded, and the operating-point table is also
        run at VCC = 3.465 V at -40 C and 125 C.
-     - Operating-point table in the comparator guide, and the
-       ``vce_high_vcc`` and ``vce_high_vcc_ref`` rows of
+     - Operating-point table in the Comparator study (section Operating
+       points), and the ``vce_high_vcc`` and ``vce_high_vcc_ref`` rows of
        ``signoff/zi_lib.toml`` at 3.465 V, -40 C and 125 C. The thin-oxide
-       gate row waits for the CMOS output stage (pending).
+       gates of the CMOS output stage are held by the ``gate`` row at tt and
+       ss and the ``gate_high_vcc`` row at 3.465 V, -40 C and 125 C, both
+       from ``gate_max`` of the zi_cmp_ms VCE deck.
    * - R2-2
      - A tap column fed from the noisy row VSS, close to the HBTs, can raise
        the substrate voltage at the HBTs above an empty footprint.
@@ -184,9 +188,9 @@ figures of the first layout.
      - The cut opens RK at its VSS end in the intent, so the layout and the
        CDL both carry it. The window is measured in the study, and a window
        narrower than 8 ps counts as none.
-     - Keep-alive study in the comparator guide on the extracted netlist: no
-       window at tt or ss (34 ps and 48 ps at I1 = 0, 50 and 100 uA alike).
-       The fault ``i1_cut_latch_vbe`` fails ``latch_vbe``; ``i1_cut_rate``
+     - Comparator study, section Keep-alive study, on the extracted
+       netlist: no window at tt or ss (34 ps and 48 ps at I1 = 0, 50 and
+       100 uA alike). The fault ``i1_cut_latch_vbe`` fails ``latch_vbe``; ``i1_cut_rate``
        is a listed miss in ``signoff/pending``.
    * - R3-2
      - Magic's resistance extraction adds every coupling capacitor to both
@@ -195,16 +199,17 @@ figures of the first layout.
      - Sign-off keeps ``parasitics = "c"``. One run at tt on a resistance
        extraction reports what the wire resistance costs.
      - The rate search on a scratch configuration with
-       ``parasitics = "rc"``, in the comparator guide: 32 ps with and without
-       resistance on the drawing with a 140 Ohm master load. On the drawn
-       cell the run does not start in ngspice, which is listed in
-       ``signoff/pending``.
+       ``parasitics = "rc"``, in the Comparator study (section Wire
+       resistance): 32 ps with and without resistance on the drawing with a
+       140 Ohm master load. On the drawn cell the run does not start in
+       ngspice, which is listed in ``signoff/pending``.
    * - R3-3
      - The comparator's benches took most of a 38 to 41 minute 2-core run.
      - Shorter period lists around the measured boundary, fewer settling
        periods and merged decks. The README keeps a budget table of each CI
        stage's 2-core time.
-     - The budget table in the README, from a 2-core run of ``.ci/run``.
+     - The budget table in the README (section Tests and sign-off), from a
+       2-core run of ``.ci/run``.
    * - R3-4
      - Node c1 dips at each clock crossing, so a steering device's VCE peaks
        above its operating point.

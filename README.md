@@ -20,8 +20,8 @@ pin on Metal3. The sizes are those of the LEF views that `make lib` writes.
 The latch stages and their followers are drawn mirror-symmetric about one
 axis, with the bias and output parts in rows below them. Their Liberty views, one file per corner in
 `views/lib/`, carry the pin capacitances and the CKP-to-Q arc, so that OpenSTA
-can time the flip-flops that capture Q. Their circuit, pin levels and schematic
-study are in `doc/comparator.rst`. The bias cell and the row cells follow in
+can time the flip-flops that capture Q. Their circuit, pin levels and build
+are in `doc/comparator.rst`, and the schematic study in `doc/comparator_study.rst`. The bias cell and the row cells follow in
 later releases, and `signoff/pending` lists every part that is not built yet.
 
 ## Tools
@@ -36,7 +36,7 @@ replaced.
 | KLayout 0.30 (Python) | the kit's npn13G2 PCell |
 | ngspice 45 | benches and the schematic study |
 | Netgen | LVS, through `signoff` |
-| OpenROAD, OpenSTA, Yosys, Icarus Verilog | the routed block and Liberty checks (later releases) |
+| OpenROAD, OpenSTA, Yosys, Icarus Verilog | the routed block (later releases); sign-off runs Yosys and OpenSTA, and `.ci/run` checks that both are there |
 | `signoff` | the project's sign-off command |
 | Python 3 with numpy and pytest, tclsh 8.6 | bench post-processing and tests |
 
@@ -57,9 +57,10 @@ builds every cell into `build/`: the kit's npn13G2 PCells are written by
 KLayout into `build/npn13g2/`, Magic generates each cell and writes its
 views into `build/views/`, `signoff extract` writes the extracted netlists,
 and `char/characterise.tcl` runs ngspice on them and writes the typical
-Liberty file. `make LIB_CORNER=ss liberty` writes the slow one. `make views`
-copies a fresh build over the committed views in `views/`. The Verilog views
-take their CKP-to-Q delay from the committed typical Liberty file.
+Liberty file, from which `scripts/write_verilog.tcl` takes the Verilog views'
+delays. `make LIB_CORNER=ss liberty` writes the slow one. `make views`
+copies a fresh build over the committed views in `views/`. The build calls
+of every cell are kept in `tcl/zi/library.tcl`.
 
 You can also call the generators by hand. Start Magic with the kit's set-up:
 
@@ -79,11 +80,13 @@ zi::views zi_cmp_ref
 ```
 
 `zi::cmp` builds zi_cmp_ms when the keep-alive current `-ikeep` is above zero
-and zi_cmp_ref when it is zero. `zi::views CELL` writes the .mag, CDL, LEF and
-Verilog views of a cell into `views/` (or into `$ZI_VIEWS`). The npn13G2
-layouts must have been written by `make npn` first. A missing, unknown or
-malformed argument stops the call with a one-line error that names the
-argument, and no cell or view file is written.
+and zi_cmp_ref when it is zero. `zi::views CELL` writes the .mag, CDL and LEF
+views of a cell into `views/` (or into `$ZI_VIEWS`), all three or none. The
+npn13G2 layouts must have been written by `make npn` first. An argument that
+is unknown, repeated, malformed or outside its range stops the call with a
+one-line error that names the argument, and a call that fails leaves the cells
+and views of earlier calls as they were. `doc/comparator.rst` lists the
+ranges.
 
 ## Tests and sign-off
 
@@ -92,7 +95,7 @@ make ci
 ```
 
 is the test command. It builds the library, runs the project's own tests
-(`make test`, pytest with a closing count), prints `signoff/pending`, runs
+(`make test`, pytest naming each test as it runs), prints `signoff/pending`, runs
 `signoff run signoff/zi_lib.toml` on what it has just built, and prints the
 time of each stage. It fails when sign-off fails. `.ci/run` installs what the
 project uses and then calls `make ci`.
@@ -120,6 +123,9 @@ faults 56 s), within the 10 minutes that the comparator's benches may take.
 
 ## Documents
 
-- `doc/comparator.rst`: the comparator, its pins and levels, and the
-  schematic study.
+- `doc/comparator.rst`: the comparator guide, with its circuit, pins and
+  levels, how it is built and used in a block, and its signed-off figures.
+- `doc/comparator_study.rst`: the comparator study, with the schematic rate
+  study, layout and wiring budget, keep-alive study, operating points and the
+  output-stage benches.
 - `doc/design_review.rst`: the design review's findings and what covers each.
