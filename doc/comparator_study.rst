@@ -1377,3 +1377,963 @@ and its rules are tested by ``python3 -m pytest tests/test_outstage.py``.
    * - ``python3 bench/outstage.py op --corner tt ss``
      - 2
      - 1 minute
+
+Hand calculations
+-----------------
+
+The master stage of zi_cmp_ms spends part of each latch phase charging node L
+(l_m), the joined emitters of the latch pair Q7 and Q8, before the pair can
+regenerate. It spends part of each track phase undoing the previous decision
+at its outputs op_m and on_m. A 16-GHz Ultra-High-Speed Si-SiGe HBT Comparator
+(Section II) estimates the first as t_charge with equations (1), (2) and (5)
+and the second as t_rec with equation (4). This section sets those estimates,
+and a corrected t_charge, beside ngspice runs on the extracted netlists of
+zi_cmp_ms (I1 = 0, 50 and 100 uA, set through IBK as the generator's intent
+maps it) and zi_cmp_ref, at tt and ss.
+
+Model values
+~~~~~~~~~~~~
+
+Every device value comes from the kit's model card of npn13G2 at Nx = 1
+(``sg13g2_hbt_mod.lib``, subcircuit npn13G2, model npn13G2_NX_vbic), with the
+vbic_* factors of section hbt_typ (tt) or hbt_wcs (ss) of ``cornerHBT.lib``.
+The parameter expressions are evaluated with Nx = 1, the corner factors and
+the corner temperature, which TF uses. IS, PE, CJE, PC, CJC, CJEP, PS, CJCP,
+RE and RBI are then moved from TNOM (27 °C) to the corner temperature with
+VBIC's own temperature equations (XIS, EA, EAIE, EAIC, EAIS, XRE, XRB of the
+same card). Self-heating is left out, so every device is taken at 25 °C (tt)
+or 125 °C (ss). Values are in F, V, s, Ω and A. Made by ``python3
+bench/hand.py model``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 60
+
+   * - Parameter
+     - tt
+     - ss
+     - Expression
+   * - CJE
+     - 2.178e-15
+     - 2.575e-15
+     - ``8.418E-15*(Nx*0.25)**0.975*vbic_cje``
+   * - PE
+     - 0.9214
+     - 0.8465
+     - ``0.92``
+   * - ME
+     - 0.12
+     - 0.12
+     - ``0.12``
+   * - FC
+     - 0.8
+     - 0.8
+     - ``0.80``
+   * - CBEO
+     - 2.071e-16
+     - 2.071e-16
+     - ``8.00E-16*(Nx*0.25)**0.975``
+   * - TF
+     - 2.07e-13
+     - 2.814e-13
+     - ``2.08E-13*vbic_tf*((temper+273)/300)**0.7``
+   * - RE
+     - 28.6
+     - 32.17
+     - ``7.13E+00*(4/Nx)**1*vbic_re``
+   * - IS
+     - 9.051e-18
+     - 3.264e-13
+     - ``4.81E-17*(Nx*0.25)*vbic_is``
+   * - NF
+     - 1.018
+     - 1.018
+     - ``1.018``
+   * - IKF
+     - 0.00225
+     - 0.00225
+     - ``0.009*(Nx*0.25)``
+   * - RBI
+     - 81.61
+     - 118.6
+     - ``2.20E+01*(4/Nx)**0.95*vbic_rbx``
+   * - CJC
+     - 3.822e-16
+     - 4.578e-16
+     - ``1.53E-15*(Nx*0.25)*vbic_cjc``
+   * - CJEP
+     - 8.892e-16
+     - 1.065e-15
+     - ``3.56E-15*(Nx*0.25)*vbic_cjc``
+   * - CBCO
+     - 5.9e-16
+     - 5.9e-16
+     - ``2.36E-15*(Nx*0.25)``
+   * - CJCP
+     - 1.501e-15
+     - 1.988e-15
+     - ``4.56E-15*(Nx*0.25)**0.8*vbic_cjcp``
+
+The corner factors are vbic_cje 1.17, vbic_tf 1.11, vbic_re 1.27, vbic_is 0.74,
+vbic_rbx 1.12, vbic_cjc 1.13 and vbic_cjcp 1.11 at ss, and 1 at tt.
+
+``python3 bench/hand.py check`` holds these values to ngspice's own operating
+point of one npn13G2 (Nx = 1, self-heating off, 1 mA). Cbe by hand is within
+1.7 % of ngspice at tt and 0.4 % at ss, and Cbc agrees exactly. The internal
+VBE by hand is 2.6 mV (tt) and 15 mV (ss) lower than ngspice's, which is small
+beside the steps below.
+
+Charging time
+~~~~~~~~~~~~~
+
+Estimates
+^^^^^^^^^
+
+The paper's estimate is equation (5), t_charge = Cbe · ΔVBE / (I_bias / 2),
+with Cbe of one latch device at I_bias / 2 and I_bias = 2 mA, the generator's
+``-ibias``. Cbe is the depletion capacitance at that bias plus CBEO and
+TF · gm, with gm reduced by IKF. At I1 = 0 and in zi_cmp_ref, ΔVBE is
+equation (1), VT · ln(I_bias / IS), which gives 0.849 V at tt and 0.773 V at
+ss. At I1 = 50 and 100 uA, ΔVBE is VT · ln(I_bias / I1), the difference of the
+diode law at I_bias / 2 and I1 / 2 (0.095 V and 0.077 V at tt).
+
+The corrected estimate is t_charge = C_L · ΔVBE / I. C_L is the whole
+capacitance on node L: both Cbe at the latch operating point (the measured
+current shared by the pair), the base-collector and collector-substrate
+capacitance of every device whose collector is on node L (Q4 and Q6, and QK3
+in zi_cmp_ms), and the sum of every capacitor on l_m in the extracted
+netlist. ΔVBE runs from the latch VBE at the start of the falling CKP edge to
+50 mV below its final value, so it ends where the measurement ends. I is the
+current that the cell delivers into node L at the start of the edge, the tail
+current (QT's collector) plus the keep-alive current (QK3's collector). Both
+are measured in the same run. The tail delivers 1.70 mA at tt and 1.38 mA at
+ss after a long track phase, not the 2 mA of ``-ibias``, because the tail
+mirror runs below its setting (Comparator guide, section Bias). The design
+review of the architecture (DR-12) asks for this estimate because equation (1)
+overstates the step of node L and equation (2) counts only Cbe.
+
+Capacitance on node L of the long-track runs, in fF. Made by ``python3
+bench/hand.py run``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 16 12 12 16
+
+   * - Corner
+     - Cell
+     - Both Cbe
+     - Collectors on L
+     - Wiring
+     - Total
+     - Cbe of eq. (5)
+   * - tt
+     - I1 = 0 uA
+     - 16.65
+     - 8.55
+     - 4.85
+     - 30.06
+     - 9.11
+   * - tt
+     - I1 = 50 uA
+     - 16.83
+     - 8.55
+     - 4.85
+     - 30.24
+     - 9.11
+   * - tt
+     - I1 = 100 uA
+     - 17.11
+     - 8.56
+     - 4.85
+     - 30.51
+     - 9.11
+   * - tt
+     - zi_cmp_ref
+     - 16.65
+     - 5.70
+     - 4.02
+     - 26.37
+     - 9.11
+   * - ss
+     - I1 = 0 uA
+     - 16.02
+     - 9.73
+     - 4.85
+     - 30.61
+     - 9.71
+   * - ss
+     - I1 = 50 uA
+     - 16.16
+     - 9.73
+     - 4.85
+     - 30.75
+     - 9.71
+   * - ss
+     - I1 = 100 uA
+     - 16.39
+     - 9.74
+     - 4.85
+     - 30.98
+     - 9.71
+   * - ss
+     - zi_cmp_ref
+     - 16.02
+     - 6.49
+     - 4.02
+     - 26.52
+     - 9.71
+
+The Cbc of each collector device is taken at VBC = 0 V. MC is 0.12, so a
+bias of ±0.45 V changes it by less than 22 %, about 0.4 fF on each device.
+
+Measurement
+^^^^^^^^^^^
+
+Each run drives the extracted netlist with the sign-off header of its corner,
+10 mV of input and 8 fF on QP and QN. t_charge runs from the falling CKP
+crossing (CKP = CKN) until the latch VBE, the higher of op_m and on_m less
+l_m, stays within 50 mV of its value at the end of the latch phase. The VBE
+must then stay in that band for at least 5 ps before the end, else the run
+fails. Three sequences are run for each cell and corner:
+
+* 3 ns track: track +10 mV for 0.3 ns, latch for 0.5 ns, track −10 mV for
+  3 ns, latch for 0.5 ns, with 35 ps clock edges. t_charge is read at the
+  last falling edge.
+* 140 ps clock: the alternating 10 mV input of the rate bench at 140 ps, with
+  the master outputs balanced at t = 0. The slowest of periods 3 to 6 is
+  given.
+* 40 ps clock (tt) or 56 ps clock (ss), as the 140 ps run. The master does not
+  decide at 40 ps at ss, so that corner runs at 56 ps.
+
+The clock edges are a quarter period in the clocked runs (35 ps, 10 ps and
+14 ps).
+
+Results
+^^^^^^^
+
+Made by ``python3 bench/hand.py run``. The paper column is equations (1)
+and (2) at I1 = 0 and in zi_cmp_ref, and equation (5) at 50 and 100 uA. The
+ratio is ngspice over the corrected estimate, and the last column says whether
+it lies within a factor of 1.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 12 8 8 8 7 8 8 8 7 7
+
+   * - Corner
+     - Cell
+     - Run
+     - VBE start (V)
+     - VBE final (V)
+     - C on L (fF)
+     - I (mA)
+     - Paper (ps)
+     - Corrected (ps)
+     - ngspice (ps)
+     - Ratio
+     - Within 1.5
+   * - tt
+     - I1 = 0 uA
+     - 3 ns track
+     - 0.612
+     - 0.928
+     - 30.1
+     - 1.70
+     - 7.73
+     - 4.70
+     - 4.56
+     - 0.97
+     - yes
+   * - tt
+     - I1 = 0 uA
+     - 140 ps clock
+     - 0.711
+     - 0.925
+     - 29.4
+     - 1.58
+     - 7.73
+     - 3.06
+     - 3.95
+     - 1.29
+     - yes
+   * - tt
+     - I1 = 0 uA
+     - 40 ps clock
+     - 0.684
+     - 0.938
+     - 29.1
+     - 1.53
+     - 7.73
+     - 3.90
+     - 3.57
+     - 0.92
+     - yes
+   * - tt
+     - I1 = 50 uA
+     - 3 ns track
+     - 0.758
+     - 0.930
+     - 30.2
+     - 1.74
+     - 0.86
+     - 2.12
+     - 3.30
+     - 1.56
+     - no
+   * - tt
+     - I1 = 50 uA
+     - 140 ps clock
+     - 0.747
+     - 0.927
+     - 29.6
+     - 1.61
+     - 0.86
+     - 2.40
+     - 3.50
+     - 1.46
+     - yes
+   * - tt
+     - I1 = 50 uA
+     - 40 ps clock
+     - 0.701
+     - 0.939
+     - 29.3
+     - 1.56
+     - 0.86
+     - 3.53
+     - 3.36
+     - 0.95
+     - yes
+   * - tt
+     - I1 = 100 uA
+     - 3 ns track
+     - 0.785
+     - 0.932
+     - 30.5
+     - 1.79
+     - 0.70
+     - 1.66
+     - 2.85
+     - 1.72
+     - no
+   * - tt
+     - I1 = 100 uA
+     - 140 ps clock
+     - 0.774
+     - 0.930
+     - 29.8
+     - 1.65
+     - 0.70
+     - 1.89
+     - 3.01
+     - 1.59
+     - no
+   * - tt
+     - I1 = 100 uA
+     - 40 ps clock
+     - 0.728
+     - 0.939
+     - 29.6
+     - 1.61
+     - 0.70
+     - 2.97
+     - 3.09
+     - 1.04
+     - yes
+   * - tt
+     - zi_cmp_ref
+     - 3 ns track
+     - 0.606
+     - 0.929
+     - 26.4
+     - 1.70
+     - 7.73
+     - 4.23
+     - 4.08
+     - 0.97
+     - yes
+   * - tt
+     - zi_cmp_ref
+     - 140 ps clock
+     - 0.707
+     - 0.925
+     - 25.7
+     - 1.57
+     - 7.73
+     - 2.74
+     - 3.56
+     - 1.30
+     - yes
+   * - tt
+     - zi_cmp_ref
+     - 40 ps clock
+     - 0.685
+     - 0.934
+     - 25.4
+     - 1.52
+     - 7.73
+     - 3.32
+     - 2.98
+     - 0.90
+     - yes
+   * - ss
+     - I1 = 0 uA
+     - 3 ns track
+     - 0.468
+     - 0.853
+     - 30.6
+     - 1.38
+     - 7.51
+     - 7.42
+     - 7.80
+     - 1.05
+     - yes
+   * - ss
+     - I1 = 0 uA
+     - 140 ps clock
+     - 0.610
+     - 0.852
+     - 30.0
+     - 1.28
+     - 7.51
+     - 4.50
+     - 7.36
+     - 1.64
+     - no
+   * - ss
+     - I1 = 0 uA
+     - 56 ps clock
+     - 0.616
+     - 0.862
+     - 30.0
+     - 1.26
+     - 7.51
+     - 4.65
+     - 6.47
+     - 1.39
+     - yes
+   * - ss
+     - I1 = 50 uA
+     - 3 ns track
+     - 0.644
+     - 0.855
+     - 30.7
+     - 1.40
+     - 1.23
+     - 3.52
+     - 6.13
+     - 1.74
+     - no
+   * - ss
+     - I1 = 50 uA
+     - 140 ps clock
+     - 0.641
+     - 0.854
+     - 30.2
+     - 1.30
+     - 1.23
+     - 3.78
+     - 6.91
+     - 1.83
+     - no
+   * - ss
+     - I1 = 50 uA
+     - 56 ps clock
+     - 0.631
+     - 0.867
+     - 30.1
+     - 1.29
+     - 1.23
+     - 4.33
+     - 7.02
+     - 1.62
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 3 ns track
+     - 0.680
+     - 0.857
+     - 31.0
+     - 1.44
+     - 1.00
+     - 2.73
+     - 5.58
+     - 2.05
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 140 ps clock
+     - 0.672
+     - 0.856
+     - 30.4
+     - 1.34
+     - 1.00
+     - 3.04
+     - 6.30
+     - 2.07
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 56 ps clock
+     - 0.651
+     - 0.870
+     - 30.3
+     - 1.32
+     - 1.00
+     - 3.88
+     - 7.16
+     - 1.84
+     - no
+   * - ss
+     - zi_cmp_ref
+     - 3 ns track
+     - 0.461
+     - 0.854
+     - 26.5
+     - 1.38
+     - 7.51
+     - 6.59
+     - 6.92
+     - 1.05
+     - yes
+   * - ss
+     - zi_cmp_ref
+     - 140 ps clock
+     - 0.604
+     - 0.852
+     - 25.9
+     - 1.28
+     - 7.51
+     - 4.02
+     - 6.64
+     - 1.65
+     - no
+   * - ss
+     - zi_cmp_ref
+     - 56 ps clock
+     - 0.611
+     - 0.862
+     - 25.8
+     - 1.26
+     - 7.51
+     - 4.15
+     - 5.56
+     - 1.34
+     - yes
+
+Equation (5) as written is 3.8 to 4.4 times too small at tt and 5.0 to 7.2
+times too small at ss for I1 = 50 and 100 uA, because it counts one Cbe at
+2 mA against a step of only 77 to 127 mV. At I1 = 0, equation (1) takes a
+step of 0.85 V where the cell leaves 0.32 V after 3 ns of track, and a single
+Cbe where node L carries 30 fF, so the two errors partly cancel and the paper's
+value is 1.7 times the measured one at tt.
+
+The corrected estimate agrees within a factor of 1.5 at 13 of the 24 points:
+every tt point at I1 = 0 and in zi_cmp_ref (0.90 to 1.30), the long-track and
+56 ps points at ss for the same two (1.05 to 1.39), I1 = 50 uA at tt at
+140 ps and 40 ps, and I1 = 100 uA at tt at 40 ps. It misses at the other 11,
+for two reasons:
+
+* Clock handover. The tail current reaches node L only while the steering
+  pair switches, which takes several picoseconds with 35 ps edges. In the
+  long-track run at tt with I1 = 100 uA, 0.61 mA of the 1.79 mA flows into
+  node L at the CKP crossing, and the full current arrives about 4.5 ps
+  later. The corrected charging lasts 1.66 ps there, so most of the 2.85 ps
+  measured is the handover. At tt the misses are the points with a small
+  step (I1 = 50 and 100 uA) and 35 ps edges. With 10 ps edges (40 ps clock)
+  the same cell gives a ratio of 1.04.
+* Approach at ss. Once both latch devices share the current, their VBE lies
+  only about 40 mV below the final VBE of the decided pair at ss (0.815 V at
+  10 ps after the crossing against 0.852 V, 140 ps clock, I1 = 0). The band
+  edge is then reached where the pair already takes most of the current and
+  regeneration has begun. In that run the VBE rises at about 30 mV/ps until
+  16 mV below the band edge and at about 9 mV/ps after it. The handover adds
+  to this at ss, where about 0.5 mA of 1.28 mA reaches node L at the
+  crossing. Together they decide every ss miss, including I1 = 0 and
+  zi_cmp_ref at 140 ps (1.64 and 1.65).
+
+Note that node L does not take the whole VBE step. When the track current
+leaves the loads, the master outputs rise by about 0.15 V. After the long
+track at tt, node L ends the latch phase 0.15 V below its level at the end of
+track at I1 = 0, and 0.02 V above it at I1 = 100 uA.
+
+Recovery time
+~~~~~~~~~~~~~
+
+Equation (4) gives t_rec = RL · CL · ln(1 + 1 / tanh(ΔV0 / 2VT)) with
+ΔV0 = 10 mV. RL is the master swing at the end of the 0.5 ns latch of the
+long-track run divided by the current of the latch pair (209 Ω at tt and
+225 Ω at ss, against 210 Ω drawn). CL is the capacitance on op_m for a
+differential swing: the extracted wiring with the op_m to on_m coupling
+counted twice, the collector of the track steering device, the Cbc of both
+latch devices counted twice, the Cbe of Q7 at its track current and the Cbc
+of the follower. ngspice measures t_rec from the rising CKP crossing to the
+zero crossing of op_m − on_m in the same runs as t_charge, after a decision of
+the other sign. The time constant τ is taken from the 75 % and 25 % points of
+the decay towards the track level, which is op_m − on_m at the end of the
+track phase. Made by ``python3 bench/hand.py run``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 12 6 6 7 7 6 7 7 7 6 6
+
+   * - Corner
+     - Cell
+     - Run
+     - RL (Ω)
+     - CL (fF)
+     - RL CL (ps)
+     - τ ngspice (ps)
+     - gm7 RL
+     - Track level (mV)
+     - Eq. (4) (ps)
+     - ngspice (ps)
+     - Ratio
+     - Within 1.5
+   * - tt
+     - I1 = 0 uA
+     - 3 ns track
+     - 209
+     - 21.2
+     - 4.43
+     - 6.37
+     - 0.03
+     - -29
+     - 8.08
+     - 16.83
+     - 2.08
+     - no
+   * - tt
+     - I1 = 0 uA
+     - 140 ps clock
+     - 209
+     - 21.3
+     - 4.45
+     - 6.31
+     - 0.03
+     - -28
+     - 8.12
+     - 17.14
+     - 2.11
+     - no
+   * - tt
+     - I1 = 0 uA
+     - 40 ps clock
+     - 209
+     - 21.3
+     - 4.44
+     - 4.44
+     - 0.00
+     - -4
+     - 8.10
+     - 14.28
+     - 1.76
+     - no
+   * - tt
+     - I1 = 50 uA
+     - 3 ns track
+     - 209
+     - 21.5
+     - 4.49
+     - 6.59
+     - 0.14
+     - -33
+     - 8.19
+     - 17.06
+     - 2.08
+     - no
+   * - tt
+     - I1 = 50 uA
+     - 140 ps clock
+     - 209
+     - 21.5
+     - 4.49
+     - 6.47
+     - 0.15
+     - -30
+     - 8.19
+     - 17.41
+     - 2.13
+     - no
+   * - tt
+     - I1 = 50 uA
+     - 40 ps clock
+     - 209
+     - 21.4
+     - 4.47
+     - 4.45
+     - 0.13
+     - -3
+     - 8.16
+     - 14.44
+     - 1.77
+     - no
+   * - tt
+     - I1 = 100 uA
+     - 3 ns track
+     - 209
+     - 21.7
+     - 4.54
+     - 7.07
+     - 0.34
+     - -41
+     - 8.29
+     - 17.61
+     - 2.13
+     - no
+   * - tt
+     - I1 = 100 uA
+     - 140 ps clock
+     - 209
+     - 21.7
+     - 4.54
+     - 6.88
+     - 0.35
+     - -37
+     - 8.28
+     - 17.97
+     - 2.17
+     - no
+   * - tt
+     - I1 = 100 uA
+     - 40 ps clock
+     - 209
+     - 21.7
+     - 4.52
+     - 4.45
+     - 0.35
+     - -2
+     - 8.25
+     - 14.69
+     - 1.78
+     - no
+   * - tt
+     - zi_cmp_ref
+     - 3 ns track
+     - 209
+     - 21.2
+     - 4.42
+     - 6.38
+     - 0.03
+     - -29
+     - 8.06
+     - 16.76
+     - 2.08
+     - no
+   * - tt
+     - zi_cmp_ref
+     - 140 ps clock
+     - 209
+     - 21.3
+     - 4.44
+     - 6.31
+     - 0.03
+     - -27
+     - 8.11
+     - 17.08
+     - 2.11
+     - no
+   * - tt
+     - zi_cmp_ref
+     - 40 ps clock
+     - 209
+     - 21.2
+     - 4.43
+     - 4.47
+     - 0.00
+     - -5
+     - 8.09
+     - 14.10
+     - 1.74
+     - no
+   * - ss
+     - I1 = 0 uA
+     - 3 ns track
+     - 225
+     - 23.3
+     - 5.25
+     - 8.02
+     - 0.02
+     - -22
+     - 10.85
+     - 21.27
+     - 1.96
+     - no
+   * - ss
+     - I1 = 0 uA
+     - 140 ps clock
+     - 225
+     - 23.5
+     - 5.28
+     - 7.99
+     - 0.02
+     - -22
+     - 10.92
+     - 21.53
+     - 1.97
+     - no
+   * - ss
+     - I1 = 0 uA
+     - 56 ps clock
+     - 225
+     - 23.5
+     - 5.28
+     - 5.90
+     - 0.01
+     - -5
+     - 10.93
+     - 19.41
+     - 1.78
+     - no
+   * - ss
+     - I1 = 50 uA
+     - 3 ns track
+     - 225
+     - 23.6
+     - 5.32
+     - 8.25
+     - 0.10
+     - -25
+     - 11.00
+     - 21.66
+     - 1.97
+     - no
+   * - ss
+     - I1 = 50 uA
+     - 140 ps clock
+     - 225
+     - 23.6
+     - 5.32
+     - 8.16
+     - 0.11
+     - -24
+     - 11.00
+     - 21.97
+     - 2.00
+     - no
+   * - ss
+     - I1 = 50 uA
+     - 56 ps clock
+     - 225
+     - 23.6
+     - 5.32
+     - 5.95
+     - 0.10
+     - -4
+     - 10.99
+     - 19.76
+     - 1.80
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 3 ns track
+     - 225
+     - 23.9
+     - 5.38
+     - 8.73
+     - 0.25
+     - -29
+     - 11.13
+     - 22.50
+     - 2.02
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 140 ps clock
+     - 225
+     - 23.9
+     - 5.38
+     - 8.57
+     - 0.27
+     - -27
+     - 11.13
+     - 22.83
+     - 2.05
+     - no
+   * - ss
+     - I1 = 100 uA
+     - 56 ps clock
+     - 225
+     - 23.9
+     - 5.37
+     - 6.00
+     - 0.26
+     - -2
+     - 11.11
+     - 20.37
+     - 1.83
+     - no
+   * - ss
+     - zi_cmp_ref
+     - 3 ns track
+     - 225
+     - 23.3
+     - 5.24
+     - 8.01
+     - 0.01
+     - -22
+     - 10.83
+     - 21.11
+     - 1.95
+     - no
+   * - ss
+     - zi_cmp_ref
+     - 140 ps clock
+     - 225
+     - 23.4
+     - 5.27
+     - 7.95
+     - 0.01
+     - -22
+     - 10.90
+     - 21.41
+     - 1.96
+     - no
+   * - ss
+     - zi_cmp_ref
+     - 56 ps clock
+     - 225
+     - 23.4
+     - 5.27
+     - 5.97
+     - 0.00
+     - -6
+     - 10.91
+     - 19.09
+     - 1.75
+     - no
+
+Equation (4) gives about half of the measured t_rec at every point (ratio
+1.74 to 2.17), so it does not hold within a factor of 1.5 anywhere. Two
+measured effects account for most of the factor in the long-track and 140 ps
+runs:
+
+* τ is 6.3 to 7.1 ps at tt and 7.9 to 8.7 ps at ss, 1.4 to 1.6 times
+  RL · CL. The hand CL leaves out the follower's Cbe and the load on its
+  emitter, which its base passes on at these frequencies. That share was not
+  measured apart. The positive feedback of the latch pair during track adds
+  to τ as I1 grows (τ rises from 6.4 ps to 7.1 ps at tt from I1 = 0 to
+  100 uA, where gm7 · RL is 0.34).
+* The track level is −29 to −41 mV at tt and −22 to −29 mV at ss, against the
+  −71 mV and −46 mV of I · RL · tanh(ΔV0 / 2VT) that equation (4) assumes,
+  so the output needs a longer part of its decay to reach zero (the log term
+  is 2.41 at tt and 2.51 at ss, after a long track at I1 = 0, rather than
+  1.83). The input pair is degenerated by its own RE (gm · RE of about 0.7
+  at 0.85 mA at tt), so it steers less current than the tanh assumes.
+
+In the 40 ps and 56 ps runs the track phase ends before op_m − on_m settles,
+so the τ and track level of those rows describe only the part of the decay
+that the clock allows.
+
+Running the comparison
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 bench/hand.py run`` writes one folder per run under
+``build/hand/`` and the collected results to ``build/hand/hand.json``. It
+runs three ngspice processes at a time, each with one thread, and takes about
+6.5 minutes (24 runs, of which the long-track runs take about 70 s each).
+``--reuse`` measures again from folders that already hold a clean run of the
+same deck, and ``python3 bench/hand.py tables`` prints the tables of this
+section from ``hand.json``. ``python3 bench/hand.py model`` prints every
+parameter with its expression and corner factors, and ``python3
+bench/hand.py check`` compares the card with ngspice at 1 mA.
