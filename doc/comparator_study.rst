@@ -1377,6 +1377,16 @@ and its rules are tested by ``python3 -m pytest tests/test_outstage.py``.
    * - ``python3 bench/outstage.py op --corner tt ss``
      - 2
      - 1 minute
+   * - ``python3 bench/hand.py run``
+     - 24
+     - 6.5 minutes
+   * - ``python3 bench/metastable.py run``
+     - 432
+     - 27 minutes, three runs at a time beside other work
+
+``bench/hand.py`` and ``bench/metastable.py`` keep their runs under
+``build/hand/`` and ``build/metastable/``. Their rules are tested by
+``python3 -m pytest tests/test_hand.py tests/test_metastable.py``.
 
 Hand calculations
 -----------------
@@ -2337,3 +2347,560 @@ same deck, and ``python3 bench/hand.py tables`` prints the tables of this
 section from ``hand.json``. ``python3 bench/hand.py model`` prints every
 parameter with its expression and corner factors, and ``python3
 bench/hand.py check`` compares the card with ngspice at 1 mA.
+
+Metastability
+~~~~~~~~~~~~~
+
+When CKP falls, the master's cross-coupled pair (Q7M, Q8M) takes the
+imbalance that op_m − on_m holds and grows it exponentially. A decision that
+has not grown to a usable level when the slave latches, half a clock period
+later, is metastable. A 16-GHz Ultra-High-Speed Si-SiGe HBT Comparator
+(Section III.A) gives the number of such states per second as equation (7)::
+
+    M_n = f_s exp(−(A_latch − 1)/τ × (t_s/2 − t_charge))
+
+Here (A_latch − 1)/τ is the regeneration rate of the latch and t_charge is
+the time that the latch pair needs to charge its base-emitter junctions after
+the clock edge (Sections II.A and II.B of the same paper). This section
+measures both on the extracted netlist of zi_cmp_ms, measures the resolution
+time against the input overdrive, and compares the rate of equation (7) with
+the rate that the measured resolution times give.
+
+Bench
+^^^^^
+
+``python3 bench/metastable.py run`` simulates
+``build/extracted/zi_cmp_ms.spice`` at tt and ss with I1 = 0, 50 and 100 uA
+(IBK 0, 5 and 10 uA). QP and QN each drive 8 fF, and the master outputs are
+held equal for the operating point, as in every sign-off bench. Each case
+takes one of three starts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Start
+     - Sequence before the tested latch phase
+   * - settled
+     - The master tracks the tested input for 200 ps from the operating
+       point, then latches once. The latch pair's VBE has settled to its track
+       value, which is the track-phase condition that equations (1) and (5)
+       of the paper assume. The clock edges last a quarter of the
+       specification's period (10 ps at tt, 13.9 ps at ss).
+   * - spec
+     - Four decisions at +10, −10, +10 and −10 mV at the specification's
+       period (40 ps at tt, and 55.5 ps at ss as in the max_rate search), then
+       the tested input in the fifth period. The edges last a quarter of the
+       period, as in the rate bench.
+   * - own
+     - As spec, at the cell's shortest passing period (34 ps at tt, 48 ps at
+       ss).
+
+The tested latch phase is then held for 250 ps, so that every run decides.
+Each case first finds its threshold, the input at which the tested decision
+turns from − to +. A bisection over −6.3 mV to +6.3 mV in 0.1 mV steps takes
+7 runs, and two straight-line steps through pairs of runs take 4 more, the
+second pair 10 uV apart. A step reads op_m − on_m of both runs at the moment
+the faster one reaches 20 mV, where both are still proportional to their
+distance from the threshold. The overdrive is the input less this threshold,
+and the sweep runs 13 overdrives from 1 uV to 10 mV in 1-2-5 steps.
+
+The figures are defined as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - Resolution time
+     - From the falling CKP crossing (CKP = CKN) until op_m − on_m reaches
+       100 mV in either direction, the least QP − QN that the rate bench
+       accepts.
+   * - Full swing
+     - The magnitude of op_m − on_m at the end of the held latch phase.
+   * - (A_latch − 1)/τ
+     - Slope of the logarithm of the magnitude of op_m − on_m against time in
+       the run at 1 uV overdrive, over the 4 e-folds below a tenth of the full
+       swing (about 0.6 mV to 36 mV). The fit is refused when the least
+       magnitude after the crossing lies less than 3 times below the window,
+       or when the window holds fewer than 8 samples.
+   * - k
+     - Gain from the input to op_m − on_m at the falling crossing, from the
+       last pair of threshold runs.
+   * - t_charge
+     - From the falling crossing until the fitted exponential equals
+       k × 1 uV, the imbalance that the overdrive presents at the crossing.
+   * - τ_eff, t0
+     - Least-squares fit of resolution time = t0 + τ_eff ln(1 V / overdrive)
+       over the 10 overdrives from 1 uV to 1 mV.
+   * - A_latch by hand
+     - gm × 210 Ω, where gm = I_latch / (2 VT) is that of each device of the
+       balanced pair and I_latch = full swing / 210 Ω is the pair's current
+       (tail plus I1), which the latched side carries through RL.
+
+Regeneration
+^^^^^^^^^^^^
+
+Made by ``python3 bench/metastable.py run``, settled start:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 12 12 10 12 18 10
+
+   * - Corner
+     - I1
+     - Full swing
+     - I_latch
+     - gm
+     - A_latch by hand
+     - (A_latch − 1)/τ, 1/ps
+     - τ
+   * - tt
+     - 0 uA
+     - 0.374 V
+     - 1.78 mA
+     - 34.6 mS
+     - 7.27
+     - 0.314
+     - 20.0 ps
+   * - tt
+     - 50 uA
+     - 0.383 V
+     - 1.82 mA
+     - 35.5 mS
+     - 7.45
+     - 0.319
+     - 20.2 ps
+   * - tt
+     - 100 uA
+     - 0.393 V
+     - 1.87 mA
+     - 36.4 mS
+     - 7.65
+     - 0.324
+     - 20.5 ps
+   * - ss
+     - 0 uA
+     - 0.325 V
+     - 1.55 mA
+     - 22.6 mS
+     - 4.74
+     - 0.174
+     - 21.4 ps
+   * - ss
+     - 50 uA
+     - 0.332 V
+     - 1.58 mA
+     - 23.1 mS
+     - 4.85
+     - 0.178
+     - 21.6 ps
+   * - ss
+     - 100 uA
+     - 0.341 V
+     - 1.62 mA
+     - 23.7 mS
+     - 4.97
+     - 0.182
+     - 21.9 ps
+
+The hand gain is 7.3 to 7.7 at tt and 4.7 to 5.0 at ss. With it, the measured
+rate gives τ = 20 to 22 ps, which as τ = RL C_L is an effective load of 95 to
+104 fF on each master output. Note that the hand gain takes the ideal
+gm = I/VT of the pair, so C_L here is the load that makes the measured rate
+agree with that gm, not a capacitance read from the netlist. I1 adds its
+current to the pair's and raises the rate by 3 to 4 %. A fit over 3 or 5
+e-folds instead of 4 moves every rate of this section by at most 2.2 %.
+
+Resolution time
+^^^^^^^^^^^^^^^
+
+Made by ``python3 bench/metastable.py run`` (threshold, k, regeneration
+rate, the fit of the resolution time, and t_charge for every start):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 9 12 7 12 11 10 10 10
+
+   * - Corner
+     - I1
+     - Start
+     - Threshold
+     - k
+     - (A_latch − 1)/τ, 1/ps
+     - τ/(A_latch − 1)
+     - τ_eff
+     - t0
+     - t_charge
+   * - tt
+     - 0 uA
+     - settled
+     - 1.022 mV
+     - 3.22
+     - 0.314
+     - 3.19 ps
+     - 3.19 ps
+     - −4.2 ps
+     - 6.7 ps
+   * - tt
+     - 0 uA
+     - spec
+     - 1.112 mV
+     - 2.67
+     - 0.301
+     - 3.32 ps
+     - 3.36 ps
+     - −7.3 ps
+     - 3.9 ps
+   * - tt
+     - 0 uA
+     - own
+     - 3.378 mV
+     - 2.55
+     - 0.301
+     - 3.32 ps
+     - 3.36 ps
+     - −7.3 ps
+     - 3.9 ps
+   * - tt
+     - 50 uA
+     - settled
+     - 0.194 mV
+     - 3.83
+     - 0.319
+     - 3.13 ps
+     - 3.13 ps
+     - −8.8 ps
+     - 2.5 ps
+   * - tt
+     - 50 uA
+     - spec
+     - 1.192 mV
+     - 2.72
+     - 0.305
+     - 3.28 ps
+     - 3.32 ps
+     - −7.8 ps
+     - 3.4 ps
+   * - tt
+     - 50 uA
+     - own
+     - 3.629 mV
+     - 2.59
+     - 0.305
+     - 3.28 ps
+     - 3.32 ps
+     - −7.6 ps
+     - 3.5 ps
+   * - tt
+     - 100 uA
+     - settled
+     - 0.106 mV
+     - 5.17
+     - 0.324
+     - 3.09 ps
+     - 3.08 ps
+     - −10.0 ps
+     - 2.1 ps
+   * - tt
+     - 100 uA
+     - spec
+     - 1.471 mV
+     - 2.92
+     - 0.310
+     - 3.22 ps
+     - 3.27 ps
+     - −8.6 ps
+     - 2.7 ps
+   * - tt
+     - 100 uA
+     - own
+     - 4.163 mV
+     - 2.70
+     - 0.310
+     - 3.22 ps
+     - 3.27 ps
+     - −8.2 ps
+     - 2.9 ps
+   * - ss
+     - 0 uA
+     - settled
+     - 1.283 mV
+     - 2.31
+     - 0.174
+     - 5.73 ps
+     - 5.73 ps
+     - −7.2 ps
+     - 10.5 ps
+   * - ss
+     - 0 uA
+     - spec
+     - 1.065 mV
+     - 2.08
+     - 0.166
+     - 6.04 ps
+     - 6.09 ps
+     - −12.6 ps
+     - 6.0 ps
+   * - ss
+     - 0 uA
+     - own
+     - 2.918 mV
+     - 2.05
+     - 0.165
+     - 6.04 ps
+     - 6.10 ps
+     - −12.7 ps
+     - 5.9 ps
+   * - ss
+     - 50 uA
+     - settled
+     - 0.354 mV
+     - 2.59
+     - 0.178
+     - 5.61 ps
+     - 5.61 ps
+     - −13.5 ps
+     - 4.5 ps
+   * - ss
+     - 50 uA
+     - spec
+     - 1.239 mV
+     - 2.15
+     - 0.168
+     - 5.94 ps
+     - 5.99 ps
+     - −13.2 ps
+     - 5.3 ps
+   * - ss
+     - 50 uA
+     - own
+     - 3.368 mV
+     - 2.11
+     - 0.168
+     - 5.94 ps
+     - 6.00 ps
+     - −13.2 ps
+     - 5.3 ps
+   * - ss
+     - 100 uA
+     - settled
+     - 0.218 mV
+     - 3.13
+     - 0.182
+     - 5.51 ps
+     - 5.50 ps
+     - −15.1 ps
+     - 3.6 ps
+   * - ss
+     - 100 uA
+     - spec
+     - 1.720 mV
+     - 2.32
+     - 0.172
+     - 5.81 ps
+     - 5.87 ps
+     - −14.3 ps
+     - 4.4 ps
+   * - ss
+     - 100 uA
+     - own
+     - 4.334 mV
+     - 2.26
+     - 0.172
+     - 5.81 ps
+     - 5.88 ps
+     - −14.1 ps
+     - 4.5 ps
+
+Over 1 uV to 1 mV the resolution time follows the fit within 0.06 ps at every
+point, and τ_eff agrees with the inverse of the measured regeneration rate
+within 1.5 %. From 2 mV to 10 mV the points lie up to 0.9 ps above the fit.
+There the imbalance at the crossing, k times the overdrive, reaches 5 to 50 mV,
+which is no longer small against 2 VT.
+
+The clocked starts regenerate 4 to 6 % more slowly than the settled one, and
+their full swing is lower by a similar fraction (0.360 V against 0.374 V at tt
+with I1 = 0). Their thresholds lie 1.1 to 4.3 mV above zero, because the master
+still holds part of the preceding − decision when it latches. The threshold
+grows with I1 and with the clock rate, and it stays below the 10 mV input of
+the rate bench.
+
+After a settled track, I1 shortens t_charge from 6.7 ps to 2.1 ps at tt and
+from 10.5 ps to 3.6 ps at ss, as Section II.B of the paper describes. At the
+clock the track phase is too short for the latch pair's VBE to fall far, and
+I1 shortens t_charge only from 3.9 ps to 2.7 ps at tt and from 6.0 ps to
+4.4 ps at ss.
+
+Metastable rate
+^^^^^^^^^^^^^^^
+
+Equation (7) is evaluated with the regeneration rate and t_charge of the same
+start. For the rate from the resolution-time curve, the input is taken as
+uniform over ±10 mV about the threshold (the input of the rate bench), and
+every input whose resolution time exceeds t_s/2 counts as metastable. That
+gives M = f_s V_c / 10 mV, with V_c = exp(−(t_s/2 − t0)/τ_eff) the overdrive
+that resolves in exactly t_s/2. The bench measures positive overdrives only,
+and negative ones are taken to resolve as fast. The settled columns use the
+settled fit at both clocks, with its edges of a quarter of the specification's
+period. The last column evaluates the clocked curve over the input range that
+equation (7) assumes, ±100 mV / k.
+
+Made by ``python3 bench/metastable.py run``, metastable states per second at
+the specification's clock:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 13 13 13 13 16
+
+   * - Corner
+     - I1
+     - f_s
+     - Settled, equation (7)
+     - Settled, curve
+     - Clocked, equation (7)
+     - Clocked, curve
+     - Clocked, curve over equation (7)'s range
+   * - tt
+     - 0 uA
+     - 25.0 GHz
+     - 3.9e8
+     - 1.3e9
+     - 2.0e8
+     - 7.4e8
+     - 2.0e8
+   * - tt
+     - 50 uA
+     - 25.0 GHz
+     - 9.3e7
+     - 2.5e8
+     - 1.6e8
+     - 5.8e8
+     - 1.6e8
+   * - tt
+     - 100 uA
+     - 25.0 GHz
+     - 7.5e7
+     - 1.5e8
+     - 1.2e8
+     - 4.0e8
+     - 1.2e8
+   * - ss
+     - 0 uA
+     - 18.0 GHz
+     - 8.9e8
+     - 4.0e9
+     - 4.9e8
+     - 2.4e9
+     - 5.0e8
+   * - ss
+     - 50 uA
+     - 18.0 GHz
+     - 2.9e8
+     - 1.2e9
+     - 4.1e8
+     - 1.9e9
+     - 4.1e8
+   * - ss
+     - 100 uA
+     - 18.0 GHz
+     - 2.2e8
+     - 7.4e8
+     - 3.2e8
+     - 1.4e9
+     - 3.2e8
+
+At the cell's shortest passing period:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 13 13 13 13 16
+
+   * - Corner
+     - I1
+     - f_s
+     - Settled, equation (7)
+     - Settled, curve
+     - Clocked, equation (7)
+     - Clocked, curve
+     - Clocked, curve over equation (7)'s range
+   * - tt
+     - 0 uA
+     - 29.4 GHz
+     - 1.2e9
+     - 3.8e9
+     - 5.6e8
+     - 2.2e9
+     - 5.5e8
+   * - tt
+     - 50 uA
+     - 29.4 GHz
+     - 2.8e8
+     - 7.7e8
+     - 4.7e8
+     - 1.8e9
+     - 4.6e8
+   * - tt
+     - 100 uA
+     - 29.4 GHz
+     - 2.3e8
+     - 4.6e8
+     - 3.7e8
+     - 1.3e9
+     - 3.6e8
+   * - ss
+     - 0 uA
+     - 20.8 GHz
+     - 2.0e9
+     - 8.9e9
+     - 1.0e9
+     - 5.0e9
+     - 1.0e9
+   * - ss
+     - 50 uA
+     - 20.8 GHz
+     - 6.5e8
+     - 2.6e9
+     - 8.9e8
+     - 4.2e9
+     - 8.9e8
+   * - ss
+     - 100 uA
+     - 20.8 GHz
+     - 5.1e8
+     - 1.7e9
+     - 7.3e8
+     - 3.2e9
+     - 7.2e8
+
+For the same start, equation (7) and the curve differ only in the input range
+that they assume. Equation (7) takes the initial imbalance as uniform between
+zero and the resolution level, which is an input range of ±100 mV / k, or
+±19 mV to ±49 mV here. Over that range the curve agrees with equation (7)
+within 3 % at the clocked starts (last column) and within 5 % at the settled
+start, so equation (7) with the measured rate and t_charge describes this
+latch. Over ±10 mV the curve gives 2 to 5 times as many metastable states.
+
+At 25 GHz (tt) and 18 GHz (ss), 0.5 % to 13 % of decisions at the clocked
+start have not reached 100 mV when the slave latches, and at the cell's
+shortest period up to 24 % at ss. These figures count the master only. The
+slave regenerates further before QP and QN are read, and the bench does not
+measure how many decisions reach QP and QN in error. I1 = 100 uA lowers the
+rate against I1 = 0 by 1.4 to 1.9 times at the clocked starts, and by 4 to
+8.5 times after a settled track, where t_charge is longest.
+
+Running the bench
+^^^^^^^^^^^^^^^^^
+
+``python3 bench/metastable.py run`` runs 18 cases of 24 ngspice runs, 432 in
+all, three at a time with one thread each. It took 27 minutes on this
+machine, which other benches shared at the time. It writes the run folders
+and ``metastable.json`` into ``build/metastable/``. You can print the tables
+of this section from that file with ``python3 bench/metastable.py tables
+--rst``. With ``--reuse``, a run folder that holds a passed run of the same
+deck is read instead of run again. A threshold outside the bisection list, a
+decision of the wrong sign, a regeneration window that is too short or too
+close to the initial imbalance, and a missing or garbled ngspice output stop
+the bench with an error. The fits and checks are tested by ``python3 -m
+pytest tests/test_metastable.py``.
