@@ -380,6 +380,10 @@ max_rate, max_rate_ss  at least 25 GHz at tt,    29.4 GHz     20.8 GHz   sign-of
 offset                 at most 1 mV              0.2 mV       0.2 mV     sign-off
 sense                  1                         1            1          sign-off
 rate_test              1                         1            1          sign-off
+subsample              1, at 25 GHz at tt and    1            1          sign-off
+                       18 GHz at ss
+subsample_second       1, at 20 GHz at tt and    1            1          sign-off
+                       15.04 GHz at ss
 latch_vbe              at least 0.65 V           0.780 V      0.676 V    sign-off
 vce                    below 1.6 V               1.492 V      1.404 V    sign-off
 vce_high_vcc           below 1.6 V               1.550 V      1.561 V    sign-off
@@ -403,4 +407,15 @@ nets of every matched pair (wiring_clock 0 %). The wiring and wiring_ref rows ar
 ``signoff/pending``, together with the fault ``i1_cut_rate``: cutting I1 does
 not fail the rate test, because the cell decides at the same period without
 I1. The fault ``i1_cut_latch_vbe`` fails latch_vbe, and the fault that swaps
-INP and INN gives a sense of 0 at both corners.
+INP and INN gives a sense of 0 at both corners and a subsample_second of 0
+(fault ``inputs_swapped_subsample``). The subsampling rows judge each of 128
+decisions of a 20 mV sine at f_clk + f_clk/64 at its sampling instant, the
+falling CKP crossing less the measured aperture delay (Comparator study,
+section Subsampling bench).
+
+The Comparator study also sets t_charge and t_rec by hand beside ngspice
+(section Hand calculations) and compares the metastable rate of equation (7)
+of A 16-GHz Ultra-High-Speed Si-SiGe HBT Comparator with the measured
+resolution-time curve (section Metastability). These are study runs, not
+sign-off rows. The corrected t_charge misses its factor of 1.5 at 11 of 24
+points, which ``signoff/pending`` lists.

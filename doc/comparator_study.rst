@@ -2904,3 +2904,243 @@ decision of the wrong sign, a regeneration window that is too short or too
 close to the initial imbalance, and a missing or garbled ngspice output stop
 the bench with an error. The fits and checks are tested by ``python3 -m
 pytest tests/test_metastable.py``.
+
+Subsampling bench
+-----------------
+
+The subsampling bench clocks zi_cmp_ms with a sine input slightly above the
+clock rate, as in the measurement of A 16-GHz Ultra-High-Speed Si-SiGe HBT
+Comparator (Section IV). Each decision is judged against the sign of the input
+at its own sampling instant, so the bench holds the comparator to the same
+input phase at every rate, and swapped inputs fail every decision away from
+the zero crossings. The bench runs in sign-off as two benches on the
+extracted netlist at I1 = 100 uA, once at each corner: ``subsample``
+(``python3 bench/subsample.py subsample --clock spec``) at the
+specification's clock and ``subsample_second`` (``--clock second``) at a
+second, slower clock. The swapped-input fault then reruns the second alone.
+
+Stimulus
+~~~~~~~~
+
+Each bench runs one deck per corner with one instance of zi_cmp_ms. The cell decides down to
+34 ps at tt and 48 ps at ss (29.4 and 20.8 GHz). The second clock lies 32 %
+(tt) and 28 % (ss) below those rates, so its row passes with margin and a
+fault has a passing row to break.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Specification clock
+     - Input f_in
+     - Second clock
+     - Input f_in
+   * - tt
+     - 25 GHz (40 ps)
+     - 25.391 GHz
+     - 20 GHz (50 ps)
+     - 20.313 GHz
+   * - ss
+     - 18.02 GHz (55.5 ps)
+     - 18.300 GHz
+     - 15.04 GHz (66.5 ps)
+     - 15.273 GHz
+
+The input frequency is f_in = f_clk + f_clk/64, so the sampled input traces a
+beat of exactly 64 decisions. INP and INN carry a sine of 20 mV differential
+peak (10 mV on each pin) around the common mode of ``signoff/zi_lib.toml``
+(VCC − 1.25 V). CKP and CKN switch between the clock levels of the same file,
+with edges of a quarter period. At ss the specification's 18 GHz is run as
+55.5 ps, because ngspice stops with a timestep too small at 55.5556 ps, as in
+the max_rate bench. The second clock at ss is 66.5 ps for the same reason,
+because the deck of its own stopped at 66.6667 ps.
+
+At t = 0 CKP is high and the input is at zero, so the operating point has the
+master tracking and needs no initial condition. The first falling edge of CKP
+comes a quarter period later than in the rate bench, which places the first
+judged decisions near a peak of the beat. When the first decisions fell on a
+zero crossing, the start left decisions that the second beat period did not
+repeat. Decisions 0 and 1 are not judged, and decisions 2 to 129 are, which is
+two beat periods. Decision n is read from QP − QN at (n + 1.75) clock periods,
+late in the slave's hold phase as in the rate bench.
+
+Keep the amplitude small. At 50 mV the master leaves its linear range. In a
+trial at 50 mV with an earlier form of the deck (tt, 25 and 20 GHz, runs in
+``build/subsample/try/``), 12 decisions at each clock were wrong, and the
+decisions followed an instant 2 to 3 ps later than the small-signal lag gives.
+The 20 mV input is that of the paper's subsampled measurement.
+
+Aperture delay
+~~~~~~~~~~~~~~
+
+The sampling instant of decision n is the falling CKP crossing less the
+aperture delay. The aperture delay is never fitted. It is the phase lag of the
+master's track response op_m − on_m against INP − INN at f_in, from an AC run
+of the same deck with CKP held high, divided by 2π f_in. The phase is
+unwrapped from f_in/64 upward and counted from the response's own sign at that
+frequency, so an inverted cell keeps its delay and fails on its decisions. A
+lag of 180° or more is refused, because a delay of half an input period would
+hide swapped inputs. A track gain below 1 at f_in/64 is refused as a master
+that does not track.
+
+The delays below are from ``python3 bench/subsample.py aperture --corner tt
+ss`` on ``build/extracted/zi_cmp_ms.spice``, which runs the AC part of the
+deck alone at I1 = 0, 50 and 100 uA. The sign-off bench measures the
+I1 = 100 uA delay again in its own run and gives the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 19 19 19 19
+
+   * - Corner
+     - I1
+     - Specification clock, ps
+     - Lag at f_in
+     - Second clock, ps
+     - Lag at f_in
+   * - tt
+     - 0
+     - 5.86
+     - 53.6°
+     - 6.04
+     - 44.2°
+   * - tt
+     - 50 uA
+     - 6.46
+     - 59.0°
+     - 6.74
+     - 49.3°
+   * - tt
+     - 100 uA
+     - 7.42
+     - 67.8°
+     - 7.93
+     - 58.0°
+   * - ss
+     - 0
+     - 7.74
+     - 51.0°
+     - 7.90
+     - 43.3°
+   * - ss
+     - 50 uA
+     - 8.31
+     - 54.7°
+     - 8.52
+     - 46.7°
+   * - ss
+     - 100 uA
+     - 9.23
+     - 60.8°
+     - 9.58
+     - 52.6°
+
+The keep-alive current raises the track gain (3.08, 3.61 and 4.75 at tt for
+I1 = 0, 50 and 100 uA) and the lag with it, because the partly-on latch pair
+adds positive feedback to the tracking master.
+
+Judging
+~~~~~~~
+
+A decision whose input at the sampling instant lies within ±5 mV of zero is
+counted apart. Every other decision must carry the sign of the input, by at
+least 0.1 V of QP − QN, as in the rate bench. Because the sampled input
+repeats after exactly 64 decisions, every resolved decision (at least 0.1 V)
+must also equal the decision one beat period later, including those in the
+band. A stream whose beat drifts by one decision therefore fails even where
+the displaced decisions lie in the band. The bench refuses a run that ends
+before the last decision, a stream of fewer than 128 decisions and a sampled
+input that does not cross zero twice in each beat period.
+
+The band holds the threshold spread of the extracted cell (−1 to +1.5 mV in
+the offset bench)
+and the residual between the small-signal lag and the instant that the
+decisions follow. The residual is largest at tt and 20 GHz, where the
+decisions change sign two to three decisions before the zero crossing of the
+sampled input (about 1.9 ps early), so the wrong decisions within the band
+reach 4.74 mV, 0.26 mV inside it. At the other three clocks the wrong
+decisions within the band lie within 0.92 mV of zero. These figures are read
+from the output of the ``signoff sim`` run under Results.
+
+Results
+~~~~~~~
+
+Each row prints ``subsample`` (specification clock) and ``subsample_second``
+(second clock) as 1 when no decision outside the band is wrong and every
+resolved decision repeats a beat later. The figures below are from
+``signoff sim signoff/zi_lib.toml subsample`` on the extracted netlists, at
+both corners. ``python3 bench/subsample.py subsample`` with the headers of
+``cmp.header`` gave the same figures. The smallest QP − QN is from the log of
+that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 14 12 14 14 20
+
+   * - Corner
+     - Clock
+     - Aperture, ps
+     - Wrong
+     - In the band
+     - Not repeated
+     - Smallest QP − QN outside the band
+   * - tt
+     - 25 GHz
+     - 7.42
+     - 0
+     - 20
+     - 0
+     - 320 mV
+   * - tt
+     - 20 GHz
+     - 7.93
+     - 0
+     - 24
+     - 0
+     - 292 mV
+   * - ss
+     - 18.02 GHz
+     - 9.23
+     - 0
+     - 20
+     - 0
+     - 291 mV
+   * - ss
+     - 15 GHz
+     - 9.58
+     - 0
+     - 24
+     - 0
+     - 267 mV
+
+With INP and INN exchanged at both instances of the tt deck (a run by hand
+in ``build/subsample/swapped/tt``), the aperture delays stayed at 7.42 ps and
+7.93 ps with the track response inverted, and 108 and 104 decisions were
+wrong. The fault entry ``inputs_swapped_subsample`` applies
+``tests/faults/inputs_swapped.patch`` and must fail the ``subsample_second``
+row. In ``signoff run signoff/zi_lib.toml --only faults -j 2 --out
+build/subsample/faults`` the patched cell kept its aperture delays, its track
+response was inverted, and 104 decisions at the second clock (108 at the
+specification's clock) were wrong at both corners, so the row read 0 at tt and
+ss. The same run's clean pass of every spec row gave the figures above again.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+You can run the sign-off bench alone while you design, with the extracted
+netlists in ``build/``::
+
+    signoff sim signoff/zi_lib.toml subsample --corner tt
+
+To run it on a netlist of your own, give the header and the netlist::
+
+    python3 bench/subsample.py subsample --corner tt --header HEADER \
+        --netlist build/extracted/zi_cmp_ms.spice --dir build/subsample/tt
+
+The aperture delays of every I1 variant come from::
+
+    python3 bench/subsample.py aperture --corner tt ss
+
+The judge and the aperture measurement are tested by
+``python3 -m pytest -q tests/test_subsample.py``.

@@ -107,7 +107,9 @@ and the part stands in ``signoff/pending`` until it is built.
        fit of the delay could hide swapped inputs.
      - Decisions are judged at the clock edge less the measured aperture
        delay, and the metastable band is stated in volts.
-     - Subsampling bench with the swapped-input patch (pending).
+     - Sign-off rows subsample and subsample_second (``bench/subsample.py``,
+       ``tests/test_subsample.py``), and the fault inputs_swapped_subsample,
+       which fails subsample_second.
    * - DR-11
      - medium
      - With the bias off, the output stage's level-shifted node reaches
@@ -122,7 +124,10 @@ and the part stands in ``signoff/pending`` until it is built.
        equation (2) counts a quarter of its capacitance.
      - The Comparator study gives the paper's estimate and a corrected one,
        and compares the corrected one with ngspice.
-     - Hand calculation in the Comparator study (pending).
+     - ``python3 bench/hand.py run`` and its tests (``tests/test_hand.py``),
+       Comparator study section Hand calculations. The corrected estimate
+       holds a factor of 1.5 at 13 of 24 points, and the misses stay in
+       ``signoff/pending``.
 
 Second review of the plan
 -------------------------
