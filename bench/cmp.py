@@ -401,3 +401,11 @@ def run(deck, folder, timeout=1800, outputs=()):
         if not path.is_file() or path.stat().st_size == 0:
             raise RunError(f"ngspice in {folder} wrote no {name}", text)
     return text
+
+
+def list_table(header, rows, widths):
+    """A reStructuredText list-table of a header row and rows."""
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
+    return "\n".join(lines) + "\n"

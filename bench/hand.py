@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import char_deck  # noqa: E402
 import cmp  # noqa: E402
 import rate  # noqa: E402
+import study  # noqa: E402
 import wiring  # noqa: E402
 from cmp import level, log, pwl, seconds  # noqa: E402
 
@@ -411,14 +412,10 @@ class Setup(NamedTuple):
 
 
 def variant_of(name):
-    """Cell and I1 of a variant: I1 in uA on the main cell, or ref."""
+    """Cell and I1 of a variant of the intent's sweep: I1 in uA on the main cell, or ref."""
+    cell, i1 = study.variant(name)
     if name == "ref":
-        return cmp.reference_cell(), 0.0
-    try:
-        i1 = float(name) * 1e-6
-    except ValueError:
-        raise cmp.BenchError(f"variant {name!r} is neither ref nor I1 in uA")
-    cell = cmp.main_cell()
+        return cell, i1
     labels = {label.removeprefix("i"): current for label, current, _ in cmp.intent(cell).sweep()}
     if name not in labels:
         raise cmp.BenchError(f"variant {name} is not an I1 of the sweep ({', '.join(labels)})")
@@ -794,13 +791,6 @@ def ps(value):
     return f"{value * 1e12:.2f}"
 
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return "\n".join(lines) + "\n"
-
-
 def variant_label(variant):
     return "zi_cmp_ref" if variant == "ref" else f"I1 = {variant} uA"
 
@@ -818,7 +808,7 @@ def command_tables(arguments):
         source = reports[arguments.corner[0]][2][name]
         cells = [f"{reports[corner][3].values[name]:.4g}" for corner in arguments.corner]
         rows.append([name.upper(), *cells, f"``{source.text}``"])
-    print(list_table(["Parameter", *arguments.corner, "Expression"], rows, [12, 14, 14, 60]))
+    print(cmp.list_table(["Parameter", *arguments.corner, "Expression"], rows, [12, 14, 14, 60]))
 
     # print t_charge against the estimates
     rows = []
@@ -829,7 +819,7 @@ def command_tables(arguments):
                      f"{corrected['capacitance'] * 1e15:.1f}", f"{corrected['current'] * 1e3:.2f}",
                      ps(entry["paper"]["value"]), ps(corrected["value"]), ps(entry["t_charge"]),
                      f"{entry['charge_ratio']:.2f}", within(entry["charge_ratio"])])
-    print(list_table(["Corner", "Cell", "Run", "VBE start (V)", "VBE final (V)", "C on L (fF)", "I (mA)",
+    print(cmp.list_table(["Corner", "Cell", "Run", "VBE start (V)", "VBE final (V)", "C on L (fF)", "I (mA)",
                       "Paper (ps)", "Corrected (ps)", "ngspice (ps)", "Ratio", "Within 1.5"],
                      rows, [6, 12, 12, 8, 8, 8, 7, 8, 8, 8, 7, 7]))
 
@@ -844,7 +834,7 @@ def command_tables(arguments):
         rows.append([entry["corner"], variant_label(entry["variant"]), f"{latch * 1e15:.2f}",
                      f"{collectors * 1e15:.2f}", f"{parts['wiring'] * 1e15:.2f}",
                      f"{entry['corrected']['capacitance'] * 1e15:.2f}", f"{entry['paper']['cbe'] * 1e15:.2f}"])
-    print(list_table(["Corner", "Cell", "Both Cbe", "Collectors on L", "Wiring", "Total", "Cbe of eq. (5)"],
+    print(cmp.list_table(["Corner", "Cell", "Both Cbe", "Collectors on L", "Wiring", "Total", "Cbe of eq. (5)"],
                      rows, [8, 14, 14, 16, 12, 12, 16]))
 
     # print t_rec against equation (4)
@@ -855,7 +845,7 @@ def command_tables(arguments):
                      f"{recovery['cl'] * 1e15:.1f}", ps(recovery["rl"] * recovery["cl"]), ps(measured["tau"]),
                      f"{recovery['loop_gain']:.2f}", f"{measured['track'] * 1e3:.0f}", ps(recovery["value"]),
                      ps(entry["t_rec"]), f"{entry['recovery_ratio']:.2f}", within(entry["recovery_ratio"])])
-    print(list_table(["Corner", "Cell", "Run", "RL (Ω)", "CL (fF)", "RL CL (ps)", "τ ngspice (ps)", "gm7 RL",
+    print(cmp.list_table(["Corner", "Cell", "Run", "RL (Ω)", "CL (fF)", "RL CL (ps)", "τ ngspice (ps)", "gm7 RL",
                       "Track level (mV)", "Eq. (4) (ps)", "ngspice (ps)", "Ratio", "Within 1.5"],
                      rows, [6, 12, 12, 6, 6, 7, 7, 6, 7, 7, 7, 6, 6]))
     return 0

@@ -549,13 +549,6 @@ def print_tables(results):
                 f"{entry['curve']:12.3g}")
 
 
-def list_table(heading, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [heading, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return "\n".join(lines) + "\n"
-
-
 def scientific(value):
     """A rate per second in the form the tables use, such as 1.5e8."""
     mantissa, exponent = f"{value:.1e}".split("e")
@@ -586,7 +579,7 @@ def rst_tables(results):
         rows.append([corner, f"{variant} uA", f"{result['swing']:.3f} V", f"{result['current'] * 1e3:.2f} mA",
                      f"{result['gm'] * 1e3:.1f} mS", f"{result['a_latch']:.2f}",
                      f"{result['rate'] * 1e-12:.3f}", f"{result['tau'] * 1e12:.1f} ps"])
-    text.append(list_table(["Corner", "I1", "Full swing", "I_latch", "gm", "A_latch by hand",
+    text.append(cmp.list_table(["Corner", "I1", "Full swing", "I_latch", "gm", "A_latch by hand",
                             "(A_latch − 1)/τ, 1/ps", "τ"], rows, [9, 9, 12, 12, 10, 12, 18, 10]))
 
     # regeneration rate, t_charge and the resolution-time curve of every start
@@ -598,7 +591,7 @@ def rst_tables(results):
                          f"{result['gain']:.2f}", f"{result['rate'] * 1e-12:.3f}", f"{1e12 / result['rate']:.2f} ps",
                          f"{result['slope'] * 1e12:.2f} ps", signed(result["start"] * 1e12, 1, "ps"),
                          f"{result['charge'] * 1e12:.1f} ps"])
-    text.append(list_table(["Corner", "I1", "Start", "Threshold", "k", "(A_latch − 1)/τ, 1/ps",
+    text.append(cmp.list_table(["Corner", "I1", "Start", "Threshold", "k", "(A_latch − 1)/τ, 1/ps",
                             "τ/(A_latch − 1)", "τ_eff", "t0", "t_charge"],
                            rows, [8, 8, 9, 12, 7, 12, 11, 10, 10, 10]))
 
@@ -613,7 +606,7 @@ def rst_tables(results):
                          scientific(settled["equation_7"]), scientific(settled["curve"]),
                          scientific(clocked["equation_7"]), scientific(clocked["curve"]),
                          scientific(clocked["curve_equivalent"])])
-        text.append(f"At the {title}:\n\n" + list_table(
+        text.append(f"At the {title}:\n\n" + cmp.list_table(
             ["Corner", "I1", "f_s", "Settled, equation (7)", "Settled, curve", "Clocked, equation (7)",
              "Clocked, curve", "Clocked, curve over equation (7)'s range"], rows, [8, 8, 10, 13, 13, 13, 13, 16]))
     return "\n".join(text)
