@@ -2,7 +2,10 @@
 # Comparator rate and threshold searches
 
 import argparse
+import itertools
+import math
 import os
+import re
 import sys
 import threading
 from pathlib import Path
@@ -43,6 +46,10 @@ RATE_PERIODS = {
 # needed exists to run this test in.
 RATE_TEST = {"tt": 34e-12, "ss": 48e-12}
 
+# Raw file of every vector of a search's first run, read for its operating point
+START = "start.raw"
+NODE = re.compile(r"v\((.+)\)", re.IGNORECASE)
+HELD = re.compile(r"v\(([^)]+)\)\s*=", re.IGNORECASE)
 
 
 class SearchError(RuntimeError):
@@ -70,6 +77,84 @@ def setting(value, variable):
     return value
 
 
+def read_start(path):
+    """Node voltages at the first point of an ngspice ASCII raw file, by node name.
+
+    Device-internal nodes (names with #) are left out, because no netlist line can name them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise rate.OutputError(f"{path}: no ngspice raw file")
+    with path.open(errors="replace") as file:
+        lines = iter(file)
+
+        # read the heading up to the variable list
+        heading = {}
+        for line in lines:
+            key, _, rest = line.partition(":")
+            if key == "Variables":
+                break
+            heading[key] = rest.strip()
+        if heading.get("Flags") != "real":
+            raise rate.OutputError(f"{path}: flags {heading.get('Flags')!r} instead of real")
+        try:
+            count = int(heading.get("No. Variables", ""))
+        except ValueError:
+            raise rate.OutputError(f"{path}: no variable count")
+        variables = [line.split() for line in itertools.islice(lines, count)]
+        if len(variables) != count or any(len(words) < 3 or words[0] != str(index)
+                                          for index, words in enumerate(variables)):
+            raise rate.OutputError(f"{path}: garbled variable list")
+        if next(lines, "").strip() != "Values:":
+            raise rate.OutputError(f"{path}: no ASCII values after the variable list")
+
+        # read the first point, its index ahead of the first value
+        point = [line.split() for line in itertools.islice(lines, count)]
+    if len(point) != count or not point or point[0][:1] != ["0"]:
+        raise rate.OutputError(f"{path}: first point cut short")
+    point[0] = point[0][1:]
+    if any(len(words) != 1 for words in point):
+        raise rate.OutputError(f"{path}: garbled first point")
+    try:
+        values = [float(words[0]) for words in point]
+    except ValueError as error:
+        raise rate.OutputError(f"{path}: unparsed value in the first point ({error})")
+    if not all(math.isfinite(value) for value in values):
+        raise rate.OutputError(f"{path}: values that are not finite in the first point")
+    if variables[0][2] != "time" or values[0] != 0:
+        raise rate.OutputError(f"{path}: first point is not the operating point at time 0")
+
+    voltages = {}
+    for (_, name, kind, *_), value in zip(variables, values):
+        found = NODE.fullmatch(name)
+        if kind == "voltage" and found and "#" not in found.group(1):
+            voltages[found.group(1)] = value
+    if not voltages:
+        raise rate.OutputError(f"{path}: no node voltages")
+    return voltages
+
+
+def keeping_start(deck):
+    """DECK that also writes every vector of its analysis to START."""
+    lines = deck.split("\n")
+    if ".endc" not in lines:
+        raise SearchError("deck without a .endc line")
+    end = lines.index(".endc")
+    return "\n".join(lines[:end] + ["set filetype=ascii", f"write {START}"] + lines[end:])
+
+
+def with_start(deck, voltages):
+    """DECK with a .nodeset line for each node voltage, except on nodes that an .ic line holds."""
+    lines = deck.split("\n")
+    if ".control" not in lines:
+        raise SearchError("deck without a .control line")
+    held = {name.lower() for line in lines if line.lower().startswith(".ic ") for name in HELD.findall(line)}
+    nodesets = ["* operating point of the search's first run"]
+    nodesets += [f".nodeset v({name})={value:.15g}" for name, value in voltages.items() if name.lower() not in held]
+    start = lines.index(".control")
+    return "\n".join(lines[:start] + nodesets + [""] + lines[start:])
+
+
 class Bench:
     """Decks of one corner on the netlist and header that sign-off supplies."""
 
@@ -80,9 +165,23 @@ class Bench:
                 raise SearchError(f"{path}: no such file")
         self.intents = {cell: char_deck.intent_of(cell) for cell in cmp.library_cells()}
         self.variants = variants()
+        self.starts = {}
 
     def start(self, text):
         return [text, f".include {self.header}", f".include {self.netlist}", ""]
+
+    def run(self, deck, folder, search=None):
+        """Run DECK, which starts from the operating point of the first run of SEARCH."""
+        if search is None:
+            cmp.run(deck, folder, outputs=["out.txt"])
+        elif search in self.starts:
+            cmp.run(with_start(deck, self.starts[search]), folder, outputs=["out.txt"])
+        else:
+            cmp.run(keeping_start(deck), folder, outputs=["out.txt", START])
+            self.starts[search] = read_start(folder / START)
+
+            # remove the raw file, which holds every vector at every time point
+            (folder / START).unlink()
 
     def rate_deck(self, variant, period):
         if variant not in self.variants:
@@ -100,10 +199,16 @@ class Bench:
                          f"wrdata out.txt v(QP_{name}) v(QN_{name})", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def decides(self, variant, period):
-        """Errors among the judged decisions at one period, and the smallest |QP - QN|."""
+    def decides(self, variant, period, search=True):
+        """Errors among the judged decisions at one period, and the smallest |QP - QN|.
+
+        With SEARCH, every run of a variant after its first starts from the first one's
+        operating point. The sources hold their initial values at time 0 whatever the
+        period, so the runs share it, and .nodeset lines at its node voltages cut the gmin
+        stepping short (a run took 8 s in place of 15 s at tt, 13 s in place of 22 s at ss).
+        """
         folder = self.folder / f"rate_{variant}_{period * 1e12:g}ps"
-        cmp.run(self.rate_deck(variant, period), folder, outputs=["out.txt"])
+        self.run(self.rate_deck(variant, period), folder, ("rate", variant) if search else None)
         names = [f"v(qp_v{variant})", f"v(qn_v{variant})"]
         table = rate.read_table(folder / "out.txt", names)
         errors, smallest = rate.judge(table["time"], table[names[0]] - table[names[1]], period)
@@ -135,16 +240,22 @@ class Bench:
         return "\n".join(lines)
 
     def tested_decisions(self, searches, inputs, step):
-        """Sign of the tested decision of every search, from one run."""
-        folder = self.folder / f"threshold_{step}"
-        cmp.run(self.threshold_deck(searches, inputs), folder, outputs=["out.txt"])
-        names = [name for search, _, _ in searches for name in (f"v(qp_{search})", f"v(qn_{search})")]
-        table = rate.read_table(folder / "out.txt", names)
+        """Sign of the tested decision of every search, one run for each."""
+        # Run each search's instance in a deck of its own. At ss the operating point of
+        # six instances in one deck needs gmin stepping that took 30 s, and that of one
+        # instance 2.3 s. Every step starts from scratch: with the first step's node
+        # voltages as .nodeset lines, Newton still failed at ss and the gmin stepping that
+        # followed took 213 s in place of 48 s, because ngspice ignores a .nodeset on a
+        # device-internal node.
         when = rate.judge_time(char_deck.PERIOD, TESTED)
-        if table["time"][-1] < when:
-            raise rate.OutputError(f"{folder}: the run ends before the tested decision")
         signs = []
-        for name, _, _ in searches:
+        for search, value in zip(searches, inputs):
+            name = search[0]
+            folder = self.folder / f"threshold_{step}_{name}"
+            self.run(self.threshold_deck([search], [value]), folder)
+            table = rate.read_table(folder / "out.txt", [f"v(qp_{name})", f"v(qn_{name})"])
+            if table["time"][-1] < when:
+                raise rate.OutputError(f"{folder}: the run ends before the tested decision")
             qp, qn = (numpy.interp(when, table["time"], table[f"v({pin}_{name})"]) for pin in ("qp", "qn"))
             signs.append(qp > qn)
         log(f"  step {step}: " + ", ".join(f"{name} {value * 1e3:+.1f} mV {'+' if sign else '-'}"
@@ -260,7 +371,7 @@ def command_rate_test(bench, arguments):
     period = RATE_TEST[corner]
     variant = full_variant()
     log(f"rate_test: {cmp.main_cell()} at I1 = {variant} uA, {period * 1e12:g} ps, {rate.DECISIONS} decisions")
-    errors = bench.decides(variant, period)
+    errors = bench.decides(variant, period, search=False)
     print(f"rate_test_errors = {len(errors)}", flush=True)
     print(f"rate_test = {0 if errors else 1}", flush=True)
     return 0

@@ -542,3 +542,109 @@ def test_rate_test_needs_known_corner(tmp_path, capsys):
                                     "--corner", "ff"])
     assert status != 0
     assert "rate_test =" not in capsys.readouterr().out
+
+
+# Operating point reuse
+START = ROOT / "tests" / "cases" / "char" / "start.txt"
+
+# Lines of start.txt, an ASCII raw file that ngspice wrote for a divider with .ic v(mid)=0.9
+FIRST_OUT = "\t6.069116501243093e-01"
+FIRST_TIME = " 0\t0.000000000000000e+00"
+
+
+def spoiled_start(tmp_path, old, new):
+    text = START.read_text()
+    assert old in text
+    path = tmp_path / "start.raw"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_start_reads_first_point():
+    print(f"node voltages of {START.name}")
+    voltages = char_search.read_start(START)
+    print(voltages)
+    assert voltages == {"mid": 0.9, "out": 0.6069116501243093, "vcc": 1.2, "x1.inner": 0.7534558250621547}
+
+
+def test_start_leaves_out_internal_nodes(tmp_path):
+    print("a raw file with a device-internal node")
+    voltages = char_search.read_start(spoiled_start(tmp_path, "v(out)", "v(d1#internal)"))
+    assert sorted(voltages) == ["mid", "vcc", "x1.inner"]
+
+
+@pytest.mark.parametrize("old,new", [
+    (FIRST_OUT, "\tgarbled"),
+    (FIRST_OUT, "\tnan"),
+    (FIRST_OUT + "\n", ""),
+    (FIRST_OUT, FIRST_OUT + " 0.5"),
+    (FIRST_TIME, " 0\t1.000000000000000e-16"),
+    (" 0\t", " 1\t"),
+    ("No. Variables: 6", "No. Variables: six"),
+    ("\t5\tv(x1.inner)\tvoltage\n", ""),
+    ("Flags: real", "Flags: complex"),
+    ("Values:", "Binary:"),
+])
+def test_spoiled_start_fails(tmp_path, old, new):
+    print(f"a raw file with {old.strip()!r} made {new.strip()!r}")
+    with pytest.raises(rate.OutputError):
+        char_search.read_start(spoiled_start(tmp_path, old, new))
+
+
+def test_missing_start_fails(tmp_path):
+    print("no raw file")
+    with pytest.raises(rate.OutputError):
+        char_search.read_start(tmp_path / "start.raw")
+
+
+def test_start_skips_nodes_held_by_ic():
+    print("nodesets on a deck that holds op_m and on_m")
+    deck = "title\n.ic v(xdut_a.op_m)={vcc-0.17} v(xdut_a.on_m)={vcc-0.17}\n.control\ntran 1p 1n\n.endc\n.end\n"
+    voltages = {"xdut_a.op_m": 3.1, "xdut_a.on_m": 3.1, "xdut_a.fp_m": 2.5, "qp_a": 2.4}
+    lines = char_search.with_start(deck, voltages).split("\n")
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(xdut_a.fp_m)=2.5", ".nodeset v(qp_a)=2.4"]
+    assert lines.index(".control") > lines.index(nodesets[-1])
+
+
+def test_later_rate_runs_start_from_first(tmp_path, capsys):
+    print("max_rate on a stand-in, the first run keeping its operating point")
+    status = run_command(tmp_path, "max_rate", stand_in(delay="49.5p"), "--corner", "tt")
+    assert status == 0
+    decks = {folder.name: (folder / "deck.sp").read_text() for folder in (tmp_path / "runs").iterdir()}
+    first = f"rate_100_{char_search.RATE_PERIODS['tt'][7] * 1e12:g}ps"
+    assert len(decks) == rate.run_count(len(char_search.RATE_PERIODS["tt"]))
+    assert [name for name, deck in decks.items() if ".nodeset" not in deck] == [first]
+    assert f"write {char_search.START}" in decks[first]
+    assert not (tmp_path / "runs" / first / char_search.START).exists()
+    for name, deck in decks.items():
+        if name == first:
+            continue
+        print(f"{name}: {deck.count('.nodeset')} nodesets")
+        assert re.search(r"(?m)^\.nodeset v\(qp_v100\)=", deck)
+        assert not re.search(r"(?m)^\.nodeset v\(xdut_v100\.o[pn]_m\)=", deck)
+        assert f"write {char_search.START}" not in deck
+
+
+def test_threshold_runs_start_from_scratch(tmp_path, capsys):
+    print("offset on a stand-in, every step solving its own operating point")
+    status = run_command(tmp_path, "offset", stand_in(gain=300.0, delay="140p"))
+    assert status == 0
+    folders = sorted((tmp_path / "runs").iterdir())
+    decks = [(folder / "deck.sp").read_text() for folder in folders]
+    searches = {folder.name.split("_", 2)[2] for folder in folders}
+    assert len(searches) == 6
+    assert len(decks) == rate.run_count(len(char_search.THRESHOLDS)) * len(searches)
+    assert not any(".nodeset" in deck or char_search.START in deck for deck in decks)
+
+    # one instance in each deck
+    assert all(sum(line.startswith("xdut") for line in deck.splitlines()) == 1 for deck in decks)
+
+
+def test_rate_test_keeps_no_operating_point(tmp_path, capsys):
+    print("rate_test runs once, without nodesets or a raw file")
+    status = run_command(tmp_path, "rate_test", stand_in(delay="30p"), "--corner", "tt")
+    assert status == 0
+    (folder,) = (tmp_path / "runs").iterdir()
+    deck = (folder / "deck.sp").read_text()
+    assert ".nodeset" not in deck and char_search.START not in deck
