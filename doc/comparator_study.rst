@@ -3069,10 +3069,11 @@ Results
 Each row prints ``subsample`` (specification clock) and ``subsample_second``
 (second clock) as 1 when no decision outside the band is wrong and every
 resolved decision repeats a beat later. The figures below are from
-``signoff sim signoff/zi_lib.toml subsample`` on the extracted netlists, at
-both corners. ``python3 bench/subsample.py subsample`` with the headers of
-``cmp.header`` gave the same figures. The smallest QP − QN is from the log of
-that run.
+``taskset -c 0,1 signoff run signoff/zi_lib.toml --only spec,faults -j 2``
+on the extracted netlists, at both corners, with the two clocks as two
+benches. The smallest QP − QN is from the command log of each bench. The
+same figures came earlier from one deck that held both clocks, except at ss
+at the second clock, which then ran at 66.6667 ps.
 
 .. list-table::
    :header-rows: 1
@@ -3107,12 +3108,12 @@ that run.
      - 0
      - 291 mV
    * - ss
-     - 15 GHz
+     - 15.04 GHz
      - 9.58
      - 0
      - 24
      - 0
-     - 267 mV
+     - 268 mV
 
 With INP and INN exchanged at both instances of the tt deck (a run by hand
 in ``build/subsample/swapped/tt``), the aperture delays stayed at 7.42 ps and
@@ -3132,6 +3133,7 @@ You can run the sign-off bench alone while you design, with the extracted
 netlists in ``build/``::
 
     signoff sim signoff/zi_lib.toml subsample --corner tt
+    signoff sim signoff/zi_lib.toml subsample_second --corner tt
 
 To run it on a netlist of your own, give the header and the netlist::
 

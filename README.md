@@ -102,24 +102,27 @@ project uses and then calls `make ci`.
 
 CI must end within 60 minutes on a 2-core machine, so the stages share a
 budget of 50 minutes. The times below are from `.ci/run` on a clean clone
-with an empty HOME, pinned to two cores (`taskset -c 0,1`), on the commit
-that drew the comparator for the second time.
+of the commit that split the offset decks (f466572), with an empty HOME,
+pinned to two cores (`taskset -c 2,3`). For its first 8.5 minutes a second
+sign-off run shared the machine on two other cores.
 
 | stage | what it runs | 2-core time | share of 50 min |
 |---|---|---|---|
-| npn | the kit's npn13G2 PCells | 3 s | 0.1 % |
-| cells | both comparator cells and their views | 7 s | 0.2 % |
-| liberty | extraction and the typical Liberty | 66 s | 2.2 % |
-| test | the project's 250 tests | 21 s | 0.7 % |
-| signoff | drawn checks, logic, arcs, the comparator's spec rows and faults | 652 s | 21.7 % |
-| measured | | 749 s (12.5 min) | 25.0 % |
-| room | zi_cmp_bias and its benches, the row cells, the routed block and the reduced noise study, each timed once before it is added | 37.5 min | 75.0 % |
+| npn | the kit's npn13G2 PCells | 2 s | 0.1 % |
+| cells | both comparator cells and their layout views | 8 s | 0.3 % |
+| liberty | extraction, the typical Liberty and the Verilog views | 54 s | 1.8 % |
+| test | the project's 635 tests | 65 s | 2.2 % |
+| signoff | drawn checks, logic, arcs, the comparator's spec rows and faults | 647 s | 21.6 % |
+| measured | | 776 s (12.9 min) | 25.9 % |
+| room | zi_cmp_bias and its benches, the row cells, the routed block and the reduced noise study, each timed once before it is added | 37.1 min | 74.1 % |
 
-Within the signoff stage the comparator's spec rows took 597 s and its
-faults 54 s of wall time, while they shared the two cores with the arcs and
-logic checks. Run alone (`signoff run signoff/zi_lib.toml --only
-spec,faults`) on the same two cores they take 8.7 minutes (spec 468 s,
-faults 56 s), within the 10 minutes that the comparator's benches may take.
+The comparator's own benches, its spec rows and faults, must fit in 10
+minutes of a 2-core run. Run alone (`taskset -c 0,1 signoff run
+signoff/zi_lib.toml --only spec,faults -j 2`) on the same commit they took
+505 s (spec 400 s, faults 104 s). The subsampling benches added about 70 s
+of spec rows and one fault, and splitting the offset decks to one instance
+each, together with the max_rate search's reuse of its first operating
+point, took back more than that.
 
 ## Documents
 
