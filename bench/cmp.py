@@ -116,7 +116,11 @@ def word_pairs(words, what):
 
 def generator(script, what):
     """Standard output of a Tcl SCRIPT run with package zi loaded."""
-    text = f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require zi\n{script}"
+    # tclsh reading its script from stdin goes on after an error and exits 0, so
+    # the script runs inside a catch that exits 1
+    body = f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require zi\n{script}"
+    text = (f"if {{[catch {{\n{body}\n}} message]}} {{\n"
+            "    puts stderr $message\n    exit 1\n}\n")
     try:
         result = subprocess.run(["tclsh"], input=text, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as error:

@@ -185,3 +185,10 @@ def test_unusable_intent_fails(cell, arguments):
     print(f"intent of {cell} with {arguments}")
     with pytest.raises(cmp.BenchError):
         cmp.intent(cell, **arguments)
+
+
+def test_generator_error_raises():
+    print("a Tcl error in the middle of a generator script stops with its message")
+    with pytest.raises(cmp.BenchError, match="stand-in failure"):
+        cmp.generator('puts first\nerror "stand-in failure"\nputs second\n', "a stand-in script")
+    assert int(cmp.generator("puts [llength [dict keys [zi::library_calls]]]\n", "library calls")) > 0
