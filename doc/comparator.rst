@@ -287,6 +287,15 @@ and every other signal pin on Metal3. INP and INN sit near the top of the
 cell, QP and QN near its middle, IBT and IBK below them, and Q, VDD and VSS
 near the bottom.
 
+.. image:: zi_cmp_ms.png
+   :width: 30%
+
+The picture shows zi_cmp_ms as ``make lib`` draws it, made by ``klayout -zz
+-rd gds=build/gds/zi_cmp_ms.gds -rd out=doc/zi_cmp_ms.png -rd size=600,2400
+-r klayout/picture.py``. The latch stages and their followers sit
+mirror-symmetric about one vertical axis at the top, and the bias and output
+rows below them.
+
 The LEF obstructs Metal1 to Metal4 over almost the whole cell, and Metal5 over
 the core's VCC straps (x 8.25 to 27.75 um, y 82.66 to 148.05 um in
 zi_cmp_ms). Routes can cross the cell on Metal5 outside that area and on
