@@ -13,6 +13,8 @@ CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open(
 ifeq ($(strip $(CELLS)),)
 $(error no cells read from signoff/zi_lib.toml)
 endif
+# cells with logic, which the characteriser measures; a bias cell has a bench instead
+LOGIC_CELLS := $(shell $(PYTHON) -c "import tomllib; t = tomllib.load(open('signoff/zi_lib.toml', 'rb')); benched = {c['name'] for c in t.get('cell', []) if 'bench' in c}; print(' '.join(c for c in t['library']['cells'] if c not in benched))")
 STAMP = tclsh scripts/stage.tcl
 
 .PHONY: all lib liberty npn cells views cell-views test ci signoff pending clean
@@ -40,11 +42,11 @@ LIB_CORNER ?= tt
 liberty: cells
 	@$(STAMP) start liberty
 	signoff extract signoff/zi_lib.toml $(CELLS)
-	for cell in $(CELLS); do \
+	for cell in $(LOGIC_CELLS); do \
 	    tclsh char/characterise.tcl $$cell $(LIB_CORNER) build/extracted/$$cell.spice build/char/$(LIB_CORNER) || exit 1; \
 	done
 	tclsh char/write_lib.tcl $(LIB_CORNER) build/views/lib/zi_rowguard_$(LIB_CORNER).lib build/views/lef \
-	    $(foreach cell,$(CELLS),build/char/$(LIB_CORNER)/$(cell).facts)
+	    $(foreach cell,$(LOGIC_CELLS),build/char/$(LIB_CORNER)/$(cell).facts)
 	if [ "$(LIB_CORNER)" = tt ]; then \
 	    tclsh scripts/write_verilog.tcl build/views/lib/zi_rowguard_tt.lib build/views/verilog $(CELLS) || exit 1; \
 	fi

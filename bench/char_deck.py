@@ -95,8 +95,8 @@ def largest(name, values):
     return lines
 
 
-def supplies(found, instances, split=False):
-    """VCC, VDD and VSS, then the IBT and IBK fixtures of each instance."""
+def supplies(found, instances, split=False, bias=None):
+    """VCC, VDD and VSS, then the IBT and IBK fixtures of each instance, or the BIAS cell's outputs."""
     ports = found.ports
     lines = ["* supplies and bias"]
     if not split:
@@ -108,12 +108,66 @@ def supplies(found, instances, split=False):
         feed = f"VCC_{instance}" if split else "VCC"
         if split:
             lines.append(f"Vcc_{instance} {feed} 0 {{vcc}}")
+        if bias is not None:
+            lines += fed(found, bias, instance, ibk, feed)
+            continue
         lines.append(f"Ibt_{instance} {feed} IBT_{instance} {found.currents['IBT'] * 1e6:g}u")
         if "IBK" in ports:
             if ibk is None:
                 raise DeckError(f"instance {instance} has no IBK current for a cell with an IBK pin")
             lines.append(f"Ibk_{instance} {feed} IBK_{instance} {ibk * 1e6:g}u")
     return lines
+
+
+def fed(found, bias, instance, ibk, feed):
+    """A BIAS cell drawn from FEED whose outputs reach the instance's current pins through ammeters.
+
+    The bias has one output for each pin, so it can feed only the instance whose
+    currents are its own.
+    """
+    pins = [pin for pin in ("IBT", "IBK") if pin in found.ports]
+    wanted = {"IBT": found.currents["IBT"], "IBK": ibk}
+    for pin in pins:
+        if wanted[pin] is None:
+            raise DeckError(f"instance {instance} has no {pin} current for a cell with an {pin} pin")
+        if pin not in bias.ports or pin not in bias.currents:
+            raise DeckError(f"{bias.cell} has no {pin} output to feed {found.cell}")
+        if abs(bias.currents[pin] - wanted[pin]) > 1e-6 * wanted[pin]:
+            raise DeckError(f"{bias.cell} delivers {bias.currents[pin] * 1e6:g} uA on {pin}, "
+                            f"instance {instance} of {found.cell} takes {wanted[pin] * 1e6:g} uA")
+
+    # bias instance, then one ammeter for each output
+    nets = {"VCC": feed, "VSS": "VSS", **{pin: f"{pin}_bias_{instance}" for pin in pins}}
+    unknown = [port for port in bias.ports if port not in nets]
+    if unknown:
+        raise DeckError(f"{bias.cell} has ports {' '.join(unknown)} that no deck net meets")
+    lines = [f"xbias_{instance} " + " ".join(nets[port] for port in bias.ports) + f" {bias.cell}"]
+    lines += [f"V{pin.lower()}_{instance} {nets[pin]} {pin}_{instance} 0" for pin in pins]
+    return lines
+
+
+def bias_reads(found, bias, instance, function, window):
+    """Control lines that print the current of each bias output in uA, read by FUNCTION over WINDOW."""
+    lines = ["", f"* current that {bias.cell} delivers into each pin, in uA"]
+    for pin in ("IBT", "IBK"):
+        if pin in found.ports:
+            name = pin.lower()
+            lines += [f"meas tran bias_{name} {function} i(V{name}_{instance}) {window}",
+                      f"let {name} = 1e6 * bias_{name}", f"print {name}"]
+    return lines
+
+
+def fed_by(bias):
+    return "" if bias is None else f", fed by {bias.cell}"
+
+
+def bias_intent():
+    """Intent of the bias cell, refused when it lacks a port that the fed decks use."""
+    found = cmp.intent(cmp.bias_cell())
+    for needed in ("IBT", "IBK", "VCC", "VSS"):
+        if needed not in found.ports:
+            raise DeckError(f"{found.cell} has no {needed} port")
+    return found
 
 
 def instances_of(found, instances, shared=SHARED, split=False):
@@ -232,13 +286,16 @@ def swing_deck(found):
 
 
 # Current and delay
-def clocked_deck(found):
-    """VCC current over 16 periods after 3, and the delay of decisions 4 and 5, from one run."""
+def clocked_deck(found, bias=None):
+    """VCC current over 16 periods after 3, and the delay of decisions 4 and 5, from one run.
+
+    With a BIAS cell, its VCC current is counted with the comparator's.
+    """
     cell = found.cell
     instance, ibk = instances(found)[-1]
     stop = (SETTLE + AVERAGED) * PERIOD
-    lines = title(cell, "VCC current and clock-to-output delay, clocked")
-    lines += supplies(found, [(instance, ibk)], split=True) + [""]
+    lines = title(cell, "VCC current and clock-to-output delay, clocked" + fed_by(bias))
+    lines += supplies(found, [(instance, ibk)], split=True, bias=bias) + [""]
     lines += clock_pulse() + [""] + alternating_input() + [""]
     body, nets = instances_of(found, [(instance, ibk)], split=True)
     lines += body + [""]
@@ -258,6 +315,8 @@ def clocked_deck(found):
                      f"targ out val=0 {edge}=1 td={start}")
     lines += largest("delay", ["delay_rise", "delay_fall"])
     lines += ["let delay = 1e12 * delay", "print current", "print delay"]
+    if bias is not None:
+        lines += bias_reads(found, bias, instance, "avg", f"from={seconds(SETTLE * PERIOD)} to={seconds(stop)}")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -291,7 +350,7 @@ def sense_deck(found):
 
 
 # Latch VBE
-def latch_vbe_deck(found):
+def latch_vbe_deck(found, bias=None):
     """The master latches, then tracks +10 mV; VBE is read just before the end.
 
     A larger largest step than 2 ps stalled ngspice at ss at the clock edge.
@@ -302,8 +361,8 @@ def latch_vbe_deck(found):
     high, low = level(cmp.LEVELS.clock_high), level(cmp.LEVELS.clock_low)
     edge = LATCH_HOLD + 35e-12
     stop = LATCH_HOLD + LATCH_TRACK
-    lines = title(cell, "latch VBE at the end of a long track phase")
-    lines += supplies(found, [(instance, ibk)]) + [""]
+    lines = title(cell, "latch VBE at the end of a long track phase" + fed_by(bias))
+    lines += supplies(found, [(instance, ibk)], bias=bias) + [""]
     lines += ["* clock and input",
               f"Vckp CKP 0 PWL(0 {low} {seconds(LATCH_HOLD)} {low} {seconds(edge)} {high})",
               f"Vckn CKN 0 PWL(0 {high} {seconds(LATCH_HOLD)} {high} {seconds(edge)} {low})",
@@ -318,8 +377,19 @@ def latch_vbe_deck(found):
     lines += ["", "* higher latch output less node L",
               f"let latch_{instance} = max({high_out}, {low_out}) - {emitter}",
               f"meas tran vbe_latch_{instance} find latch_{instance} at={seconds(stop - READ_BEFORE)}"]
+    if bias is not None:
+        lines += bias_reads(found, bias, instance, "find", f"at={seconds(stop - READ_BEFORE)}")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+# Fed by the bias cell
+def clocked_bias_deck(found):
+    return clocked_deck(found, bias_intent())
+
+
+def latch_vbe_bias_deck(found):
+    return latch_vbe_deck(found, bias_intent())
 
 
 # kind: deck writer, and whether the reference cell gets one too
@@ -328,6 +398,8 @@ DECKS = {
     "clocked": (clocked_deck, True),
     "sense": (sense_deck, False),
     "latch_vbe": (latch_vbe_deck, False),
+    "clocked_bias": (clocked_bias_deck, False),
+    "latch_vbe_bias": (latch_vbe_bias_deck, False),
 }
 
 

@@ -158,12 +158,13 @@ def with_start(deck, voltages):
 class Bench:
     """Decks of one corner on the netlist and header that sign-off supplies."""
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, bias=False):
         self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SearchError(f"{path}: no such file")
-        self.intents = {cell: char_deck.intent_of(cell) for cell in cmp.library_cells()}
+        self.intents = {cell: char_deck.intent_of(cell) for cell in cmp.comparator_cells()}
+        self.bias = char_deck.bias_intent() if bias else None
         self.variants = variants()
         self.starts = {}
 
@@ -188,8 +189,9 @@ class Bench:
             raise SearchError(f"no I1 variant {variant}; known: {', '.join(self.variants)}")
         cell, ibk = self.variants[variant]
         name = f"v{variant}"
-        lines = self.start(f"{cell} decisions at {period * 1e12:g} ps, I1 variant {variant}")
-        lines += char_deck.supplies(self.intents[cell], [(name, ibk)]) + [""]
+        lines = self.start(f"{cell} decisions at {period * 1e12:g} ps, I1 variant {variant}"
+                           + char_deck.fed_by(self.bias))
+        lines += char_deck.supplies(self.intents[cell], [(name, ibk)], bias=self.bias) + [""]
         lines += ["* clock and input, 10 mV changing sign at every rising CKP",
                   *cmp.clock_pulse(period), *cmp.alternating_input(period), ""]
         body, _ = char_deck.instances_of(self.intents[cell], [(name, ibk)])
@@ -207,7 +209,8 @@ class Bench:
         period, so the runs share it, and .nodeset lines at its node voltages cut the gmin
         stepping short (a run took 8 s in place of 15 s at tt, 13 s in place of 22 s at ss).
         """
-        folder = self.folder / f"rate_{variant}_{period * 1e12:g}ps"
+        fed = "bias_" if self.bias else ""
+        folder = self.folder / f"rate_{fed}{variant}_{period * 1e12:g}ps"
         self.run(self.rate_deck(variant, period), folder, ("rate", variant) if search else None)
         names = [f"v(qp_v{variant})", f"v(qn_v{variant})"]
         table = rate.read_table(folder / "out.txt", names)
@@ -370,10 +373,12 @@ def command_rate_test(bench, arguments):
         raise SearchError(f"no rate-test period for corner {corner}")
     period = RATE_TEST[corner]
     variant = full_variant()
-    log(f"rate_test: {cmp.main_cell()} at I1 = {variant} uA, {period * 1e12:g} ps, {rate.DECISIONS} decisions")
+    name = "rate_test_bias" if bench.bias else "rate_test"
+    log(f"{name}: {cmp.main_cell()}{char_deck.fed_by(bench.bias)} at I1 = {variant} uA, {period * 1e12:g} ps, "
+        f"{rate.DECISIONS} decisions")
     errors = bench.decides(variant, period, search=False)
-    print(f"rate_test_errors = {len(errors)}", flush=True)
-    print(f"rate_test = {0 if errors else 1}", flush=True)
+    print(f"{name}_errors = {len(errors)}", flush=True)
+    print(f"{name} = {0 if errors else 1}", flush=True)
     return 0
 
 
@@ -383,19 +388,24 @@ def main(argv=None):
     parser.add_argument("--variant", nargs="+", default=None,
                         help="I1 in uA, or ref, for max_rate; the first one prints max_rate "
                              "(default: the full keep-alive current of the library cell)")
+    parser.add_argument("--bias", action="store_true",
+                        help="rate_test only: feed IBT and IBK from the bias cell in place of ideal sources, "
+                             "and print rate_test_bias")
     parser.add_argument("--header", help="in place of $SIGNOFF_HEADER")
     parser.add_argument("--netlist", help="in place of $SIGNOFF_NETLIST")
     parser.add_argument("--dir", help="in place of $SIGNOFF_DIR")
     parser.add_argument("--corner", help="in place of $SIGNOFF_CORNER")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.bias and arguments.command != "rate_test":
+            raise SearchError("--bias applies to rate_test only")
         if arguments.variant is None:
             arguments.variant = [full_variant()]
         unknown = [name for name in arguments.variant if name not in variants()]
         if unknown:
             raise SearchError(f"no I1 variant {', '.join(unknown)}; known: {', '.join(variants())}")
         bench = Bench(setting(arguments.header, "SIGNOFF_HEADER"), setting(arguments.netlist, "SIGNOFF_NETLIST"),
-                      setting(arguments.dir, "SIGNOFF_DIR"))
+                      setting(arguments.dir, "SIGNOFF_DIR"), bias=arguments.bias)
         command = {"max_rate": command_max_rate, "offset": command_offset, "rate_test": command_rate_test}
         return command[arguments.command](bench, arguments)
     except (SearchError, rate.OutputError, cmp.BenchError, char_deck.DeckError) as error:

@@ -199,9 +199,22 @@ def library_cells():
     return tuple(cells)
 
 
+def comparator_cells():
+    """Library cells with a clock, in library order."""
+    return tuple(cell for cell in library_cells() if "CKP" in intent(cell).ports)
+
+
+def bias_cell():
+    """The one library cell without a clock that delivers IBT."""
+    found = [cell for cell in library_cells() if "CKP" not in intent(cell).ports]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} library cells without a clock, 1 expected")
+    return found[0]
+
+
 def cell_by_keep_alive(keep):
-    """The one library cell with an IBK current when KEEP, else the one without."""
-    found = [cell for cell in library_cells() if ("IBK" in intent(cell).currents) == keep]
+    """The one comparator cell with an IBK current when KEEP, else the one without."""
+    found = [cell for cell in comparator_cells() if ("IBK" in intent(cell).currents) == keep]
     if len(found) != 1:
         raise BenchError(f"{len(found)} library cells {'with' if keep else 'without'} IBK, 1 expected")
     return found[0]
@@ -291,6 +304,7 @@ def header(title, name):
              f".lib cornerHBT.lib hbt_{corner.hbt}",
              f".lib cornerRES.lib res_{corner.res}",
              f".lib cornerMOSlv.lib mos_{corner.process}",
+             f".lib cornerMOShv.lib mos_{corner.process}",
              f".lib cornerCAP.lib cap_{corner.cap}",
              f".param vcc={corner.vcc:g} vdd={corner.vdd:g}",
              f".temp {corner.temp:g}",

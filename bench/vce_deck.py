@@ -177,7 +177,7 @@ def main():
     parser = argparse.ArgumentParser(description="write the largest-VCE sign-off decks")
     parser.add_argument("--out", default=str(HERE), help="folder for vce_ms.sp and vce_ref.sp")
     arguments = parser.parse_args()
-    for cell in cmp.library_cells():
+    for cell in cmp.comparator_cells():
         write(cell, arguments.out)
     return 0
 

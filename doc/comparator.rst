@@ -285,7 +285,9 @@ Both cells are LEF blocks (CLASS BLOCK) whose height is a whole number of
 by 136.08 um (36 rows). VCC is on Metal5, CKP and CKN on Metal4, and VSS, VDD
 and every other signal pin on Metal3. INP and INN sit near the top of the
 cell, QP and QN near its middle, IBT and IBK below them, and Q, VDD and VSS
-near the bottom.
+near the bottom. IBT and IBK run on Metal3 to the cell's west edge (y 50.07 to
+50.27 um and 53.57 to 53.77 um in zi_cmp_ms), where zi_cmp_bias meets them by
+abutment.
 
 .. image:: zi_cmp_ms.png
    :width: 30%
@@ -314,9 +316,11 @@ Bias pins
 
 IBT takes 100 uA and IBK takes 10 uA, each fed from VCC into the pin. IBK
 sets I1 through the 10 to 1 mirror, so 10 uA gives I1 = 100 uA. zi_cmp_ref
-has no IBK pin. The bias cell zi_cmp_bias is not built yet and stands in
-``signoff/pending``. Until it is, feed each pin from a current source that
-holds its value with the IBT pin between 2.13 V and 2.33 V.
+has no IBK pin. The bias cell zi_cmp_bias delivers both currents. Place it
+west of zi_cmp_ms with both bottom edges on one row boundary, and its IBT and
+IBK pins meet the comparator's (see the Bias cell guide). The comparator's
+figures in this guide were measured with ideal current sources on these
+pins, and the Bias cell guide gives the figures with zi_cmp_bias feeding them.
 
 Liberty view
 ~~~~~~~~~~~~

@@ -25,7 +25,8 @@ and the part stands in ``signoff/pending`` until it is built.
        block, with the corner parameter ``vcc`` and ``bias = {VCC = "vcc"}``
        on the comparator and bias cells.
      - ``signoff run signoff/zi_lib.toml`` in ``make ci`` for the comparator
-       cells now. The routed check waits for the routed block (pending).
+       cells and zi_cmp_bias, which carries ``bias = {VCC = "vcc"}`` too. The
+       routed check waits for the routed block (pending).
    * - DR-2
      - high
      - A follower that brings the slave's 2.45 V outputs below VDD has a VCE
@@ -116,8 +117,10 @@ and the part stands in ``signoff/pending`` until it is built.
        2.01 V at tt and 2.28 V at ss on a thin-oxide gate.
      - The last shift has a bias-free resistor sink and a clamp to VDD.
      - The clamp follower (QOLP, QOLN) has its collector on VDD and a
-       resistor sink. The start-up bench of zi_cmp_bias, which prints the
-       highest thin-oxide gate, waits for the bias cell (pending).
+       resistor sink. The start-up bench of zi_cmp_bias (``bench/bias.py
+       startup``) prints the highest thin-oxide gate of zi_cmp_ms during 1 us
+       and 1 ms VCC ramps and with IBT open, held by the rows bias_gate_ramp
+       and bias_gate_open at tt and ss.
    * - DR-12
      - low
      - Equation (1) takes four times the step that node L really falls, and

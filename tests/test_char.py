@@ -106,7 +106,7 @@ def test_new_ports_follow_the_intent():
         assert instances, kind
         for words in instances:
             suffix = words[0].split("_", 1)[1]
-            own = {"VCC"} if kind == "clocked" else set()
+            own = {"VCC"} if kind.startswith("clocked") else set()
             assert words[1:-1] == [port if port in char_deck.SHARED and port not in own else f"{port}_{suffix}"
                                    for port in ports]
 
@@ -322,6 +322,83 @@ def test_delay_against_waveform_crossings(tmp_path):
     print(f"from the waveform: rise {delays[0] * 1e12:.2f} ps, fall {delays[1] * 1e12:.2f} ps")
     assert 3 < figures["delay"] < 60
     assert figures["delay"] == pytest.approx(max(delays) * 1e12, abs=0.3)
+
+
+# Fed by the bias cell
+# Stand-in zi_cmp_bias that delivers IBT and IBK from VCC and draws OWN besides
+BIAS = """
+.subckt zi_cmp_bias {ports}
+Ibt VCC IBT {ibt}
+Ibk VCC IBK {ibk}
+Rown VCC VSS {own}
+.ends
+"""
+
+
+def bias_stand_in(ibt="100u", ibk="10u", own="1meg"):
+    return BIAS.format(ports=" ".join(char_deck.bias_intent().ports), ibt=ibt, ibk=ibk, own=own)
+
+
+def fed_deck(kind):
+    make, _ = char_deck.DECKS[kind]
+    return make(cmp.intent("zi_cmp_ms"))
+
+
+@pytest.mark.parametrize("comparator,bias,above", [(5.491e-3, 0.4e-3, True), (5.791e-3, 0.1e-3, True),
+                                                   (5.489e-3, 0.4e-3, False)])
+def test_fed_current_counts_both_cells(tmp_path, comparator, bias, above):
+    print(f"VCC current of a stand-in drawing {comparator * 1e3:g} mA fed by a bias drawing "
+          f"{bias * 1e3:g} mA besides its 110 uA of outputs")
+    cells = stand_in(load=f"{3.3 / comparator:.8g}") + bias_stand_in(own=f"{3.3 / bias:.8g}")
+    figures, _ = simulate(fed_deck("clocked_bias"), tmp_path / "run", cells)
+    print(figures)
+    assert figures["current"] == pytest.approx((comparator + bias + 110e-6) * 1e3, abs=2e-4)
+    assert (figures["current"] > 6.0) == above
+
+
+@pytest.mark.parametrize("kind", ["clocked_bias", "latch_vbe_bias"])
+def test_fed_decks_read_bias_currents(tmp_path, kind):
+    print(f"{kind} with a bias stand-in delivering 118.7 uA and 11.98 uA")
+    comparator = stand_in() if kind == "clocked_bias" else latch_stand_in(0.7, 0.3)
+    cells = comparator + bias_stand_in(ibt="118.7u", ibk="11.98u")
+    figures, _ = simulate(fed_deck(kind), tmp_path / "run", cells)
+    print(figures)
+    assert figures["ibt"] == pytest.approx(118.7, abs=1e-3)
+    assert figures["ibk"] == pytest.approx(11.98, abs=1e-4)
+
+
+@pytest.mark.parametrize("high,low", [(0.7, 0.3), (0.3, 0.7)])
+@pytest.mark.parametrize("late", [0.649, 0.651])
+def test_fed_latch_vbe_just_past_limit(tmp_path, high, low, late):
+    print(f"fed latch VBE of a stand-in with op_m {high} V and on_m {low} V over L, the higher one at {late} V "
+          "at the read")
+    cells = latch_stand_in(high, low, late=late) + bias_stand_in()
+    figures, _ = simulate(fed_deck("latch_vbe_bias"), tmp_path / "run", cells)
+    print(figures)
+    assert figures["vbe_latch_i100"] == pytest.approx(late, abs=1e-4)
+    assert (figures["vbe_latch_i100"] < 0.65) == (late < 0.65)
+
+
+@pytest.mark.parametrize("kind", ["clocked_bias", "latch_vbe_bias"])
+def test_fed_deck_without_bias_cell_fails(tmp_path, kind):
+    print(f"{kind} on a netlist without zi_cmp_bias")
+    comparator = stand_in() if kind == "clocked_bias" else latch_stand_in(0.7, 0.3)
+    with pytest.raises(cmp.RunError) as failure:
+        simulate(fed_deck(kind), tmp_path / "run", comparator)
+    figures = dict(FIGURE.findall(failure.value.log))
+    print(failure.value, figures)
+    assert "ibt" not in figures and "vbe_latch_i100" not in figures
+
+
+def test_fed_current_of_dead_bias_fails(tmp_path):
+    print("fed current of a stand-in whose gain follows V(IBT), with a bias that delivers nothing")
+    cells = stand_in(gain="30 * V(IBT)") + bias_stand_in(ibt="0", ibk="0")
+    with pytest.raises(cmp.RunError) as failure:
+        simulate(fed_deck("clocked_bias"), tmp_path / "run", cells)
+    figures = dict(FIGURE.findall(failure.value.log))
+    print(failure.value, figures)
+    assert "delay" not in figures
+    assert re.search(r"(?im)^\s*error|failed", failure.value.log)
 
 
 # Sense

@@ -160,7 +160,7 @@ def test_unusable_ikeep_fails(ikeep):
 def test_library_intent():
     print("intent of both library cells")
     main, reference = cmp.main_cell(), cmp.reference_cell()
-    assert set(cmp.library_cells()) == {main, reference}
+    assert set(cmp.comparator_cells()) == {main, reference}
     found = cmp.intent(main)
     assert found.cell == main and "IBK" in found.ports and "IBK" in found.currents
     assert found.cdl.startswith("*") and ".ENDS" in found.cdl

@@ -321,7 +321,9 @@ def test_signoff_fixture_matches_intent():
     print("the bias fixture of each cell in sign-off feeds the intent's currents")
     with open(ROOT / "signoff/zi_lib.toml", "rb") as file:
         config = tomllib.load(file)
-    for cell in config["cell"]:
+    fed = [cell for cell in config["cell"] if "IBT" in cell.get("bias", {})]
+    assert {cell["name"] for cell in fed} == {"zi_cmp_ms", "zi_cmp_ref"}
+    for cell in fed:
         code, output = run_tclsh(f'puts "<[dict get [zi::library_intent {cell["name"]}] currents]>"')
         assert code == 0, output
         words = output.split("<", 1)[1].split(">", 1)[0].split()

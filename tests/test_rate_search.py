@@ -61,9 +61,22 @@ SPOILS = {
 }
 
 
+# Stand-in zi_cmp_bias that delivers IBT and IBK from VCC
+BIAS = """
+.subckt zi_cmp_bias {ports}
+Ibt VCC IBT {ibt}
+Ibk VCC IBK {ibk}
+.ends
+"""
+
+
 @functools.cache
 def ports():
     return tuple(char_deck.ports_of("zi_cmp_ms"))
+
+
+def bias_stand_in(ibt="100u", ibk="10u"):
+    return BIAS.format(ports=" ".join(char_deck.bias_intent().ports), ibt=ibt, ibk=ibk)
 
 
 def stand_in(delay="30p", gain=30.0, amplitude=0.15, flip="DC 1"):
@@ -241,7 +254,7 @@ def test_searched_lists_strictly_increase(name):
 
 
 # rate_test command
-def rate_test(tmp_path, monkeypatch, capsys, cells, corner="tt"):
+def rate_test(tmp_path, monkeypatch, capsys, cells, corner="tt", options=()):
     """Run rate_test with its inputs in SIGNOFF_* variables, as sign-off calls it."""
     (tmp_path / "header.spice").write_text(HEADER)
     (tmp_path / "cells.spice").write_text(cells)
@@ -249,7 +262,7 @@ def rate_test(tmp_path, monkeypatch, capsys, cells, corner="tt"):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    status = char_search.main(["rate_test"])
+    status = char_search.main(["rate_test", *options])
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     return status, captured.out, captured.err
@@ -309,6 +322,25 @@ def test_rate_test_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil):
     assert "rate_test failed" in error
 
 
+@pytest.mark.parametrize("spoil", sorted(SPOILS))
+def test_rate_test_bias_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil):
+    print(f"rate_test --bias with an ngspice output that is {spoil.replace('_', ' ')}")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "no ngspice on PATH"
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(SPOILING.format(ngspice=ngspice, action=SPOILS[spoil]))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+    status, printed, error = rate_test(tmp_path, monkeypatch, capsys, stand_in() + bias_stand_in(),
+                                       options=["--bias"])
+    assert status != 0
+    assert "rate_test_bias =" not in printed
+    assert "rate_test failed" in error
+
+
 def test_rate_test_failing_simulation(tmp_path, monkeypatch, capsys):
     print("rate_test on a netlist without zi_cmp_ms")
     status, printed, _ = rate_test(tmp_path, monkeypatch, capsys, "* no cells\n")
@@ -325,3 +357,53 @@ def test_rate_test_needs_corner(tmp_path, monkeypatch, capsys):
                                "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs")])
     assert status != 0
     assert "rate_test =" not in capsys.readouterr().out
+
+
+# rate_test fed by the bias cell
+@pytest.mark.parametrize("corner,delay,figure", [
+    ("tt", "43.5p", 1), ("tt", "44p", 0), ("ss", "61.5p", 1), ("ss", "62p", 0),
+])
+def test_rate_test_bias_just_past_period(tmp_path, monkeypatch, capsys, corner, delay, figure):
+    print(f"rate_test --bias at {corner} of a stand-in whose decisions come {delay} late")
+    cells = stand_in(delay=delay) + bias_stand_in()
+    status, printed, _ = rate_test(tmp_path, monkeypatch, capsys, cells, corner, ["--bias"])
+    assert status == 0
+    found = figures(printed)
+    assert found["rate_test_bias"] == figure
+    assert found["rate_test_bias_errors"] == (0 if figure else rate.DECISIONS)
+    assert "rate_test" not in found and "rate_test_errors" not in found
+    (folder,) = (tmp_path / "runs").iterdir()
+    deck = (folder / "deck.sp").read_text()
+    assert re.search(r"(?m)^xbias_v100 .* zi_cmp_bias$", deck)
+    assert not re.search(r"(?m)^Ib[tk]_", deck)
+
+
+@pytest.mark.parametrize("ibt,figure", [("100u", 1), ("0", 0)])
+def test_rate_test_bias_takes_the_bias_current(tmp_path, monkeypatch, capsys, ibt, figure):
+    print(f"rate_test --bias of a stand-in whose gain follows V(IBT), with a bias delivering {ibt}A of IBT")
+    cells = stand_in(gain="30 * V(IBT)") + bias_stand_in(ibt=ibt)
+    status, printed, _ = rate_test(tmp_path, monkeypatch, capsys, cells, options=["--bias"])
+    assert status == 0
+    assert figures(printed)["rate_test_bias"] == figure
+
+
+def test_rate_test_bias_without_bias_cell_fails(tmp_path, monkeypatch, capsys):
+    print("rate_test --bias on a netlist without zi_cmp_bias")
+    status, printed, error = rate_test(tmp_path, monkeypatch, capsys, stand_in(), options=["--bias"])
+    assert status != 0
+    assert "rate_test_bias =" not in printed
+    assert "rate_test failed" in error
+
+
+@pytest.mark.parametrize("command", ["max_rate", "offset"])
+def test_bias_option_is_refused_elsewhere(tmp_path, monkeypatch, capsys, command):
+    print(f"{command} --bias")
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(stand_in() + bias_stand_in())
+    status = char_search.main([command, "--bias", "--header", str(tmp_path / "header.spice"), "--netlist",
+                               str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "runs"), "--corner", "tt"])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert status != 0
+    assert "--bias" in captured.err
+    assert not (tmp_path / "runs").exists()

@@ -168,7 +168,7 @@ def test_gate_without_net_is_refused():
 
 def test_committed_decks_match_generator(tmp_path):
     print("regenerating vce_ms.sp and vce_ref.sp")
-    for cell in cmp.library_cells():
+    for cell in cmp.comparator_cells():
         fresh = vce_deck.write(cell, tmp_path)
         committed = ROOT / "bench" / fresh.name
         assert committed.read_text() == fresh.read_text(), f"{committed} is stale"

@@ -23,9 +23,9 @@ proc zi::cdl_device {device} {
             set l [zi::um [dict get $params l]]
             return "X$name [join $pins] cap_cmim w=$w l=$l m=1"
         }
-        sg13_lv_nmos - sg13_lv_pmos {
+        sg13_lv_nmos - sg13_lv_pmos - sg13_hv_nmos - sg13_hv_pmos {
             set pins [list [dict get $nets d] [dict get $nets g] [dict get $nets s] [dict get $nets b]]
-            if {$type eq "sg13_lv_nmos" && [dict get $nets b] ne "VSS"} {
+            if {[string match *nmos $type] && [dict get $nets b] ne "VSS"} {
                 error "zi::cdl_device: $name ties its body to [dict get $nets b]; an NMOS body is the substrate, VSS"
             }
             set w [zi::um [dict get $params w]]

@@ -346,6 +346,25 @@ proc zi::cmp {args} {
     return $cell
 }
 
+# Longest Metal3 track of NET in the bias and output rows, as x1 x2 y, where
+# nothing else lies on it west of the track, so that it can run on to the
+# cell's west edge and meet zi_cmp_bias there
+proc zi::edge_track {drawn net} {
+    lassign [block_track $drawn $net] x1 x2 y
+    foreach plan [dict get $drawn channels] ys [dict get $drawn track_y] {
+        if {![dict exists $plan spans $net]} { continue }
+        set ys [lsort -real $ys]
+        if {abs([lindex $ys [dict get $plan tracks $net]] - $y) > 1e-6} { continue }
+        dict for {other span} [dict get $plan spans] {
+            if {$other eq $net || [dict get $plan tracks $other] != [dict get $plan tracks $net]} { continue }
+            if {[lindex $span 0] < $x1} {
+                error "zi::cmp: net $other lies on $net's track west of it, so $net cannot reach the west edge"
+            }
+        }
+    }
+    return [list $x1 $x2 $y]
+}
+
 # Draw the comparator of INTENT into the edit cell
 proc zi::cmp_draw {intent} {
     variable mirror_map
@@ -458,6 +477,11 @@ proc zi::cmp_draw {intent} {
             }
             VCC {
                 port_label $name $number metal5 [shifted [rect -3.0 [expr {$top_y - 0.3}] 3.0 [expr {$top_y + 0.3}]]] $class
+            }
+            IBT - IBK {
+                lassign [edge_track $drawn $name] x1 x2 y
+                paint_rect m3 [rect 0 [expr {$y - $wire / 2.0}] $x2 [expr {$y + $wire / 2.0}]]
+                port_label $name $number metal3 [rect 0 [expr {$y - $wire / 2.0}] $x2 [expr {$y + $wire / 2.0}]] $class
             }
             default {
                 lassign [block_track $drawn $name] x1 x2 y

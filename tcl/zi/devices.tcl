@@ -100,9 +100,9 @@ proc zi::cmim {name group stage top bottom farad} {
                 params [dict create w $side l $side] group $group stage $stage]
 }
 
-proc zi::mos {name type d g s b w l {ng 1}} {
+proc zi::mos {name type d g s b w l {ng 1} {group cmos} {stage o}} {
     return [dict create name $name type $type nets [dict create d $d g $g s $s b $b] \
-                params [dict create w $w l $l ng $ng] group cmos stage o]
+                params [dict create w $w l $l ng $ng] group $group stage $stage]
 }
 
 # Set up Magic for reproducible device cells
@@ -204,7 +204,7 @@ proc zi::device_cell {type params} {
         npn13g2 { set facts [npn13g2_cell [dict get $params Nx]] }
         rppd    { set facts [rppd_cell [dict get $params w] [dict get $params l]] }
         ptap1   { set facts [ptap1_cell [dict get $params w] [dict get $params h]] }
-        sg13_lv_nmos - sg13_lv_pmos {
+        sg13_lv_nmos - sg13_lv_pmos - sg13_hv_nmos - sg13_hv_pmos {
             set facts [mos_cell [string tolower $type] [dict get $params w] [dict get $params l] [dict get $params ng]]
         }
         default { error "no layout procedure for device type $type" }
@@ -340,19 +340,20 @@ proc zi::bound {box rect} {
     return [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
 }
 
-# Build a thin-oxide MOS from Magic's generator, with straps and its body tie.
+# Build a MOS from Magic's generator, with straps and its body tie.
 # w is the total width, as in the kit's netlists, drawn as ng fingers of w/ng.
 # The generator's cell is flattened into one named by its size, so that names
 # never depend on the random state of the kit's gencell naming.
 proc zi::mos_cell {type w l ng} {
     variable build
     variable transistors
-    set kind [expr {$type eq "sg13_lv_pmos" ? "pmos" : "nmos"}]
+    set kind [expr {[string match *pmos $type] ? "pmos" : "nmos"}]
+    set oxide [expr {[string match sg13_hv_* $type] ? "hv" : ""}]
     set finger [expr {double($w) / $ng}]
     if {abs([snap $finger] - $finger) > 1e-9 || $finger < 0.3} {
         error "$type w $w ng $ng gives fingers of $finger um, which must be on the 5 nm grid and at least 0.3 um"
     }
-    set name "zi_${kind}_w[size_word $w]_l[size_word $l]_ng$ng"
+    set name "zi_${oxide}${kind}_w[size_word $w]_l[size_word $l]_ng$ng"
     if {[dict exists $transistors $name]} {
         return [dict get $transistors $name]
     }
@@ -439,32 +440,42 @@ proc zi::mos_cell {type w l ng} {
         dict set ports s [dict create layer m2 rect $strap side s at [list [snap $sx] [snap [expr {$middle - 0.245}]]]]
     }
 
-    # Tie the body east of the diffusion; its pad is large enough for pSD.k
+    # Tie the body east of the diffusion; its pad is large enough for pSD.k.
+    # A PMOS wider than LU.a allows from one tie gets a second tie west.
     set tx [expr {$ax2 + 0.25 + 0.15}]
     set ty [expr {($ay1 + $ay2) / 2.0}]
     set half [expr {max($ay2 - $ay1 - 0.14, 0.5) / 2.0}]
-    set cuts [rect [expr {$tx - 0.08}] [expr {$ty - $half}] [expr {$tx + 0.08}] [expr {$ty + $half}]]
-    lassign $cuts cx1 cy1 cx2 cy2
-    set pad [rect [expr {$cx1 - 0.07}] [expr {$cy1 - 0.07}] [expr {$cx2 + 0.07}] [expr {$cy2 + 0.07}]]
-    if {$kind eq "pmos"} {
-        paint_rect nsc $cuts
-        paint_rect nsd $pad
-    } else {
-        paint_rect psc $cuts
-        paint_rect psd $pad
+    set ties [list $tx]
+    if {$kind eq "pmos" && $ax2 - $ax1 > 15.0} {
+        lappend ties [expr {$ax1 - 0.25 - 0.15}]
     }
-    paint_rect m1 $pad
-    set box [bound $box [rect [expr {[lindex $pad 0] - 0.03}] [expr {[lindex $pad 1] - 0.03}] \
-        [expr {[lindex $pad 2] + 0.03}] [expr {[lindex $pad 3] + 0.03}]]]
+    set contact [expr {$kind eq "pmos" ? "nsc" : "psc"}]
+    set implant [expr {$kind eq "pmos" ? "nsd" : "psd"}]
+    set pads {}
+    foreach x $ties {
+        set cuts [rect [expr {$x - 0.08}] [expr {$ty - $half}] [expr {$x + 0.08}] [expr {$ty + $half}]]
+        lassign $cuts cx1 cy1 cx2 cy2
+        set pad [rect [expr {$cx1 - 0.07}] [expr {$cy1 - 0.07}] [expr {$cx2 + 0.07}] [expr {$cy2 + 0.07}]]
+        paint_rect $oxide$contact $cuts
+        paint_rect $oxide$implant $pad
+        paint_rect m1 $pad
+        set box [bound $box [rect [expr {[lindex $pad 0] - 0.03}] [expr {[lindex $pad 1] - 0.03}] \
+            [expr {[lindex $pad 2] + 0.03}] [expr {[lindex $pad 3] + 0.03}]]]
+        lappend pads $pad
+    }
+    set pad [lindex $pads 0]
     dict set ports b [dict create layer m1 rect $pad side n at [list [snap $tx] [snap [expr {[lindex $pad 3] - 0.115}]]]]
 
-    # Cover the PMOS and its tie with one NWell and keep other devices 0.6 um
-    # beyond it, so that any gap between devices clears NW.b1 (1.8 um)
+    # Cover the PMOS and its ties with one NWell and keep other devices 0.6 um
+    # beyond it, so that any gap between devices clears NW.b1 (1.8 um). A tie
+    # inside thick oxide needs twice the enclosure (NW.e1).
     if {$kind eq "pmos"} {
-        lassign [dict get $shapes nwell] nx1 ny1 nx2 ny2
-        lassign $pad px1 py1 px2 py2
-        set well [rect [expr {min($nx1, $px1 - 0.31)}] [expr {min($ny1, $py1 - 0.31)}] \
-            [expr {max($nx2, $px2 + 0.31)}] [expr {max($ny2, $py2 + 0.31)}]]
+        set margin [expr {$oxide eq "hv" ? 0.62 : 0.31}]
+        set well [dict get $shapes nwell]
+        foreach pad $pads {
+            lassign $pad px1 py1 px2 py2
+            set well [bound $well [rect [expr {$px1 - $margin}] [expr {$py1 - $margin}] [expr {$px2 + $margin}] [expr {$py2 + $margin}]]]
+        }
         paint_rect nwell $well
         lassign [bound $box $well] x1 y1 x2 y2
         set box [list [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
@@ -538,7 +549,7 @@ proc zi::device_params {type params} {
         npn13g2 { return [list Nx [expr {[dict exists $params Nx] ? [dict get $params Nx] : 1}]] }
         rppd    { return [list w [dict get $params w] l [dict get $params l]] }
         ptap1   { return [list w [dict get $params w] h [dict get $params h]] }
-        sg13_lv_nmos - sg13_lv_pmos {
+        sg13_lv_nmos - sg13_lv_pmos - sg13_hv_nmos - sg13_hv_pmos {
             set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
             return [list w [dict get $params w] l [dict get $params l] ng $ng]
         }

@@ -6,6 +6,7 @@ namespace eval zi {
     variable library {
         {zi::cmp -ibias 2.0m -ikeep 100u}
         {zi::cmp -ikeep 0}
+        {zi::bias}
     }
 }
 
@@ -40,4 +41,18 @@ proc zi::library_intent {cell} {
         error "zi::library_intent: no library call builds '$cell' (cells: [join [dict keys $calls] {, }])"
     }
     return [{*}[intent_call [dict get $calls $cell]]]
+}
+
+# Intent of CELL from the library calls of COMMAND alone, for a builder whose
+# own intent depends on another cell's, such as zi::bias on zi::cmp
+proc zi::library_intent_by {command cell} {
+    variable library
+    foreach call $library {
+        if {[string trimleft [lindex $call 0] :] ne [string trimleft $command :]} { continue }
+        set intent [{*}[intent_call $call]]
+        if {[dict get $intent cell] eq $cell} {
+            return $intent
+        }
+    }
+    error "zi::library_intent_by: no $command call of the library builds '$cell'"
 }

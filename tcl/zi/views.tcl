@@ -61,8 +61,11 @@ proc zi::verilog_text {intent liberty} {
             lappend lines "  $direction [join $names {, }];"
         }
     }
-    foreach line [split [string trim [dict get $intent behaviour]] \n] {
-        lappend lines "  [string trim $line]"
+    # A bias cell has no behaviour, only its ports
+    if {[dict exists $intent behaviour]} {
+        foreach line [split [string trim [dict get $intent behaviour]] \n] {
+            lappend lines "  [string trim $line]"
+        }
     }
 
     # clock-to-Q delay from the middle of the typical Liberty tables

@@ -9,6 +9,6 @@ module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, Q, IBT, IBK);
   assign QN = ~decision;
   assign Q = decision;
   specify
-    (negedge CKP => (Q +: INP)) = (0.407126, 0.328492);
+    (negedge CKP => (Q +: INP)) = (0.407221, 0.32872);
   endspecify
 endmodule

@@ -9,6 +9,6 @@ module zi_cmp_ref (INP, INN, CKP, CKN, QP, QN, Q, IBT);
   assign QN = ~decision;
   assign Q = decision;
   specify
-    (negedge CKP => (Q +: INP)) = (0.405355, 0.324463);
+    (negedge CKP => (Q +: INP)) = (0.405407, 0.32457);
   endspecify
 endmodule
