@@ -13,11 +13,14 @@ CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open(
 ifeq ($(strip $(CELLS)),)
 $(error no cells read from signoff/zi_lib.toml)
 endif
-# cells with logic, which the characteriser measures; a bias cell has a bench instead
-LOGIC_CELLS := $(shell $(PYTHON) -c "import tomllib; t = tomllib.load(open('signoff/zi_lib.toml', 'rb')); benched = {c['name'] for c in t.get('cell', []) if 'bench' in c}; print(' '.join(c for c in t['library']['cells'] if c not in benched))")
+# cells with logic, which the characteriser measures; the bias cell and the
+# row cells have a bench or nothing in its place
+LOGIC_CELLS := $(shell $(PYTHON) -c "import tomllib; t = tomllib.load(open('signoff/zi_lib.toml', 'rb')); logic = {c['name'] for c in t.get('cell', []) if 'legal' in c}; print(' '.join(c for c in t['library']['cells'] if c in logic))")
+# row cells whose Liberty entry is area and power pins, from their intent
+PHYSICAL_CELLS := $(shell tclsh scripts/physical_cells.tcl)
 STAMP = tclsh scripts/stage.tcl
 
-.PHONY: all lib liberty npn cells views cell-views test ci signoff pending clean
+.PHONY: all lib liberty npn cells views cell-views test ci signoff pending clean template
 
 all: lib
 
@@ -46,7 +49,8 @@ liberty: cells
 	    tclsh char/characterise.tcl $$cell $(LIB_CORNER) build/extracted/$$cell.spice build/char/$(LIB_CORNER) || exit 1; \
 	done
 	tclsh char/write_lib.tcl $(LIB_CORNER) build/views/lib/zi_rowguard_$(LIB_CORNER).lib build/views/lef \
-	    $(foreach cell,$(LOGIC_CELLS),build/char/$(LIB_CORNER)/$(cell).facts)
+	    $(foreach cell,$(LOGIC_CELLS),build/char/$(LIB_CORNER)/$(cell).facts) \
+	    $(foreach cell,$(PHYSICAL_CELLS),physical:$(cell))
 	if [ "$(LIB_CORNER)" = tt ]; then \
 	    tclsh scripts/write_verilog.tcl build/views/lib/zi_rowguard_tt.lib build/views/verilog $(CELLS) || exit 1; \
 	fi
@@ -88,3 +92,7 @@ ci:
 
 clean:
 	rm -rf build
+
+# the row template against the kit's LEF and GDS
+template:
+	$(PYTHON) klayout/template.py

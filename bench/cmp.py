@@ -144,11 +144,13 @@ def call_intent(cell, arguments=()):
         f"    error \"no library call builds {cell} (cells: [join [dict keys $calls] {{, }}])\"\n"
         "}\n"
         f"set call [dict get $calls {cell}]\n"
-        f"set call [list [lindex $call 0] {{*}}[dict merge [lrange $call 1 end] {{{overrides}}}]]\n"
+        f"if {{[llength {{{overrides}}}]}} {{\n"
+        f"    set call [list [lindex $call 0] {{*}}[dict merge [lrange $call 1 end] {{{overrides}}}]]\n"
+        "}\n"
         "set intent [{*}[zi::intent_call $call]]\n"
         "puts \"#call $call\"\n"
         "foreach key {cell ports currents values} {\n"
-        "    puts \"#$key [dict get $intent $key]\"\n"
+        "    if {[dict exists $intent $key]} { puts \"#$key [dict get $intent $key]\" }\n"
         "}\n"
         "foreach device [dict get $intent devices] {\n"
         "    puts \"#device [dict get $device name] [dict get $device type] "
@@ -174,10 +176,13 @@ def call_intent(cell, arguments=()):
             fields[key] = rest
         else:
             cdl.append(line)
-    missing = [key for key in ("call", "cell", "ports", "currents", "values") if key not in fields]
+    missing = [key for key in ("call", "cell", "ports", "values") if key not in fields]
+    if "CKP" in fields.get("ports", "").split() and "currents" not in fields:
+        missing.append("currents")
     if missing:
         raise BenchError(f"intent of {cell} has no {', '.join(missing)}")
-    currents = {pin: number_or_text(value) for pin, value in word_pairs(fields["currents"].split(), "currents").items()}
+    currents = {pin: number_or_text(value)
+                for pin, value in word_pairs(fields.get("currents", "").split(), "currents").items()}
     if not all(isinstance(value, float) and value >= 0 for value in currents.values()):
         raise BenchError(f"intent of {cell}: currents {fields['currents']!r} are not all currents")
     values = {key: number_or_text(value) for key, value in word_pairs(fields["values"].split(), "values").items()}
@@ -185,7 +190,7 @@ def call_intent(cell, arguments=()):
                    "\n".join(cdl) + "\n")
     if found.cell != cell:
         raise BenchError(f"{found.call} builds {found.cell}, not {cell}")
-    if "IBT" not in currents:
+    if "CKP" in found.ports and "IBT" not in currents:
         raise BenchError(f"intent of {cell} has no IBT current")
     return found
 
@@ -206,7 +211,7 @@ def comparator_cells():
 
 def bias_cell():
     """The one library cell without a clock that delivers IBT."""
-    found = [cell for cell in library_cells() if "CKP" not in intent(cell).ports]
+    found = [cell for cell in library_cells() if "CKP" not in intent(cell).ports and "IBT" in intent(cell).ports]
     if len(found) != 1:
         raise BenchError(f"{len(found)} library cells without a clock, 1 expected")
     return found[0]

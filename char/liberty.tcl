@@ -68,6 +68,8 @@ proc zi::char::header {name corner} {
         "    voltage : $vdd;" \
         "  \}" \
         "  default_operating_conditions : $name;" \
+        "  voltage_map (VDD, [number $vdd]);" \
+        "  voltage_map (VSS, 0);" \
         "  lu_table_template (zi_arc) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
@@ -113,5 +115,16 @@ proc zi::char::cell_text {facts area directions} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return [join $lines \n]
+}
+
+# A row cell without logic: its area and its power pins
+proc zi::char::physical_text {cell area} {
+    set lines [list "  cell ($cell) \{" "    area : [number $area];" "    dont_touch : true;" "    dont_use : true;"]
+    if {[string match zi_decap_* $cell]} {
+        lappend lines "    is_decap_cell : true;"
+    }
+    lappend lines "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
+        "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}" "  \}"
     return [join $lines \n]
 }

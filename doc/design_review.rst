@@ -67,7 +67,9 @@ and the part stands in ``signoff/pending`` until it is built.
        so a tap column without one ptap1 still passes LVS.
      - zi_tapcol_4 is a block with only VDD joined, so a missing ptap1 leaves
        an open VSS port. A 'tool:' row records it if sign-off still passes.
-     - The ptap1 fault of zi_tapcol_4 (pending, tap column not built).
+     - The fault ``tapcol_ptap1`` of ``signoff/zi_lib.toml``: with the ptap1
+       under the middle VSS piece left out, sign-off's LVS fails with the VSS
+       port open, so no 'tool:' row was needed.
    * - DR-6
      - high
      - The full noise network and repeated comparator benches cannot finish
@@ -92,7 +94,9 @@ and the part stands in ``signoff/pending`` until it is built.
        fill keeps the tap column's ties.
      - The tap column covers the whole substrate and NWell area of its rows,
        and the study has three variants with empty footprints.
-     - Noise study, three variants (pending).
+     - zi_tapcol_4 draws one ptap1 over both substrate halves beside each
+       VSS piece and one ntap1 over both NWell halves beside each VDD rail
+       (Row cell guide). The noise study with its three variants is pending.
    * - DR-9
      - medium
      - 300 flip-flops draw about 15 pC per edge, far beyond what 100 decaps
@@ -162,7 +166,10 @@ The cases below came from a second reading of the plan and the specification.
        the substrate voltage at the HBTs above an empty footprint.
      - The tap column's VSS pieces are fed from the comparator's quiet VSS
        strap, with a Metal1 gap to the row rails.
-     - Tap column and noise study (pending).
+     - zi_tapcol_4's VSS pieces stop 0.3 um short of both sides, and a test
+       of its LEF holds the gap (``test_tapcol_vss_pieces_stop_short_of_the_rows``).
+       The strap from the comparator's VSS comes with the routed block and the
+       noise study (pending).
    * - R2-3
      - The noise network has no impedance between the ideal sources and the
        block's pins, so the comparator's VSS ripple is near zero in every

@@ -7,6 +7,8 @@ namespace eval zi {
         {zi::cmp -ibias 2.0m -ikeep 100u}
         {zi::cmp -ikeep 0}
         {zi::bias}
+        {zi::decap 16}
+        {zi::tapcol 4}
     }
 }
 

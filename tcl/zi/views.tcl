@@ -89,7 +89,11 @@ proc zi::lef_text {cell folder} {
     file mkdir $folder
     set here [pwd]
     cd $folder
-    set failed [catch {lef write $cell -hide} message]
+    # A row cell keeps its obstructions as drawn, so that routes can use the
+    # Metal2 tracks over it; a block hides its inside
+    set class [property LEFclass]
+    set hide [expr {[string match CORE* $class] ? {} : {-hide}}]
+    set failed [catch {lef write $cell {*}$hide} message]
     cd $here
     if {$failed} {
         error "zi::views: lef write of $cell failed: $message"

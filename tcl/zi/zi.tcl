@@ -88,7 +88,7 @@ proc zi::um {value} {
 # Every file of the package, in order. A missing file stops the load, since
 # a generator without one of its parts would build something else. The
 # drawing procedures need Magic only when they are called.
-foreach file {devices.tcl cdl.tcl cmp.tcl bias.tcl library.tcl route.tcl mirror.tcl views.tcl} {
+foreach file {devices.tcl template.tcl cdl.tcl cmp.tcl bias.tcl row.tcl decap.tcl tapcol.tcl library.tcl route.tcl mirror.tcl views.tcl} {
     set path [file join $zi::home $file]
     if {![file exists $path]} {
         error "package zi: $path is missing"
