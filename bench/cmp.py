@@ -213,7 +213,7 @@ def bias_cell():
     """The one library cell without a clock that delivers IBT."""
     found = [cell for cell in library_cells() if "CKP" not in intent(cell).ports and "IBT" in intent(cell).ports]
     if len(found) != 1:
-        raise BenchError(f"{len(found)} library cells without a clock, 1 expected")
+        raise BenchError(f"{len(found)} library cells deliver IBT without a clock, 1 expected")
     return found[0]
 
 

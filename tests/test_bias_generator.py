@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT, run_magic
-from test_generator_args import run_tclsh
+from test_generator_args import built_in_magic, run_tclsh, tclsh_results
 
 # Ends of each range of zi::bias_intent, and a value just past each end
 ENDS = [
@@ -30,16 +30,7 @@ BUILT_ENDS = ["-unit 5u -nx 2", "-unit 5u -nx 10", "-unit 10u -nx 2", "-unit 10u
 
 def bias_errors(calls):
     """Error line of each zi::bias_intent call, or None where it returns."""
-    lines = [f'if {{[catch {{zi::bias_intent {call}}} message]}} {{ puts "R{index}<$message>" }} '
-             f'else {{ puts "R{index}<>" }}' for index, call in enumerate(calls)]
-    code, output = run_tclsh("\n".join(lines))
-    assert code == 0, output
-    results = []
-    for index in range(len(calls)):
-        text = output.split(f"R{index}<", 1)[1].split(">\n", 1)[0]
-        assert "\n" not in text, text
-        results.append(text or None)
-    return results
+    return tclsh_results([f"zi::bias_intent {call}" for call in calls])
 
 
 def lef_pins(path):
@@ -96,17 +87,8 @@ def test_outputs_follow_comparator_intent():
 
 def test_range_ends_build(tmp_path):
     print(f"building zi::bias at {len(BUILT_ENDS)} range ends in one Magic run")
-    lines = ["zi::cmp -ibias 2.0m -ikeep 100u"]
-    for index, call in enumerate(BUILT_ENDS):
-        lines.append(f'if {{[catch {{zi::bias {call}}} message]}} {{ puts "B{index}<$message>" }} '
-                     f'else {{ puts "B{index}<>" }}')
-    output = run_magic("\n".join(lines), tmp_path)
-    failed = []
-    for index, call in enumerate(BUILT_ENDS):
-        text = output.split(f"B{index}<", 1)[1].split(">\n", 1)[0]
-        print(f"  zi::bias {call}: {text or 'built'}")
-        if text:
-            failed.append(f"{call}: {text}")
+    calls = ["zi::cmp -ibias 2.0m -ikeep 100u", *(f"zi::bias {call}" for call in BUILT_ENDS)]
+    failed = built_in_magic(calls, tmp_path)
     assert not failed, failed
 
 

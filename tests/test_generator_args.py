@@ -99,20 +99,41 @@ def run_tclsh(script, timeout=60):
     return result.returncode, result.stdout + result.stderr
 
 
-def intent_errors(calls):
-    """Error line of each zi::cmp_intent call, or None where it returns."""
-    lines = []
-    for index, call in enumerate(calls):
-        lines.append(f'if {{[catch {{zi::cmp_intent {call}}} message]}} {{ puts "R{index}<$message>" }} '
-                     f'else {{ puts "R{index}<>" }}')
-    code, output = run_tclsh("\n".join(lines))
-    assert code == 0, output
+def call_results(calls, runner):
+    """Error line of each Tcl call, or None where it returns, from one run of RUNNER."""
+    lines = [f'if {{[catch {{{call}}} message]}} {{ puts "R{index}<$message>" }} else {{ puts "R{index}<>" }}'
+             for index, call in enumerate(calls)]
+    output = runner("\n".join(lines))
     results = []
     for index in range(len(calls)):
+        if f"R{index}<" not in output:
+            raise AssertionError(f"no result of {calls[index]}: {output[-2000:]}")
         text = output.split(f"R{index}<", 1)[1].split(">\n", 1)[0]
         assert "\n" not in text, text
         results.append(text or None)
     return results
+
+
+def tclsh_results(calls):
+    """Results of CALLS in one tclsh run, which must end without an error."""
+    def runner(script):
+        code, output = run_tclsh(script)
+        assert code == 0, output
+        return output
+    return call_results(calls, runner)
+
+
+def intent_errors(calls):
+    """Error line of each zi::cmp_intent call, or None where it returns."""
+    return tclsh_results([f"zi::cmp_intent {call}" for call in calls])
+
+
+def built_in_magic(calls, folder):
+    """Calls of CALLS that fail in one Magic run, each with its error, printing every result."""
+    results = call_results(calls, lambda script: run_magic(script, folder))
+    for call, text in zip(calls, results):
+        print(f"  {call}: {text or 'built'}")
+    return [f"{call}: {text}" for call, text in zip(calls, results) if text]
 
 
 def digest(folder):
@@ -185,17 +206,7 @@ def test_rppd_string_is_bounded():
 
 def test_range_ends_build(tmp_path):
     print(f"building zi::cmp at {len(BUILT_ENDS)} range ends in one Magic run")
-    lines = []
-    for index, call in enumerate(BUILT_ENDS):
-        lines.append(f'if {{[catch {{zi::cmp {call}}} message]}} {{ puts "B{index}<$message>" }} '
-                     f'else {{ puts "B{index}<>" }}')
-    output = run_magic("\n".join(lines), tmp_path)
-    failed = []
-    for index, call in enumerate(BUILT_ENDS):
-        text = output.split(f"B{index}<", 1)[1].split(">\n", 1)[0]
-        print(f"  zi::cmp {call}: {text or 'built'}")
-        if text:
-            failed.append(f"{call}: {text}")
+    failed = built_in_magic([f"zi::cmp {call}" for call in BUILT_ENDS], tmp_path)
     assert not failed, failed
 
 

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_magic
-from test_generator_args import run_tclsh
+from conftest import ROOT
+from test_generator_args import built_in_magic, run_tclsh, tclsh_results
 
 # Each call of an intent command, and the flag its error must name, or None where it returns
 CALLS = [
@@ -32,22 +32,9 @@ CALLS = [
 BUILT = ["zi::decap 32", "zi::tapcol -rows 2 -sites 4", "zi::tapcol -rows 8 -sites 16"]
 
 
-def errors_of(calls):
-    lines = [f'if {{[catch {{{call}}} message]}} {{ puts "R{index}<$message>" }} else {{ puts "R{index}<>" }}'
-             for index, call in enumerate(calls)]
-    code, output = run_tclsh("\n".join(lines))
-    assert code == 0, output
-    results = []
-    for index in range(len(calls)):
-        text = output.split(f"R{index}<", 1)[1].split(">\n", 1)[0]
-        assert "\n" not in text, text
-        results.append(text or None)
-    return results
-
-
 @pytest.mark.parametrize("call,flag", CALLS)
 def test_intent_arguments(call, flag):
-    error, = errors_of([call])
+    error, = tclsh_results([call])
     print(f"{call}: {error or 'returns'}")
     if flag is None:
         assert error is None, error
@@ -73,15 +60,7 @@ def test_decap_fills_the_row():
 
 def test_range_ends_build(tmp_path):
     print(f"building {len(BUILT)} row cells at their range ends in one Magic run")
-    lines = [f'if {{[catch {{{call}}} message]}} {{ puts "B{index}<$message>" }} else {{ puts "B{index}<>" }}'
-             for index, call in enumerate(BUILT)]
-    output = run_magic("\n".join(lines), tmp_path)
-    failed = []
-    for index, call in enumerate(BUILT):
-        text = output.split(f"B{index}<", 1)[1].split(">\n", 1)[0]
-        print(f"  {call}: {text or 'built'}")
-        if text:
-            failed.append(f"{call}: {text}")
+    failed = built_in_magic(BUILT, tmp_path)
     assert not failed, failed
 
 

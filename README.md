@@ -118,27 +118,27 @@ project uses and then calls `make ci`.
 
 CI must end within 60 minutes on a 2-core machine, so the stages share a
 budget of 50 minutes. The times below are from `.ci/run` on a clean clone
-of the commit that split the offset decks (f466572), with an empty HOME,
-pinned to two cores (`taskset -c 2,3`). For its first 8.5 minutes a second
-sign-off run shared the machine on two other cores.
+of the commit that added zi_decap_16 and zi_tapcol_4 (3207b20), with an empty
+HOME, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine. It
+ended with exit 0 after 16 min 34 s.
 
 | stage | what it runs | 2-core time | share of 50 min |
 |---|---|---|---|
-| npn | the kit's npn13G2 PCells | 2 s | 0.1 % |
-| cells | both comparator cells and their layout views | 8 s | 0.3 % |
-| liberty | extraction, the typical Liberty and the Verilog views | 54 s | 1.8 % |
-| test | the project's 635 tests | 65 s | 2.2 % |
-| signoff | drawn checks, logic, arcs, the comparator's spec rows and faults | 647 s | 21.6 % |
-| measured | | 776 s (12.9 min) | 25.9 % |
-| room | zi_cmp_bias and its benches, the row cells, the routed block and the reduced noise study, each timed once before it is added | 37.1 min | 74.1 % |
+| npn | the kit's npn13G2 PCells | 4 s | 0.1 % |
+| cells | the five cells and their layout views | 12 s | 0.4 % |
+| liberty | extraction, the typical Liberty and the Verilog views | 68 s | 2.3 % |
+| test | the project's 916 tests | 112 s | 3.7 % |
+| signoff | drawn checks, abutment, logic, arcs, the spec rows of the comparators, the bias cell and the decap, and the faults | 795 s | 26.5 % |
+| measured | | 991 s (16.5 min) | 33.0 % |
+| room | the other row cells, the routed block and the reduced noise study, each timed once before it is added | 33.5 min | 67.0 % |
 
-The comparator's own benches, its spec rows and faults, must fit in 10
-minutes of a 2-core run. Run alone (`taskset -c 0,1 signoff run
-signoff/zi_lib.toml --only spec,faults -j 2`) on the same commit they took
-505 s (spec 400 s, faults 104 s). The subsampling benches added about 70 s
-of spec rows and one fault, and splitting the offset decks to one instance
-each, together with the max_rate search's reuse of its first operating
-point, took back more than that.
+Sign-off runs its checks side by side, so the stages inside it share the two
+cores. In this run the spec rows ended 686 s after sign-off started and the
+faults took 109 s after them. The comparator's own benches, its spec rows and
+faults, took 505 s when they were run alone on two cores before the bias cell
+was added (`taskset -c 0,1 signoff run signoff/zi_lib.toml --only spec,faults
+-j 2` on f466572). The bias benches, whose 1 us and 1 ms start-up ramps take
+the longest, and the decap bench came in with this release.
 
 ## Documents
 
