@@ -143,7 +143,9 @@ Figures
 -------
 
 Every figure below was measured by ``signoff run signoff/zi_lib.toml`` on the
-netlists that ``signoff extract`` writes, on the commit that added the cell.
+netlists that ``signoff extract`` writes, on the work tree of the commit that
+added the cell (0053a2f), and the 2-core CI run of the next commit (3207b20)
+gave the same figures.
 The benches are ``bench/bias.py`` (``currents``, ``startup`` and ``hand``),
 ``bench/char_search.py rate_test --bias`` and the generated decks
 ``bench/latch_vbe_bias.sp`` and ``bench/clocked_bias.sp``. In each, zi_cmp_bias

@@ -110,7 +110,8 @@ Figures
 -------
 
 The figures below were measured by ``signoff run signoff/zi_lib.toml`` on
-the commit that added these cells, with ``bench/decap.py`` on the netlists
+the work tree of the commit that added these cells (3207b20), and its 2-core
+CI run gave the same figures. ``bench/decap.py`` runs on the netlists
 that ``signoff extract`` writes for zi_decap_16 and for the kit's
 sg13g2_decap_8. An AC run at the corner's VDD gives C = Im(Y)/(2πf) and
 R = Re(1/Y) between VDD and VSS, and a DC run gives the leakage from VDD.
