@@ -73,13 +73,6 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def setting(value, variable):
-    value = value or os.environ.get(variable)
-    if not value:
-        raise BiasError(f"no {variable} and no option in its place")
-    return value
-
-
 # Netlist
 class Cell(NamedTuple):
     name: str
@@ -181,7 +174,7 @@ def own_header(corner, folder):
 
 
 def header_for(arguments, folder):
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    corner = cmp.setting(arguments.corner, "SIGNOFF_CORNER")
     if arguments.header:
         return Path(arguments.header), corner
     given = os.environ.get("SIGNOFF_HEADER")
@@ -697,11 +690,11 @@ def main(argv=None):
     try:
         if arguments.command == "schematic":
             return command_schematic(arguments)
-        folder = Path(setting(arguments.dir, "SIGNOFF_DIR"))
+        folder = Path(cmp.setting(arguments.dir, "SIGNOFF_DIR"))
         folder.mkdir(parents=True, exist_ok=True)
         header, corner = header_for(arguments, folder)
         progress(f"corner {corner}, header {header}")
-        bench = Bench(header, setting(arguments.netlist, "SIGNOFF_NETLIST"), folder)
+        bench = Bench(header, cmp.setting(arguments.netlist, "SIGNOFF_NETLIST"), folder)
         show(COMMANDS[arguments.command](bench))
         return 0
     except (BiasError, rate.OutputError, cmp.BenchError, hand.ModelError, wiring.WiringError,

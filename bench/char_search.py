@@ -4,7 +4,6 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import sys
 import threading
@@ -68,13 +67,6 @@ def full_variant():
     """Variant at the main cell's full keep-alive current, which sign-off judges."""
     name, _ = char_deck.signed(cmp.main_cell())
     return name.removeprefix("i")
-
-
-def setting(value, variable):
-    value = value or os.environ.get(variable)
-    if not value:
-        raise SearchError(f"no {variable} and no option in its place")
-    return value
 
 
 def read_start(path):
@@ -327,7 +319,7 @@ def induced(thresholds, label, reference="i0"):
 
 
 def command_max_rate(bench, arguments):
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    corner = cmp.setting(arguments.corner, "SIGNOFF_CORNER")
     if corner not in RATE_PERIODS:
         raise SearchError(f"no max_rate periods for corner {corner}")
     periods = RATE_PERIODS[corner]
@@ -368,7 +360,7 @@ def command_offset(bench, arguments):
 
 
 def command_rate_test(bench, arguments):
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
+    corner = cmp.setting(arguments.corner, "SIGNOFF_CORNER")
     if corner not in RATE_TEST:
         raise SearchError(f"no rate-test period for corner {corner}")
     period = RATE_TEST[corner]
@@ -404,8 +396,8 @@ def main(argv=None):
         unknown = [name for name in arguments.variant if name not in variants()]
         if unknown:
             raise SearchError(f"no I1 variant {', '.join(unknown)}; known: {', '.join(variants())}")
-        bench = Bench(setting(arguments.header, "SIGNOFF_HEADER"), setting(arguments.netlist, "SIGNOFF_NETLIST"),
-                      setting(arguments.dir, "SIGNOFF_DIR"), bias=arguments.bias)
+        bench = Bench(cmp.setting(arguments.header, "SIGNOFF_HEADER"), cmp.setting(arguments.netlist, "SIGNOFF_NETLIST"),
+                      cmp.setting(arguments.dir, "SIGNOFF_DIR"), bias=arguments.bias)
         command = {"max_rate": command_max_rate, "offset": command_offset, "rate_test": command_rate_test}
         return command[arguments.command](bench, arguments)
     except (SearchError, rate.OutputError, cmp.BenchError, char_deck.DeckError) as error:

@@ -296,6 +296,14 @@ def pwl(points):
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
+def setting(value, variable):
+    """VALUE, or else the environment's VARIABLE, which sign-off sets for a command bench."""
+    value = value or os.environ.get(variable)
+    if not value:
+        raise BenchError(f"no {variable} and no option in its place")
+    return value
+
+
 def corner_of(name):
     if name not in CORNERS:
         raise BenchError(f"no corner {name}; known: {', '.join(CORNERS)}")

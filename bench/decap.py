@@ -405,8 +405,8 @@ def main(argv=None):
         sizes = dict(parse_size(text) for text in arguments.size)
         sides = (Side("ours", "", arguments.cell, arguments.cell_copies),
                  Side("kit", "kit_", arguments.kit, arguments.kit_copies))
-        netlists = arguments.netlist or [bias.setting(None, "SIGNOFF_NETLIST")]
-        folder = Path(bias.setting(arguments.dir, "SIGNOFF_DIR"))
+        netlists = arguments.netlist or [cmp.setting(None, "SIGNOFF_NETLIST")]
+        folder = Path(cmp.setting(arguments.dir, "SIGNOFF_DIR"))
         folder.mkdir(parents=True, exist_ok=True)
         header, corner = bias.header_for(arguments, folder)
         progress(f"corner {corner}, header {header}")

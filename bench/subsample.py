@@ -260,7 +260,7 @@ def corner_clocks(corner):
 
 
 def command_subsample(bench, arguments):
-    corner = char_search.setting(arguments.corner, "SIGNOFF_CORNER")
+    corner = cmp.setting(arguments.corner, "SIGNOFF_CORNER")
     clocks = corner_clocks(corner)
     chosen = getattr(arguments, "clock", None)
     if chosen:
@@ -336,9 +336,9 @@ def main(argv=None):
         if arguments.corner and len(arguments.corner) > 1:
             raise SubsampleError("subsample runs one corner")
         arguments.corner = arguments.corner[0] if arguments.corner else None
-        bench = Bench(char_search.setting(arguments.header, "SIGNOFF_HEADER"),
-                      char_search.setting(arguments.netlist, "SIGNOFF_NETLIST"),
-                      char_search.setting(arguments.dir, "SIGNOFF_DIR"))
+        bench = Bench(cmp.setting(arguments.header, "SIGNOFF_HEADER"),
+                      cmp.setting(arguments.netlist, "SIGNOFF_NETLIST"),
+                      cmp.setting(arguments.dir, "SIGNOFF_DIR"))
         return command_subsample(bench, arguments)
     except (SubsampleError, char_search.SearchError, rate.OutputError, cmp.BenchError,
             char_deck.DeckError) as error:

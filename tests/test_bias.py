@@ -386,7 +386,7 @@ def test_unknown_corner_fails(tmp_path, monkeypatch):
 def test_no_corner_at_all_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     print("neither --corner nor SIGNOFF_CORNER")
-    with pytest.raises(bias.BiasError, match="SIGNOFF_CORNER"):
+    with pytest.raises(cmp.BenchError, match="SIGNOFF_CORNER"):
         bias.header_for(arguments(), tmp_path)
 
 

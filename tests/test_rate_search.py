@@ -302,9 +302,11 @@ def test_rate_test_catches_one_wrong_decision(tmp_path, monkeypatch, capsys):
     assert found["rate_test"] == 0
 
 
+@pytest.mark.parametrize("fed", [False, True], ids=["ideal", "bias"])
 @pytest.mark.parametrize("spoil", sorted(SPOILS))
-def test_rate_test_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil):
-    print(f"rate_test with an ngspice output that is {spoil.replace('_', ' ')}")
+def test_rate_test_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil, fed):
+    name = "rate_test_bias" if fed else "rate_test"
+    print(f"{name} with an ngspice output that is {spoil.replace('_', ' ')}")
     ngspice = shutil.which("ngspice")
     assert ngspice, "no ngspice on PATH"
 
@@ -316,28 +318,11 @@ def test_rate_test_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil):
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
-    status, printed, error = rate_test(tmp_path, monkeypatch, capsys, stand_in())
+    netlist = stand_in() + (bias_stand_in() if fed else "")
+    status, printed, error = rate_test(tmp_path, monkeypatch, capsys, netlist, options=["--bias"] if fed else [])
     assert status != 0
-    assert "rate_test =" not in printed
+    assert f"{name} =" not in printed
     assert "rate_test failed" in error
-
-
-@pytest.mark.parametrize("spoil", sorted(SPOILS))
-def test_rate_test_bias_spoiled_output_fails(tmp_path, monkeypatch, capsys, spoil):
-    print(f"rate_test --bias with an ngspice output that is {spoil.replace('_', ' ')}")
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "no ngspice on PATH"
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(SPOILING.format(ngspice=ngspice, action=SPOILS[spoil]))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
-    status, printed, error = rate_test(tmp_path, monkeypatch, capsys, stand_in() + bias_stand_in(),
-                                       options=["--bias"])
-    assert status != 0
-    assert "rate_test_bias =" not in printed
     assert "rate_test failed" in error
 
 
