@@ -15,10 +15,11 @@ namespace eval zi::char {
     variable period 1.2e-9
 }
 
-# Currents of the bias pins from the generator's intent. Each must go to a
-# port of the netlist, since a current into a node of nothing else leaves no
-# operating point.
-proc zi::char::bias_currents {cell ports} {
+# Fixture of a cell, as sign-off places it, with the extracted netlist of
+# each library cell that it instantiates beside the cell's own. Every bias
+# pin of the generator's intent must meet a fixture line, since a pin left
+# open leaves the cell unbiased.
+proc zi::char::fixture_setup {cell ports netlist} {
     variable here
     lappend ::auto_path [file join [file dirname $here] tcl]
     package require zi
@@ -26,16 +27,28 @@ proc zi::char::bias_currents {cell ports} {
     if {![dict exists $intent currents]} {
         error "the intent of $cell gives no bias currents"
     }
-    set currents [dict get $intent currents]
-    dict for {pin current} $currents {
+    set fixture [fixture $cell]
+    set nodes {}
+    foreach line [dict get $fixture lines] {
+        lappend nodes {*}[lrange $line 1 end]
+    }
+    foreach pin [dict keys [dict get $intent currents]] {
         if {$pin ni $ports} {
             error "the intent of $cell feeds $pin, which the netlist lacks"
         }
-        if {![string is double -strict $current] || $current <= 0} {
-            error "the intent of $cell gives $pin a current of '$current'"
+        if {$pin ni $nodes} {
+            error "the fixture of $cell does not reach its bias pin $pin"
         }
     }
-    return $currents
+    set includes {}
+    foreach other [dict get $fixture cells] {
+        set path [file join [file dirname $netlist] $other.spice]
+        if {![file exists $path]} {
+            error "netlist $path of $other, which the fixture of $cell places, is missing; run signoff extract first"
+        }
+        lappend includes $path
+    }
+    return [dict create fixture [dict get $fixture lines] includes $includes]
 }
 
 proc zi::char::main {arguments} {
@@ -49,8 +62,8 @@ proc zi::char::main {arguments} {
     }
     set netlist [file normalize $netlist]
     set ports [subckt_ports $netlist $cell]
-    set setup [dict create cell $cell corner $corner netlist $netlist ports $ports \
-                   currents [bias_currents $cell $ports] levels [levels $cell]]
+    set setup [dict merge [dict create cell $cell corner $corner netlist $netlist ports $ports \
+                               levels [levels $cell]] [fixture_setup $cell $ports $netlist]]
     puts "characterising $cell at $corner from $netlist"
 
     set decks [dict create]

@@ -116,6 +116,7 @@ proc zi::char::models {name} {
     set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
     return [join [list \
         ".lib $models/cornerMOSlv.lib mos_[dict get $facts process]" \
+        ".lib $models/cornerMOShv.lib mos_[dict get $facts process]" \
         ".lib $models/cornerHBT.lib hbt_[dict get $facts hbt]" \
         ".lib $models/cornerRES.lib res_[dict get $facts res]" \
         ".lib $models/cornerCAP.lib cap_[dict get $facts cap]" \
@@ -123,9 +124,8 @@ proc zi::char::models {name} {
         ".param vdd=[dict get $facts vdd] vcc=[dict get $facts vcc]"] \n]
 }
 
-# Pin levels of a cell as {low high} by pin, each level a linear form
-# {vcc A vdd B offset C}
-proc zi::char::levels {cell} {
+# The [[cell]] table of a cell
+proc zi::char::cell_table {cell} {
     variable library_file
     set document [library]
     set found {}
@@ -139,6 +139,44 @@ proc zi::char::levels {cell} {
     if {$found eq ""} {
         error "no \[\[cell\]\] $cell in $library_file"
     }
+    return $found
+}
+
+# SPICE lines that sign-off places around a cell, and the library cells that
+# they instantiate
+proc zi::char::fixture {cell} {
+    variable library_file
+    set table [cell_table $cell]
+    if {![dict exists $table fixture] || [string trim [dict get $table fixture]] eq ""} {
+        error "cell $cell of $library_file has no fixture"
+    }
+    set lines [lmap line [split [dict get $table fixture] \n] {
+        expr {[string trim $line] eq "" ? [continue] : [string trim $line]}
+    }]
+    set known [expr {[dict exists [library] library cells] ? [dict get [library] library cells] : {}}]
+    set cells {}
+    foreach line $lines {
+        if {[string tolower [string index $line 0]] ne "x"} { continue }
+        set words [lmap word [lrange $line 1 end] { expr {[string match *=* $word] ? [continue] : $word} }]
+        set model [lindex $words end]
+        if {[llength $words] < 2 || $model ni $known} {
+            error "cell $cell of $library_file: fixture line '$line' names no library cell"
+        }
+        if {$model eq $cell} {
+            error "cell $cell of $library_file: its fixture instantiates the cell itself"
+        }
+        if {$model ni $cells} {
+            lappend cells $model
+        }
+    }
+    return [dict create lines $lines cells $cells]
+}
+
+# Pin levels of a cell as {low high} by pin, each level a linear form
+# {vcc A vdd B offset C}
+proc zi::char::levels {cell} {
+    variable library_file
+    set found [cell_table $cell]
     if {![dict exists $found levels]} {
         error "cell $cell of $library_file has no levels"
     }

@@ -41,7 +41,7 @@ proc zi::char::header {name corner} {
     set temp [dict get $facts temp]
     return [join [list \
         "library ($name) \{" \
-        "  comment : \"zinc-rowguard cells; comparator figures measured by char/characterise.tcl with ngspice on the extracted netlists, row cells with their area only\";" \
+        "  comment : \"zinc-rowguard cells; comparator figures measured by char/characterise.tcl with ngspice on the extracted netlists in the fixtures of signoff/zi_lib.toml (zi_cmp_ms fed by zi_cmp_bias), row cells with their area only\";" \
         "  delay_model : table_lookup;" \
         "  capacitive_load_unit (1,pf);" \
         "  current_unit : \"1uA\";" \

@@ -19,14 +19,15 @@ proc zi::char::input_pins {ports} {
     return [lmap port $ports { expr {$port in {INP INN CKP CKN} ? $port : [continue]} }]
 }
 
-# Deck lines shared by every measurement, with the bias currents of the
-# cell's intent
+# Deck lines shared by every measurement, with the cell's fixture and the
+# netlists of the library cells in it
 proc zi::char::deck_head {setup title} {
     dict with setup {}
-    set lines [list "* $title" [models $corner] ".include $netlist" "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0"]
-    dict for {pin current} $currents {
-        lappend lines "I[string tolower [string range $pin 1 end]] VCC $pin $current"
+    set lines [list "* $title" [models $corner] ".include $netlist"]
+    foreach path $includes {
+        lappend lines ".include $path"
     }
+    lappend lines "Vcc VCC 0 {vcc}" "Vdd VDD 0 {vdd}" "Vss VSS 0 0" {*}$fixture
     return [join $lines \n]
 }
 

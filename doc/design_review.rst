@@ -238,3 +238,20 @@ figures of the first layout.
        study raised the master load to 210 Ohm, because 140 Ohm gave 0.21 V
        at ss.
      - The ``master_swing`` row of ``signoff/zi_lib.toml``.
+
+Findings on the built library
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - B-1
+     - The ss Liberty file timed zi_cmp_ms at 100 uA, but zi_cmp_bias feeds
+       119 uA at ss, so Q was up to 30 % earlier.
+     - Characterised and signed off fed by zi_cmp_bias.
+     - Rows ``arc_fed`` and ``cap_fed``.

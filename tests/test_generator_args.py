@@ -328,6 +328,12 @@ def test_library_cells_match_signoff():
     assert built == config["library"]["cells"]
 
 
+def intent_field(cell, key):
+    code, output = run_tclsh(f'puts "<[dict get [zi::library_intent {cell}] {key}]>"')
+    assert code == 0, output
+    return output.split("<", 1)[1].split(">", 1)[0].split()
+
+
 def test_signoff_fixture_matches_intent():
     print("the bias fixture of each cell in sign-off feeds the intent's currents")
     with open(ROOT / "signoff/zi_lib.toml", "rb") as file:
@@ -335,17 +341,24 @@ def test_signoff_fixture_matches_intent():
     fed = [cell for cell in config["cell"] if "IBT" in cell.get("bias", {})]
     assert {cell["name"] for cell in fed} == {"zi_cmp_ms", "zi_cmp_ref"}
     for cell in fed:
-        code, output = run_tclsh(f'puts "<[dict get [zi::library_intent {cell["name"]}] currents]>"')
-        assert code == 0, output
-        words = output.split("<", 1)[1].split(">", 1)[0].split()
+        words = intent_field(cell["name"], "currents")
         currents = {pin: float(value) for pin, value in zip(words[::2], words[1::2])}
+
+        # each line is a current source from VCC or a library cell with its ports on nets of their names
         fixture = {}
         for line in cell["fixture"].splitlines():
-            name, plus, pin, value = line.split()
-            assert plus == "VCC"
-            fixture[pin] = float(value.replace("u", "e-6"))
+            words = line.split()
+            if words[0][0].lower() == "i":
+                name, plus, pin, value = words
+                assert plus == "VCC"
+                fixture[pin] = float(value.replace("u", "e-6"))
+                continue
+            feeder = words[-1]
+            assert feeder in config["library"]["cells"]
+            assert words[1:-1] == intent_field(feeder, "ports")
+            delivered = intent_field(feeder, "currents")
+            fixture.update({pin: float(value) for pin, value in zip(delivered[::2], delivered[1::2])})
         print(f"  {cell['name']}: {fixture} against {currents}")
         assert fixture.keys() == currents.keys()
         for pin in currents:
             assert fixture[pin] == pytest.approx(currents[pin], rel=1e-9)
-

@@ -98,38 +98,79 @@ def test_unknown_corner_fails():
     assert not ok and "unknown corner" in output
 
 
-# Bias currents and decks
-def test_bias_currents_come_from_the_intent():
-    print("bias currents of both cells against their intents")
-    script = (f"lappend auto_path {ROOT / 'tcl'}\npackage require zi\n"
-              "lmap cell {zi_cmp_ms zi_cmp_ref} {\n"
-              "    set ports [dict get [zi::library_intent $cell] ports]\n"
-              "    list [zi::char::bias_currents $cell $ports] [dict get [zi::library_intent $cell] currents]\n"
-              "}")
-    ok, output = tcl(script)
+# Fixtures and decks
+def small_case(tmp_path, old=None, new=""):
+    """The small sign-off case, with OLD replaced by NEW."""
+    text = (CASES / "toml" / "small.toml").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "small.toml"
+    path.write_text(text)
+    return path
+
+
+def test_fixture_of_each_comparator():
+    print("fixtures of both comparators in signoff/zi_lib.toml")
+    ok, output = tcl("list [zi::char::fixture zi_cmp_ms] [zi::char::fixture zi_cmp_ref]")
     assert ok, output
-    ok, pairs = tcl(f"lmap pair {{{output}}} {{ expr {{[lindex $pair 0] eq [lindex $pair 1]}} }}")
-    assert pairs == "1 1"
-    ok, pins = tcl(f"lmap pair {{{output}}} {{ dict keys [lindex $pair 0] }}")
-    assert pins == "{IBT IBK} IBT"
+    ok, main = tcl(f"dict get [lindex {{{output}}} 0] cells")
+    assert main == "zi_cmp_bias"
+    ok, reference = tcl(f"list [dict get [lindex {{{output}}} 1] cells] [dict get [lindex {{{output}}} 1] lines]")
+    assert reference == "{} {{iibt VCC IBT 100u}}"
 
 
-def test_current_without_its_pin_fails():
+@pytest.mark.parametrize("old,new,message", [
+    ('fixture = "xbias IBT IBK VCC VSS zi_cmp_bias"\n', "", "has no fixture"),
+    ("zi_cmp_bias\"\n", "nokit_bias\"\n", "names no library cell"),
+    ("IBT IBK VCC VSS zi_cmp_bias", "IBT IBK VCC VSS zi_cmp_ms", "instantiates the cell itself"),
+])
+def test_wrong_fixture_fails(tmp_path, old, new, message):
+    print(f"fixture with {old.strip()!r} as {new.strip()!r}")
+    path = small_case(tmp_path, old, new)
+    ok, output = tcl(f"set zi::char::library_file {path}\nzi::char::fixture zi_cmp_ms")
+    assert not ok and message in output
+
+
+def test_fixture_must_reach_every_bias_pin(tmp_path):
+    print("a fixture that feeds IBT alone")
+    path = small_case(tmp_path, "xbias IBT IBK VCC VSS zi_cmp_bias", "iibt VCC IBT 100u")
+    ok, output = tcl(f"set zi::char::library_file {path}\n"
+                     f"zi::char::fixture_setup zi_cmp_ms {{{PORTS}}} {tmp_path / 'zi_cmp_ms.spice'}")
+    assert not ok and "does not reach its bias pin IBK" in output
+
+
+def test_current_without_its_pin_fails(tmp_path):
     print("zi_cmp_ms intent against a netlist without IBK")
-    ok, output = tcl(f"zi::char::bias_currents zi_cmp_ms {{{PORTS.replace(' IBK', '')}}}")
+    ok, output = tcl(f"set zi::char::library_file {small_case(tmp_path)}\n"
+                     f"zi::char::fixture_setup zi_cmp_ms {{{PORTS.replace(' IBK', '')}}} "
+                     f"{tmp_path / 'zi_cmp_ms.spice'}")
     assert not ok and "feeds IBK, which the netlist lacks" in output
 
 
-@pytest.mark.parametrize("currents,lines", [
-    ("IBT 100e-6 IBK 10e-6", ["Ibt VCC IBT 100e-6", "Ibk VCC IBK 10e-6"]),
-    ("IBT 100e-6", ["Ibt VCC IBT 100e-6"]),
-])
-def test_deck_head_feeds_given_currents(currents, lines):
-    print(f"deck head with currents {currents}")
-    setup = f"cell zi_cmp_ms corner tt netlist NETLIST ports {{{PORTS}}} currents {{{currents}}} levels {{}}"
+def test_fixture_needs_the_bias_netlist(tmp_path):
+    print("the bias cell's extracted netlist beside the comparator's, missing and then there")
+    script = (f"set zi::char::library_file {small_case(tmp_path)}\n"
+              f"zi::char::fixture_setup zi_cmp_ms {{{PORTS}}} {tmp_path / 'zi_cmp_ms.spice'}")
+    ok, output = tcl(script)
+    assert not ok and "zi_cmp_bias.spice of zi_cmp_bias" in output and "run signoff extract first" in output
+    (tmp_path / "zi_cmp_bias.spice").write_text(".subckt zi_cmp_bias IBT IBK VCC VSS\n.ends\n")
+    ok, output = tcl(script)
+    assert ok, output
+    ok, includes = tcl(f"dict get {{{output}}} includes")
+    assert includes == str(tmp_path / "zi_cmp_bias.spice")
+
+
+def test_deck_head_places_the_fixture():
+    print("deck head with the bias cell's netlist and instance")
+    setup = (f"cell zi_cmp_ms corner tt netlist NETLIST ports {{{PORTS}}} levels {{}} "
+             "fixture {{xbias IBT IBK VCC VSS zi_cmp_bias}} includes BIAS")
     ok, output = tcl(f"zi::char::deck_head {{{setup}}} title")
     assert ok, output
-    assert [line for line in output.splitlines() if line.startswith("I")] == lines
+    lines = output.splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [".include NETLIST", ".include BIAS"]
+    assert lines[-1] == "xbias IBT IBK VCC VSS zi_cmp_bias"
+    assert not [line for line in lines if line.startswith("I")]
 
 
 @pytest.mark.parametrize("name,make", [
@@ -143,7 +184,8 @@ def test_decks_keep_their_text(name, make):
     script = (f"set zi::char::library_file {CASES / 'toml' / 'small.toml'}\n"
               "set zi::char::pdk_root PDK\n"
               f"set setup [dict create cell zi_cmp_ms corner {corner} netlist NETLIST ports {{{PORTS}}} "
-              "currents {IBT 100e-6 IBK 10e-6} levels [zi::char::levels zi_cmp_ms]]\n"
+              "fixture [dict get [zi::char::fixture zi_cmp_ms] lines] includes BIAS "
+              "levels [zi::char::levels zi_cmp_ms]]\n"
               f"zi::char::{make}")
     ok, output = tcl(script)
     assert ok, output

@@ -1,16 +1,17 @@
 * zi_cmp_ms CKP capacitance at ss, CKN against it
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
 .temp 125
 .param vdd=1.08 vcc=3.135
 .include NETLIST
+.include BIAS
 Vcc VCC 0 {vcc}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibt VCC IBT 100e-6
-Ibk VCC IBK 10e-6
+xbias IBT IBK VCC VSS zi_cmp_bias
 VINP INP 0 {vcc-1.3}
 VINN INN 0 {vcc-1.2}
 VCKN CKN 0 PWL(0 {vcc-0.45} 1n {vcc-0.45} 1.02n {vcc-0.85} 2n {vcc-0.85} 2.02n {vcc-0.45} 3n {vcc-0.45})

@@ -1,16 +1,17 @@
 * zi_cmp_ms INN capacitance at tt, partner high
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib PDK/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 25
 .param vdd=1.2 vcc=3.3
 .include NETLIST
+.include BIAS
 Vcc VCC 0 {vcc}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibt VCC IBT 100e-6
-Ibk VCC IBK 10e-6
+xbias IBT IBK VCC VSS zi_cmp_bias
 VINP INP 0 {vcc-1.2}
 VCKP CKP 0 {vcc-0.85}
 VCKN CKN 0 {vcc-0.45}

@@ -31,7 +31,11 @@ params = { vcc = 3.135 }
 corner_ff = "process=ff hbt=bcs res=bcs cap=bcs vdd=1.32 vcc=3.465 temp=-40"
 other = "not a corner"
 
+[library]
+cells = ["zi_cmp_ms", "zi_cmp_bias"]
+
 [[cell]]
 name = "zi_cmp_ms"
 bias = {}
+fixture = "xbias IBT IBK VCC VSS zi_cmp_bias"
 levels = {INP = ["vcc - 1.3", "vcc - 1.2"], INN = ["vcc - 1.3", "vcc - 1.2"], CKP = ["vcc - 0.85", "vcc - 0.45"], CKN = ["vcc - 0.85", "vcc - 0.45"], Q = ["0.1 * vdd", "0.9 * vdd"]}
