@@ -404,8 +404,10 @@ def cap_deck(header, netlist, cells, supplies):
             lines += [f"alter @v{pin.lower()}[acmag] = 1", f"alter @v{other.lower()}[acmag] = 0"]
             for difference in CAP_INPUTS:
                 name = f"c_{pin.lower()}_{state}_{round(difference * 1e3):+d}".replace("+", "p").replace("-", "m")
+                current = name.replace("c_", "i_", 1)
                 lines += [f"alter v{pin.lower()} dc = {common + difference / 2:.6g}",
                           f"alter v{other.lower()} dc = {common - difference / 2:.6g}",
+                          "op", f"let {current} = -i(v{pin.lower()})", f"print {current}",
                           f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                           f"let {name} = -imag(i(v{pin.lower()})) / (2 * pi * {CAP_FREQUENCY:g})",
                           f"print {name}"]
@@ -414,8 +416,8 @@ def cap_deck(header, netlist, cells, supplies):
     return "\n".join(lines), names
 
 
-def cap_figures(log, names, where):
-    """Capacitance of each run by name, each positive and finite."""
+def cap_figures(log, names, where, positive=True):
+    """Value of each run by name, each finite and, with POSITIVE, above zero."""
     found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
     values = {}
     for name in names:
@@ -425,8 +427,8 @@ def cap_figures(log, names, where):
             value = float(found[name])
         except ValueError:
             raise ArcError(f"{where}: {name} = {found[name]!r} is not a number")
-        if not math.isfinite(value) or value <= 0:
-            raise ArcError(f"{where}: {name} = {value:g} is not a positive capacitance")
+        if not math.isfinite(value) or (positive and value <= 0):
+            raise ArcError(f"{where}: {name} = {value:g} is not a {'positive ' if positive else ''}number")
         values[name] = value
     return values
 
@@ -511,6 +513,7 @@ def command_cap(arguments):
     began = time.monotonic()
     log = cmp.run(text, found.folder / "cap")
     values = cap_figures(log, names, found.folder / "cap")
+    currents = cap_figures(log, [name.replace("c_", "i_", 1) for name in names], found.folder / "cap", False)
     progress(f"  {len(names)} AC runs in {time.monotonic() - began:.1f} s")
 
     entries = []
@@ -526,6 +529,12 @@ def command_cap(arguments):
         own = [value for name, value in values.items() if name.split("_")[1].upper() == pin]
         figures[f"{pin.lower()}_least_ff"] = min(own) * 1e15
         figures[f"{pin.lower()}_greatest_ff"] = max(own) * 1e15
+
+    # DC current into each input over the same runs
+    for pin in CAP_PINS:
+        own = [value for name, value in currents.items() if name.split("_")[1].upper() == pin]
+        figures[f"{pin.lower()}_current_least_ua"] = min(own) * 1e6
+        figures[f"{pin.lower()}_current_greatest_ua"] = max(own) * 1e6
     show(figures)
     return 0
 

@@ -385,8 +385,9 @@ def test_factor_of_nothing_fails():
     ("c_inp_track_p50 = 8e-15", "c_inp_track_p50 = nan"),
 ])
 def test_garbled_cap_log_fails(change):
-    log = "c_inp_track_p50 = 8e-15\nc_inn_track_p50 = 6e-15\n"
+    log = "c_inp_track_p50 = 8e-15\nc_inn_track_p50 = 6e-15\ni_inp_track_p50 = -2e-6\n"
     assert liberty_fed.cap_figures(log, ["c_inp_track_p50", "c_inn_track_p50"], "log")["c_inn_track_p50"] == 6e-15
+    assert liberty_fed.cap_figures(log, ["i_inp_track_p50"], "log", positive=False)["i_inp_track_p50"] == -2e-6
     with pytest.raises(liberty_fed.ArcError):
         liberty_fed.cap_figures(log.replace(*change), ["c_inp_track_p50", "c_inn_track_p50"], "log")
 
@@ -399,6 +400,12 @@ def test_stand_in_capacitors_by_hand(tmp_path, capsys):
     assert figures["inp_greatest_ff"] == pytest.approx(8.0, rel=1e-3)
     assert figures["inn_least_ff"] == pytest.approx(6.0, rel=1e-3)
     assert figures["cap_factor"] == pytest.approx(1.0, rel=1e-3)
+
+    # 50 uS at the input level, vcc - 1.25 V -+ 25 mV, and no current into INN
+    common = 3.3 - cmp.LEVELS.input_cm
+    assert figures["inp_current_least_ua"] == pytest.approx(50 * (common - 0.025), rel=1e-3)
+    assert figures["inp_current_greatest_ua"] == pytest.approx(50 * (common + 0.025), rel=1e-3)
+    assert figures["inn_current_greatest_ua"] == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("cap_inp,cap_inn", [(11e-15, 6e-15), (8e-15, 4.3e-15)])
