@@ -340,6 +340,8 @@ class Bench:
         self.outer = {"IBT": "bias_ibt", "IBK": "bias_ibk", "VCC": "VCC", "VSS": None}
         self.npns = [(name, self.bias_probe(collector), self.bias_probe(emitter))
                      for name, collector, emitter in npn_nets(self.bias)]
+        self.comparator_npns = [(name, self.comparator_probe(collector), self.comparator_probe(emitter))
+                                for name, collector, emitter in npn_nets(self.comparator)]
         self.gates = [self.comparator_probe(net)
                       for net in vce_deck.gate_nets(cmp.intent(self.comparator.name).devices)]
         if not self.gates:
@@ -359,9 +361,9 @@ class Bench:
             return f"v(xdut.{net.lower()})"
         return None if port.upper() == "VSS" else f"v({port.upper()})"
 
-    def npn_vectors(self):
+    def npn_vectors(self, devices=None):
         vectors = []
-        for _, collector, emitter in self.npns:
+        for _, collector, emitter in self.npns if devices is None else devices:
             vectors += [probe for probe in (collector, emitter) if probe and probe not in vectors]
         return vectors
 
@@ -451,6 +453,7 @@ class Bench:
         lines += self.loaded(open_ibt)
         vectors = ([] if open_ibt else ["i(Vibt)"]) + ["i(Vibk)", *self.npn_vectors()]
         vectors += [probe for probe in self.gates if probe and probe not in vectors]
+        vectors += [probe for probe in self.npn_vectors(self.comparator_npns) if probe not in vectors]
         lines += ["",
                   "* Gear integration: with the trapezoidal method ngspice stops on these ramps",
                   "* with a timestep too small in an npn13G2 of the comparator",
@@ -493,13 +496,16 @@ class Startup(NamedTuple):
     ends: dict
     gate: tuple
     vce: tuple
+    comparator_vce: tuple
 
 
-def measure_ramp(table, ramp, gates, npns):
-    """Settling time of both currents, their end values, and the highest gate and VCE of one run."""
+def measure_ramp(table, ramp, gates, npns, comparator_npns):
+    """Settling time of both currents, their end values, the highest gate, and the largest VCE in
+    the bias cell and in the comparator over one run."""
     settle = greatest((settle_time(table["time"], table[CURRENTS[pin]], BAND, ramp.hold), pin) for pin in PINS)
     ends = {pin: float(table[CURRENTS[pin]][-1]) for pin in PINS}
-    return Startup(settle[0], ends, largest_voltage(table, gates), largest_vce(table, npns))
+    return Startup(settle[0], ends, largest_voltage(table, gates), largest_vce(table, npns),
+                   largest_vce(table, comparator_npns))
 
 
 def start_error(reference, runs):
@@ -622,9 +628,11 @@ def command_startup(bench):
     reference = points[100].currents
     runs = {}
     for ramp in RAMPS:
-        runs[ramp.name] = measure_ramp(bench.ramp(ramp), ramp, bench.gates, bench.npns)
+        runs[ramp.name] = measure_ramp(bench.ramp(ramp), ramp, bench.gates, bench.npns, bench.comparator_npns)
         progress(f"  {ramp.name}: settled after {runs[ramp.name].settle * 1e6:.4g} us, "
-                 f"highest gate {runs[ramp.name].gate[0]:.3f} V at {runs[ramp.name].gate[1]}")
+                 f"highest gate {runs[ramp.name].gate[0]:.3f} V at {runs[ramp.name].gate[1]}, "
+                 f"largest VCE of {bench.comparator.name} {runs[ramp.name].comparator_vce[0]:.3f} V "
+                 f"in {runs[ramp.name].comparator_vce[1]}")
 
     # the fast ramp with IBT of the comparator left open
     fast = next(ramp for ramp in RAMPS if ramp.name == "fast")
@@ -635,9 +643,13 @@ def command_startup(bench):
     error, where = start_error(reference, runs)
     gate, net = greatest(run.gate for run in runs.values())
     vce, device = greatest(run.vce for run in runs.values())
-    progress(f"  largest start error in {where}, highest gate at {net}, largest VCE in {device}")
+    comparator_vce, comparator_device = greatest(run.comparator_vce for run in runs.values())
+    progress(f"  largest start error in {where}, highest gate at {net}, largest VCE in {device}, "
+             f"largest VCE of {bench.comparator.name} in {comparator_device}")
     return [("settle_fast_us", runs["fast"].settle * 1e6, 3), ("settle_slow_ms", runs["slow"].settle * 1e3, 4),
-            ("start_error", error, 4), ("gate_max", gate, 3), ("gate_open", open_gate, 3), ("vce_max", vce, 3)]
+            ("start_error", error, 4), ("gate_max", gate, 3), ("gate_open", open_gate, 3), ("vce_max", vce, 3),
+            ("cmp_vce_max", comparator_vce, 3), ("cmp_vce_fast", runs["fast"].comparator_vce[0], 3),
+            ("cmp_vce_slow", runs["slow"].comparator_vce[0], 3)]
 
 
 def command_hand(bench):

@@ -42,9 +42,13 @@ Start-up
 
 The loop also holds at zero current, so the cell has a start-up circuit that
 needs nothing but VCC. While the core is off, the weak thick-oxide NMOS MW
-(0.3 um by 20 um, gate on VCC) holds node st low, and MS injects current from
-VCC into n1. Once the core runs, the sense leg MPS (two units) outruns MW, st
-rises to within 0.1 V of VCC and MS is off. Two diodes from pg to n1, QS1 and
+(0.3 um by 20 um, gate on VCC) holds node st low, and MS (2 um by 1 um)
+injects current from VCC into n1. Once the core runs, the sense leg MPS (two
+units) outruns MW, st rises to within 0.1 V of VCC and MS is off. The
+comparator's cascode bases hang on the IBT string, so the core must start
+while VCC is still rising, or the comparator's upper devices pass 1.6 V VCE.
+A fast VCC ramp couples pg up through the gates of the PMOS mirror, and MS is
+sized to start the core against it during a 1 us ramp. Two diodes from pg to n1, QS1 and
 QS2, form a second path that conducts only while pg stands more than two VBE
 above n1. In operation pg is within 0.35 V of n1, so they carry no current.
 ngspice finds the operating point of the cell feeding zi_cmp_ms at 125 °C only
@@ -143,9 +147,9 @@ Figures
 -------
 
 Every figure below was measured by ``signoff run signoff/zi_lib.toml`` on the
-netlists that ``signoff extract`` writes, on the work tree of the commit that
-added the cell (0053a2f), and the 2-core CI run of the next commit (3207b20)
-gave the same figures.
+netlists that ``signoff extract`` writes, on the work tree of this release.
+The currents, the hand calculation and the figures of the fed comparator are
+the same as in the run of the commit that added the cell (0053a2f).
 The benches are ``bench/bias.py`` (``currents``, ``startup`` and ``hand``),
 ``bench/char_search.py rate_test --bias`` and the generated decks
 ``bench/latch_vbe_bias.sp`` and ``bench/clocked_bias.sp``. In each, zi_cmp_bias
@@ -240,28 +244,34 @@ settling time runs from the start of the ramp until both currents stay within
      - ss
      - limit
    * - settled after a 1 us ramp (us)
-     - 1.211
-     - 1.369
+     - 1.001
+     - 1.033
      - at most 2
    * - settled after a 1 ms ramp (ms)
      - 0.912
      - 0.935
      - at most 1
    * - end value against the operating point, larger of both pins and ramps (%)
-     - 0.005
-     - 0.007
+     - 0.006
+     - 0.013
      - at most 2
    * - highest thin-oxide gate of zi_cmp_ms during both ramps (V)
      - 1.200
-     - 1.080
+     - 1.081
      - at most 1.32
    * - the same during a 1 us ramp with zi_cmp_ms's IBT pin open (V)
      - 1.200
      - 1.080
      - at most 1.32
+   * - largest VCE of any npn13G2 of zi_cmp_ms during both ramps (V)
+     - 1.324
+     - 1.483
+     - below 1.6
 
 After a 1 ms ramp the currents settle before the ramp ends, at about 3.0 V,
-because the PTAT current no longer depends on VCC from there. The highest
+because the PTAT current no longer depends on VCC from there. The core starts
+while VCC rises in both ramps, so the comparator's largest VCE is the same
+after 1 us as after 1 ms (XQ3S at tt, XQFSNS at ss). The highest
 thin-oxide gate is the node between the output inverters of zi_cmp_ms, which
 sits at VDD. The figure is the highest over every thin-oxide gate of the
 comparator, so the level-shifted gates of its output stage, which DR-11 of the

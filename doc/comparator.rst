@@ -436,6 +436,7 @@ vce_ref                below 1.6 V               1.489 V      1.401 V    sign-of
 vce_high_vcc_ref       below 1.6 V               1.547 V      1.557 V    sign-off
 gate                   at most 1.32 V            1.210 V      1.089 V    sign-off
 gate_high_vcc          at most 1.32 V            1.212 V      1.100 V    sign-off
+vce_ramp               below 1.6 V               1.324 V      1.483 V    sign-off
 arc_fed                at most 1                 0.19         0.35       sign-off
 cap_fed                at most 1.35              1.12         1.14       sign-off
 wiring                 at most 1                 1.52, missed            sign-off

@@ -1251,8 +1251,11 @@ QTM), so the table has no figure for the bias start there.
 
 Note that with the bias off the shifted nodes xp_o and xn_o rise to about
 VCC − 1.2 V, and QOCP and QOCN then see a VCE of 1.92 V to 2.30 V while
-their sinks are off. The 1.6 V VCE limit of the operating-point tables is
-not held during start-up, and this is not judged by the start-up run.
+their sinks are off. The 1.6 V VCE limit is therefore not held while IBT is
+open or the bias has not started, and this run does not judge it. Fed by
+zi_cmp_bias, which starts while VCC rises, every npn13G2 of zi_cmp_ms stays
+below 1.6 V during both ramps (row ``vce_ramp``, Bias cell guide, section
+Start-up).
 
 Q rate and delay
 ~~~~~~~~~~~~~~~~

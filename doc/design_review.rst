@@ -255,3 +255,8 @@ Findings on the built library
        119 uA at ss, so Q was up to 30 % earlier.
      - Characterised and signed off fed by zi_cmp_bias.
      - Rows ``arc_fed`` and ``cap_fed``.
+   * - B-2
+     - zi_cmp_bias started late in a 1 us VCC ramp, and npn13G2 of
+       zi_cmp_ms passed 1.6 V VCE (1.77 V at ss).
+     - The start-up device MS is 2 by 1 um.
+     - Row ``vce_ramp``.

@@ -20,7 +20,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 FAST, SLOW = bias.RAMPS
 
 # A bias cell of two diodes and a string of five rppd segments, with one line left for a
-# test to add, and a comparator stand-in that has the ports of zi_cmp_ms
+# test to add, and a comparator stand-in that has the ports of zi_cmp_ms and two npn13G2
 STAND_IN = """
 .subckt zi_cmp_bias IBT IBK VCC VSS
 XQ1 e1 e1 VSS VSS npn13G2 Nx=1
@@ -35,6 +35,8 @@ XR_5 r_4 e2 VSS rppd w=1u l=4.08u m=1 b=0
 
 .subckt zi_cmp_ms INP INN CKP CKN QP QN Q IBT IBK VCC VDD VSS
 Rt IBT VSS 22k
+XQK ka IBT kb VSS npn13G2 Nx=1
+XQF VCC fb fe VSS npn13G2 Nx=1
 .ends zi_cmp_ms
 """
 
@@ -132,16 +134,19 @@ def ramp_table(ibt_moment, ibk_moment, ibt_final=100e-6, ibk_final=10e-6):
 
 GATES = ["v(xdut.yp_o)", "v(xdut.qb_o)"]
 NPNS = [("XQ1", "v(xbias.e1)", None), ("XQ2", "v(xbias.e2)", None)]
+COMPARATOR_NPNS = [("XQ1", "v(xbias.e1)", "v(xbias.e2)")]
 
 
 @pytest.mark.parametrize("ibt, ibk, slower", [(1.2e-6, 1.1e-6, "IBT"), (1.1e-6, 1.2e-6, "IBK")])
 def test_ramp_takes_the_slower_pin(ibt, ibk, slower):
-    found = bias.measure_ramp(ramp_table(ibt, ibk), FAST, GATES, NPNS)
+    found = bias.measure_ramp(ramp_table(ibt, ibk), FAST, GATES, NPNS, COMPARATOR_NPNS)
     print(f"IBT at {ibt * 1e6:g} us, IBK at {ibk * 1e6:g} us: settled at {found.settle * 1e6:.4f} us")
     assert found.settle == pytest.approx(0.98 * max(ibt, ibk), rel=1e-6)
     assert found.ends == {"IBT": pytest.approx(100e-6), "IBK": pytest.approx(10e-6)}
     assert found.gate == (pytest.approx(1.2), "v(xdut.qb_o)")
     assert found.vce == (pytest.approx(0.7), "XQ1")
+    table = ramp_table(ibt, ibk)
+    assert found.comparator_vce == (pytest.approx(float(np.max(table["v(xbias.e1)"] - table["v(xbias.e2)"]))), "XQ1")
 
 
 def test_ramp_without_a_current_column_fails():
@@ -149,11 +154,11 @@ def test_ramp_without_a_current_column_fails():
     del table["i(vibk)"]
     print("ramp table without i(vibk)")
     with pytest.raises(KeyError):
-        bias.measure_ramp(table, FAST, GATES, NPNS)
+        bias.measure_ramp(table, FAST, GATES, NPNS, COMPARATOR_NPNS)
 
 
 def startup(ibt_end, ibk_end):
-    return bias.Startup(1e-6, {"IBT": ibt_end, "IBK": ibk_end}, (1.0, "g"), (0.7, "XQ1"))
+    return bias.Startup(1e-6, {"IBT": ibt_end, "IBK": ibk_end}, (1.0, "g"), (0.7, "XQ1"), (1.2, "XQK"))
 
 
 @pytest.mark.parametrize("runs, value, where", [
@@ -598,8 +603,9 @@ def rise(deck):
     return float(re.search(r"PWL\(0 0 (\S+)p", deck).group(1)) * 1e-12
 
 
-def ramp_output(gates=(1.2, 1.2, 1.25), diodes=(0.72, 0.72)):
-    """Ramp tables whose highest gate is GATES of the fast, slow and open run, and Q1's VCE DIODES."""
+def ramp_output(gates=(1.2, 1.2, 1.25), diodes=(0.72, 0.72), comparator=((1.5, 1.4), (1.3, 1.2))):
+    """Ramp tables whose highest gate is GATES of the fast, slow and open run, Q1's VCE DIODES, and
+    the peak VCE of the comparator's XQK and XQF in COMPARATOR, fast then slow ramp."""
     def writer(deck, folder):
         good_output(deck, folder)
         if "tran" not in deck:
@@ -608,13 +614,19 @@ def ramp_output(gates=(1.2, 1.2, 1.25), diodes=(0.72, 0.72)):
         opened = "Vibt " not in deck
         gate = gates[2] if opened else gates[0] if ramp is FAST else gates[1]
         diode = diodes[0] if ramp is FAST else diodes[1]
-        time = np.linspace(0, ramp.stop, 2001)
+        keep, follower = comparator[0] if ramp is FAST else comparator[1]
+        time = np.linspace(0, ramp.stop, 3001)
         scale = np.clip(time / ramp.rise, 0, 1)
+
+        # the comparator's VCEs peak halfway up the ramp, on a time point
+        peak = 1 - np.abs(2 * scale - 1)
         columns = {"i(Vibt)": 100e-6 * scale, "i(Vibk)": 10e-6 * scale,
-                   "v(xbias.e1)": diode * scale, "v(xbias.e2)": 0.67 * scale}
+                   "v(xbias.e1)": diode * scale, "v(xbias.e2)": 0.67 * scale,
+                   "v(VCC)": 3.3 * scale, "v(xdut.ka)": 0.8 + keep * peak, "v(xdut.kb)": 0.8 + 0 * time,
+                   "v(xdut.fe)": 3.3 * scale - follower * peak}
         names = re.search(r"wrdata ramp.txt (.*)", deck).group(1).split()
         for name in names:
-            if name.startswith("v(xdut."):
+            if name.startswith("v(xdut.") and name not in columns:
                 columns[name] = (gate if name == "v(xdut.qb_o)" else 0.5) * scale
         write_table(folder / "ramp.txt", names, zip(time, *(columns[name] for name in names)))
     return writer
@@ -628,16 +640,25 @@ def run_startup(tmp_path, monkeypatch, capsys, writer):
     return code, figures(captured.out), captured.err
 
 
-@pytest.mark.parametrize("gates, diodes", [((1.2, 1.1, 1.25), (0.72, 0.71)), ((1.1, 1.2, 1.05), (0.71, 0.72))])
-def test_startup_on_stand_in_output(tmp_path, monkeypatch, capsys, gates, diodes):
-    code, found, _ = run_startup(tmp_path, monkeypatch, capsys, ramp_output(gates, diodes))
-    print(f"gates {gates}, Q1 {diodes}: exit {code}, {found}")
+@pytest.mark.parametrize("gates, diodes, comparator", [
+    ((1.2, 1.1, 1.25), (0.72, 0.71), ((1.61, 1.5), (1.2, 1.3))),
+    ((1.1, 1.2, 1.05), (0.71, 0.72), ((1.2, 1.3), (1.5, 1.61))),
+    ((1.2, 1.1, 1.25), (0.72, 0.71), ((1.5, 1.59), (1.2, 1.3))),
+])
+def test_startup_on_stand_in_output(tmp_path, monkeypatch, capsys, gates, diodes, comparator):
+    code, found, _ = run_startup(tmp_path, monkeypatch, capsys, ramp_output(gates, diodes, comparator))
+    print(f"gates {gates}, Q1 {diodes}, comparator {comparator}: exit {code}, {found}")
     assert code == 0
     assert found["settle_fast_us"] == pytest.approx(0.98, abs=2e-3)
     assert found["settle_slow_ms"] == pytest.approx(0.98, abs=2e-3)
     assert found["start_error"] == 0
     assert found["gate_max"] == pytest.approx(max(gates[:2])) and found["gate_open"] == pytest.approx(gates[2])
     assert found["vce_max"] == pytest.approx(max(diodes))
+
+    # the comparator's largest VCE of each ramp, over both devices, and of both ramps
+    assert found["cmp_vce_fast"] == pytest.approx(max(comparator[0]), abs=2e-3)
+    assert found["cmp_vce_slow"] == pytest.approx(max(comparator[1]), abs=2e-3)
+    assert found["cmp_vce_max"] == pytest.approx(max(max(comparator[0]), max(comparator[1])), abs=2e-3)
 
     # every ramp integrates with Gear, and the open run leaves IBT of the comparator open
     decks = {path.parent.name: path.read_text() for path in (tmp_path / "runs").glob("*/deck.sp")}

@@ -15,7 +15,7 @@ XMPIBT IBT pg VCC VCC sg13_hv_pmos w=60u l=2u ng=10 m=1
 XMPIBK IBK pg VCC VCC sg13_hv_pmos w=6u l=2u ng=1 m=1
 XMPS st pg VCC VCC sg13_hv_pmos w=12u l=2u ng=2 m=1
 XMW st VCC VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1
-XMS n1 st VCC VCC sg13_hv_pmos w=0.3u l=8u ng=1 m=1
+XMS n1 st VCC VCC sg13_hv_pmos w=2u l=1u ng=1 m=1
 XQS1 pg pg s1 VSS npn13G2 Nx=1
 XQS2 s1 s1 n1 VSS npn13G2 Nx=1
 .ENDS zi_cmp_bias

@@ -2,124 +2,124 @@ magic
 tech ihp-sg13g2
 magscale 1 2
 << checkpaint >>
-rect -1380 6338 7908 10694
-rect -1380 6257 9180 6338
-rect -1446 5326 9180 6257
-rect -1460 3808 9180 5326
+rect -1380 6393 7908 10966
+rect -1446 5518 7908 6393
+rect -1446 5326 7872 5518
+rect -1460 3808 7872 5326
 rect -1486 -1586 10916 3808
 << metal1 >>
-rect 3234 8658 3294 8661
-rect 3234 8618 3244 8658
-rect 3284 8618 3294 8658
-rect 3234 8615 3294 8618
-rect 5724 8567 5784 8570
-rect 5724 8527 5734 8567
-rect 5774 8527 5784 8567
-rect 5724 8524 5784 8527
-rect 854 7334 914 7337
-rect 854 7294 864 7334
-rect 904 7294 914 7334
-rect 854 7291 914 7294
-rect 982 6570 1042 6573
-rect 982 6530 992 6570
-rect 1032 6530 1042 6570
-rect 982 6527 1042 6530
-rect 2386 6570 2446 6573
-rect 2386 6530 2396 6570
-rect 2436 6530 2446 6570
-rect 2386 6527 2446 6530
-rect 3808 6570 3868 6573
-rect 3808 6530 3818 6570
-rect 3858 6530 3868 6570
-rect 3808 6527 3868 6530
-rect 5340 6570 5400 6573
-rect 5340 6530 5350 6570
-rect 5390 6530 5400 6570
-rect 5340 6527 5400 6530
-rect 1330 6479 1390 6482
-rect 1330 6439 1340 6479
-rect 1380 6439 1390 6479
-rect 1330 6436 1390 6439
-rect 2038 6479 2098 6482
-rect 2038 6439 2048 6479
-rect 2088 6439 2098 6479
-rect 2038 6436 2098 6439
-rect 4394 6479 4454 6482
-rect 4394 6439 4404 6479
-rect 4444 6439 4454 6479
-rect 4394 6436 4454 6439
-rect 5688 6479 5748 6482
-rect 5688 6439 5698 6479
-rect 5738 6439 5748 6479
-rect 5688 6436 5748 6439
-rect 744 5902 804 5905
-rect 744 5862 754 5902
-rect 794 5862 804 5902
-rect 744 5859 804 5862
-rect 1220 5902 1280 5905
-rect 1220 5862 1230 5902
-rect 1270 5862 1280 5902
-rect 1220 5859 1280 5862
-rect 2148 5902 2208 5905
-rect 2148 5862 2158 5902
-rect 2198 5862 2208 5902
-rect 2148 5859 2208 5862
-rect 2624 5902 2684 5905
-rect 2624 5862 2634 5902
-rect 2674 5862 2684 5902
-rect 2624 5859 2684 5862
-rect 3808 5902 3868 5905
-rect 3808 5862 3818 5902
-rect 3858 5862 3868 5902
-rect 3808 5859 3868 5862
-rect 5102 5902 5162 5905
-rect 5102 5862 5112 5902
-rect 5152 5862 5162 5902
-rect 5102 5859 5162 5862
-rect 5578 5902 5638 5905
-rect 5578 5862 5588 5902
-rect 5628 5862 5638 5902
-rect 5578 5859 5638 5862
-rect 3332 5246 3392 5249
-rect 3332 5206 3342 5246
-rect 3382 5206 3392 5246
-rect 3332 5203 3392 5206
-rect 200 4568 300 4588
-rect 200 4528 230 4568
-rect 270 4528 300 4568
-rect 200 3472 300 4528
-rect 6048 4268 6108 4271
-rect 2592 4247 2652 4250
-rect 2592 4207 2602 4247
-rect 2642 4207 2652 4247
-rect 6048 4228 6058 4268
-rect 6098 4228 6108 4268
-rect 6048 4225 6108 4228
-rect 2592 4204 2652 4207
-rect 6996 4211 7056 4214
-rect 4740 4190 4800 4193
-rect 4740 4150 4750 4190
-rect 4790 4150 4800 4190
-rect 6996 4171 7006 4211
-rect 7046 4171 7056 4211
-rect 6996 4168 7056 4171
-rect 4740 4147 4800 4150
-rect 5210 4150 5270 4153
-rect 554 4129 614 4132
-rect 554 4089 564 4129
-rect 604 4089 614 4129
-rect 554 4086 614 4089
-rect 4630 4129 4690 4132
-rect 4630 4089 4640 4129
-rect 4680 4089 4690 4129
-rect 5210 4110 5220 4150
-rect 5260 4110 5270 4150
-rect 5210 4107 5270 4110
-rect 6886 4150 6946 4153
-rect 6886 4110 6896 4150
-rect 6936 4110 6946 4150
-rect 6886 4107 6946 4110
-rect 4630 4086 4690 4089
+rect 3234 8930 3294 8933
+rect 3234 8890 3244 8930
+rect 3284 8890 3294 8930
+rect 3234 8887 3294 8890
+rect 5724 8839 5784 8842
+rect 5724 8799 5734 8839
+rect 5774 8799 5784 8839
+rect 5724 8796 5784 8799
+rect 854 7606 914 7609
+rect 854 7566 864 7606
+rect 904 7566 914 7606
+rect 854 7563 914 7566
+rect 982 6842 1042 6845
+rect 982 6802 992 6842
+rect 1032 6802 1042 6842
+rect 982 6799 1042 6802
+rect 2386 6842 2446 6845
+rect 2386 6802 2396 6842
+rect 2436 6802 2446 6842
+rect 2386 6799 2446 6802
+rect 3808 6842 3868 6845
+rect 3808 6802 3818 6842
+rect 3858 6802 3868 6842
+rect 3808 6799 3868 6802
+rect 5340 6842 5400 6845
+rect 5340 6802 5350 6842
+rect 5390 6802 5400 6842
+rect 5340 6799 5400 6802
+rect 1330 6751 1390 6754
+rect 1330 6711 1340 6751
+rect 1380 6711 1390 6751
+rect 1330 6708 1390 6711
+rect 2038 6751 2098 6754
+rect 2038 6711 2048 6751
+rect 2088 6711 2098 6751
+rect 2038 6708 2098 6711
+rect 4394 6751 4454 6754
+rect 4394 6711 4404 6751
+rect 4444 6711 4454 6751
+rect 4394 6708 4454 6711
+rect 5688 6751 5748 6754
+rect 5688 6711 5698 6751
+rect 5738 6711 5748 6751
+rect 5688 6708 5748 6711
+rect 744 6174 804 6177
+rect 744 6134 754 6174
+rect 794 6134 804 6174
+rect 744 6131 804 6134
+rect 1220 6174 1280 6177
+rect 1220 6134 1230 6174
+rect 1270 6134 1280 6174
+rect 1220 6131 1280 6134
+rect 2148 6174 2208 6177
+rect 2148 6134 2158 6174
+rect 2198 6134 2208 6174
+rect 2148 6131 2208 6134
+rect 2624 6174 2684 6177
+rect 2624 6134 2634 6174
+rect 2674 6134 2684 6174
+rect 2624 6131 2684 6134
+rect 3808 6174 3868 6177
+rect 3808 6134 3818 6174
+rect 3858 6134 3868 6174
+rect 3808 6131 3868 6134
+rect 5102 6174 5162 6177
+rect 5102 6134 5112 6174
+rect 5152 6134 5162 6174
+rect 5102 6131 5162 6134
+rect 5578 6174 5638 6177
+rect 5578 6134 5588 6174
+rect 5628 6134 5638 6174
+rect 5578 6131 5638 6134
+rect 3332 5518 3392 5521
+rect 3332 5478 3342 5518
+rect 3382 5478 3392 5518
+rect 3332 5475 3392 5478
+rect 200 4840 300 4860
+rect 200 4800 230 4840
+rect 270 4800 300 4840
+rect 200 3472 300 4800
+rect 5348 4574 5408 4577
+rect 5348 4534 5358 4574
+rect 5398 4534 5408 4574
+rect 5348 4531 5408 4534
+rect 5596 4483 5656 4486
+rect 5596 4443 5606 4483
+rect 5646 4443 5656 4483
+rect 5596 4440 5656 4443
+rect 2592 4383 2652 4386
+rect 2592 4343 2602 4383
+rect 2642 4343 2652 4383
+rect 2592 4340 2652 4343
+rect 4740 4326 4800 4329
+rect 4740 4286 4750 4326
+rect 4790 4286 4800 4326
+rect 4740 4283 4800 4286
+rect 5210 4306 5270 4309
+rect 554 4265 614 4268
+rect 554 4225 564 4265
+rect 604 4225 614 4265
+rect 554 4222 614 4225
+rect 4630 4265 4690 4268
+rect 4630 4225 4640 4265
+rect 4680 4225 4690 4265
+rect 5210 4266 5220 4306
+rect 5260 4266 5270 4306
+rect 5210 4263 5270 4266
+rect 5486 4306 5546 4309
+rect 5486 4266 5496 4306
+rect 5536 4266 5546 4306
+rect 5486 4263 5546 4266
+rect 4630 4222 4690 4225
 rect 200 3432 230 3472
 rect 270 3432 300 3472
 rect 200 1762 300 3432
@@ -195,34 +195,34 @@ rect 200 70 230 110
 rect 270 70 300 110
 rect 200 50 300 70
 << via1 >>
-rect 3244 8618 3284 8658
-rect 5734 8527 5774 8567
-rect 864 7294 904 7334
-rect 992 6530 1032 6570
-rect 2396 6530 2436 6570
-rect 3818 6530 3858 6570
-rect 5350 6530 5390 6570
-rect 1340 6439 1380 6479
-rect 2048 6439 2088 6479
-rect 4404 6439 4444 6479
-rect 5698 6439 5738 6479
-rect 754 5862 794 5902
-rect 1230 5862 1270 5902
-rect 2158 5862 2198 5902
-rect 2634 5862 2674 5902
-rect 3818 5862 3858 5902
-rect 5112 5862 5152 5902
-rect 5588 5862 5628 5902
-rect 3342 5206 3382 5246
-rect 230 4528 270 4568
-rect 2602 4207 2642 4247
-rect 6058 4228 6098 4268
-rect 4750 4150 4790 4190
-rect 7006 4171 7046 4211
-rect 564 4089 604 4129
-rect 4640 4089 4680 4129
-rect 5220 4110 5260 4150
-rect 6896 4110 6936 4150
+rect 3244 8890 3284 8930
+rect 5734 8799 5774 8839
+rect 864 7566 904 7606
+rect 992 6802 1032 6842
+rect 2396 6802 2436 6842
+rect 3818 6802 3858 6842
+rect 5350 6802 5390 6842
+rect 1340 6711 1380 6751
+rect 2048 6711 2088 6751
+rect 4404 6711 4444 6751
+rect 5698 6711 5738 6751
+rect 754 6134 794 6174
+rect 1230 6134 1270 6174
+rect 2158 6134 2198 6174
+rect 2634 6134 2674 6174
+rect 3818 6134 3858 6174
+rect 5112 6134 5152 6174
+rect 5588 6134 5628 6174
+rect 3342 5478 3382 5518
+rect 230 4800 270 4840
+rect 5358 4534 5398 4574
+rect 5606 4443 5646 4483
+rect 2602 4343 2642 4383
+rect 4750 4286 4790 4326
+rect 564 4225 604 4265
+rect 4640 4225 4680 4265
+rect 5220 4266 5260 4306
+rect 5496 4266 5536 4306
 rect 230 3432 270 3472
 rect 3202 3258 3242 3298
 rect 4530 3258 4570 3298
@@ -242,83 +242,83 @@ rect 6895 724 6935 764
 rect 8395 724 8435 764
 rect 230 70 270 110
 << metal2 >>
-rect 5734 9024 5774 9033
-rect 3244 8924 3284 8933
-rect 3244 8658 3284 8884
-rect 3244 8609 3284 8618
-rect 5734 8567 5774 8984
-rect 5734 8518 5774 8527
-rect 864 7334 904 7343
-rect 864 6836 904 7294
-rect 1340 7036 1380 7990
-rect 864 6787 904 6796
-rect 992 6936 1032 6945
-rect 992 6570 1032 6896
-rect 992 6521 1032 6530
-rect 1340 6479 1380 6996
-rect 1340 6430 1380 6439
-rect 2048 7036 2088 7045
-rect 2048 6479 2088 6996
-rect 4404 7036 4444 7045
-rect 2396 6936 2436 6945
-rect 2396 6570 2436 6896
-rect 2396 6521 2436 6530
-rect 3818 6936 3858 6945
-rect 3818 6570 3858 6896
-rect 3818 6521 3858 6530
-rect 2048 6430 2088 6439
-rect 4404 6479 4444 6996
-rect 5698 7036 5738 7045
-rect 5350 6936 5390 6945
-rect 5350 6570 5390 6896
-rect 5350 6521 5390 6530
-rect 4404 6430 4444 6439
-rect 5698 6479 5738 6996
-rect 5698 6430 5738 6439
-rect 754 5902 794 5911
-rect 754 4668 794 5862
-rect 1230 5902 1270 5911
-rect 1230 4768 1270 5862
-rect 1230 4719 1270 4728
-rect 2158 5902 2198 5911
-rect 2158 4768 2198 5862
-rect 2634 5902 2674 5911
-rect 2634 4868 2674 5862
-rect 3818 5902 3858 5911
-rect 3342 5246 3382 5255
-rect 3342 4968 3382 5206
-rect 3342 4919 3382 4928
-rect 2634 4819 2674 4828
-rect 2158 4719 2198 4728
-rect 2602 4768 2642 4777
-rect 754 4619 794 4628
-rect 210 4568 290 4588
-rect 210 4528 230 4568
-rect 270 4528 290 4568
-rect 210 4508 290 4528
-rect 2602 4247 2642 4728
-rect 3818 4768 3858 5862
-rect 3818 4719 3858 4728
-rect 5112 5902 5152 5911
-rect 2602 4198 2642 4207
-rect 4750 4568 4790 4577
-rect 4750 4190 4790 4528
-rect 5112 4568 5152 5862
-rect 5588 5902 5628 5911
-rect 5588 4768 5628 5862
-rect 5588 4719 5628 4728
-rect 6058 4968 6098 4977
-rect 5112 4519 5152 4528
-rect 6058 4268 6098 4928
-rect 6058 4219 6098 4228
-rect 7006 4768 7046 4777
-rect 7006 4211 7046 4728
-rect 7006 4162 7046 4171
-rect 4750 4141 4790 4150
-rect 5220 4150 5260 4159
-rect 564 4129 604 4138
-rect 564 3672 604 4089
-rect 4640 4129 4680 4138
+rect 5734 9296 5774 9305
+rect 3244 9196 3284 9205
+rect 3244 8930 3284 9156
+rect 3244 8881 3284 8890
+rect 5734 8839 5774 9256
+rect 5734 8790 5774 8799
+rect 864 7606 904 7615
+rect 864 7108 904 7566
+rect 1340 7308 1380 8262
+rect 864 7059 904 7068
+rect 992 7208 1032 7217
+rect 992 6842 1032 7168
+rect 992 6793 1032 6802
+rect 1340 6751 1380 7268
+rect 1340 6702 1380 6711
+rect 2048 7308 2088 7317
+rect 2048 6751 2088 7268
+rect 4404 7308 4444 7317
+rect 2396 7208 2436 7217
+rect 2396 6842 2436 7168
+rect 2396 6793 2436 6802
+rect 3818 7208 3858 7217
+rect 3818 6842 3858 7168
+rect 3818 6793 3858 6802
+rect 2048 6702 2088 6711
+rect 4404 6751 4444 7268
+rect 5698 7308 5738 7317
+rect 5350 7208 5390 7217
+rect 5350 6842 5390 7168
+rect 5350 6793 5390 6802
+rect 4404 6702 4444 6711
+rect 5698 6751 5738 7268
+rect 5698 6702 5738 6711
+rect 754 6174 794 6183
+rect 754 4940 794 6134
+rect 1230 6174 1270 6183
+rect 1230 5040 1270 6134
+rect 1230 4991 1270 5000
+rect 2158 6174 2198 6183
+rect 2158 5040 2198 6134
+rect 2634 6174 2674 6183
+rect 2634 5140 2674 6134
+rect 3818 6174 3858 6183
+rect 3342 5518 3382 5527
+rect 3342 5240 3382 5478
+rect 3342 5191 3382 5200
+rect 2634 5091 2674 5100
+rect 2158 4991 2198 5000
+rect 2602 5040 2642 5049
+rect 754 4891 794 4900
+rect 210 4840 290 4860
+rect 210 4800 230 4840
+rect 270 4800 290 4840
+rect 210 4780 290 4800
+rect 2602 4383 2642 5000
+rect 3818 5040 3858 6134
+rect 3818 4991 3858 5000
+rect 5112 6174 5152 6183
+rect 2602 4334 2642 4343
+rect 4750 4840 4790 4849
+rect 4750 4326 4790 4800
+rect 5112 4840 5152 6134
+rect 5588 6174 5628 6183
+rect 5112 4791 5152 4800
+rect 5358 5240 5398 5249
+rect 5358 4574 5398 5200
+rect 5588 5049 5628 6134
+rect 5588 5040 5646 5049
+rect 5588 4991 5646 5000
+rect 5358 4525 5398 4534
+rect 5606 4483 5646 4991
+rect 5606 4434 5646 4443
+rect 4750 4277 4790 4286
+rect 5220 4306 5260 4315
+rect 564 4265 604 4274
+rect 564 3672 604 4225
+rect 4640 4265 4680 4274
 rect 564 3623 604 3632
 rect 1060 3772 1100 3781
 rect 620 3572 660 3581
@@ -344,11 +344,11 @@ rect 3750 3158 3790 3167
 rect 3982 3472 4022 3481
 rect 3982 3207 4022 3432
 rect 4530 3298 4570 3532
-rect 4640 3472 4680 4089
-rect 5220 3572 5260 4110
-rect 6896 4150 6936 4159
-rect 6896 3672 6936 4110
-rect 6896 3623 6936 3632
+rect 4640 3472 4680 4225
+rect 5220 3572 5260 4266
+rect 5496 4306 5536 4315
+rect 5496 3672 5536 4266
+rect 5496 3623 5536 3632
 rect 5220 3523 5260 3532
 rect 4640 3423 4680 3432
 rect 4530 3249 4570 3258
@@ -412,30 +412,29 @@ rect 6740 61 6780 70
 rect 8395 110 8435 724
 rect 8395 61 8435 70
 << via2 >>
-rect 5734 8984 5774 9024
-rect 3244 8884 3284 8924
-rect 1340 6996 1380 7036
-rect 864 6796 904 6836
-rect 992 6896 1032 6936
-rect 2048 6996 2088 7036
-rect 4404 6996 4444 7036
-rect 2396 6896 2436 6936
-rect 3818 6896 3858 6936
-rect 5698 6996 5738 7036
-rect 5350 6896 5390 6936
-rect 1230 4728 1270 4768
-rect 3342 4928 3382 4968
-rect 2634 4828 2674 4868
-rect 2158 4728 2198 4768
-rect 2602 4728 2642 4768
-rect 754 4628 794 4668
-rect 230 4528 270 4568
-rect 3818 4728 3858 4768
-rect 4750 4528 4790 4568
-rect 5588 4728 5628 4768
-rect 6058 4928 6098 4968
-rect 5112 4528 5152 4568
-rect 7006 4728 7046 4768
+rect 5734 9256 5774 9296
+rect 3244 9156 3284 9196
+rect 1340 7268 1380 7308
+rect 864 7068 904 7108
+rect 992 7168 1032 7208
+rect 2048 7268 2088 7308
+rect 4404 7268 4444 7308
+rect 2396 7168 2436 7208
+rect 3818 7168 3858 7208
+rect 5698 7268 5738 7308
+rect 5350 7168 5390 7208
+rect 1230 5000 1270 5040
+rect 3342 5200 3382 5240
+rect 2634 5100 2674 5140
+rect 2158 5000 2198 5040
+rect 2602 5000 2642 5040
+rect 754 4900 794 4940
+rect 230 4800 270 4840
+rect 3818 5000 3858 5040
+rect 4750 4800 4790 4840
+rect 5112 4800 5152 4840
+rect 5358 5200 5398 5240
+rect 5588 5000 5646 5040
 rect 564 3632 604 3672
 rect 1060 3732 1100 3772
 rect 620 3532 660 3572
@@ -447,7 +446,7 @@ rect 3202 3532 3242 3572
 rect 4530 3532 4570 3572
 rect 3750 3432 3790 3472
 rect 3982 3432 4022 3472
-rect 6896 3632 6936 3672
+rect 5496 3632 5536 3672
 rect 5220 3532 5260 3572
 rect 4640 3432 4680 3472
 rect 620 1892 660 1932
@@ -477,49 +476,50 @@ rect 9221 10714 9230 10754
 rect 9270 10714 9650 10754
 rect 9021 10014 9030 10054
 rect 9070 10014 9650 10054
-rect 3831 8984 3840 9024
-rect 3880 8984 5734 9024
-rect 5774 8984 5783 9024
-rect 3235 8884 3244 8924
-rect 3284 8884 4120 8924
-rect 4160 8884 4169 8924
-rect 1331 6996 1340 7036
-rect 1380 6996 2048 7036
-rect 2088 6996 3840 7036
-rect 3880 6996 4404 7036
-rect 4444 6996 5698 7036
-rect 5738 6996 5747 7036
-rect 983 6896 992 6936
-rect 1032 6896 2396 6936
-rect 2436 6896 3818 6936
-rect 3858 6896 4120 6936
-rect 4160 6896 5350 6936
-rect 5390 6896 5399 6936
-rect 855 6796 864 6836
-rect 904 6796 9030 6836
-rect 9070 6796 9079 6836
-rect 3311 4928 3320 4968
-rect 3382 4928 6058 4968
-rect 6098 4928 6107 4968
-rect 2625 4828 2634 4868
-rect 2674 4828 4120 4868
-rect 4160 4828 4169 4868
-rect 1221 4728 1230 4768
-rect 1270 4728 2158 4768
-rect 2198 4728 2602 4768
-rect 2642 4728 3818 4768
-rect 3880 4728 5588 4768
-rect 5628 4728 7006 4768
-rect 7046 4728 7055 4768
-rect 745 4628 754 4668
-rect 794 4628 4220 4668
-rect 4260 4628 4269 4668
-rect 221 4528 230 4568
-rect 270 4528 4750 4568
-rect 4790 4528 4799 4568
-rect 5103 4528 5112 4568
-rect 5152 4528 9230 4568
-rect 9270 4528 9279 4568
+rect 3611 9256 3620 9296
+rect 3660 9256 5734 9296
+rect 5774 9256 5783 9296
+rect 3235 9156 3244 9196
+rect 3284 9156 4120 9196
+rect 4160 9156 4169 9196
+rect 1331 7268 1340 7308
+rect 1380 7268 2048 7308
+rect 2088 7268 3620 7308
+rect 3660 7268 4404 7308
+rect 4444 7268 5698 7308
+rect 5738 7268 5747 7308
+rect 983 7168 992 7208
+rect 1032 7168 2396 7208
+rect 2436 7168 3818 7208
+rect 3858 7168 4120 7208
+rect 4160 7168 5350 7208
+rect 5390 7168 5399 7208
+rect 855 7068 864 7108
+rect 904 7068 9030 7108
+rect 9070 7068 9079 7108
+rect 3081 5200 3090 5240
+rect 3130 5200 3342 5240
+rect 3382 5200 5358 5240
+rect 5398 5200 5407 5240
+rect 2625 5100 2634 5140
+rect 2674 5100 4120 5140
+rect 4160 5100 4169 5140
+rect 1221 5000 1230 5040
+rect 1270 5000 2158 5040
+rect 2198 5000 2602 5040
+rect 2642 5000 3620 5040
+rect 3660 5000 3818 5040
+rect 3858 5000 5588 5040
+rect 5646 5000 5655 5040
+rect 745 4900 754 4940
+rect 794 4900 4220 4940
+rect 4260 4900 4269 4940
+rect 221 4800 230 4840
+rect 270 4800 4750 4840
+rect 4790 4800 4799 4840
+rect 5103 4800 5112 4840
+rect 5152 4800 9230 4840
+rect 9270 4800 9279 4840
 rect 831 3732 840 3772
 rect 880 3732 1060 3772
 rect 1100 3732 1109 3772
@@ -533,11 +533,11 @@ rect 2151 3732 2160 3772
 rect 2200 3732 2380 3772
 rect 2420 3732 2429 3772
 rect 555 3632 564 3672
-rect 604 3632 3320 3672
-rect 3360 3632 3369 3672
-rect 3831 3632 3840 3672
-rect 3880 3632 6896 3672
-rect 6936 3632 6945 3672
+rect 604 3632 3090 3672
+rect 3130 3632 3139 3672
+rect 3611 3632 3620 3672
+rect 3660 3632 5496 3672
+rect 5536 3632 5545 3672
 rect 611 3532 620 3572
 rect 660 3532 2360 3572
 rect 2400 3532 2409 3572
@@ -607,24 +607,22 @@ rect 8435 70 8444 110
 << via3 >>
 rect 9230 10714 9270 10754
 rect 9030 10014 9070 10054
-rect 3840 8984 3880 9024
-rect 4120 8884 4160 8924
-rect 3840 6996 3880 7036
-rect 4120 6896 4160 6936
-rect 9030 6796 9070 6836
-rect 3320 4928 3342 4968
-rect 3342 4928 3360 4968
-rect 4120 4828 4160 4868
-rect 3840 4728 3858 4768
-rect 3858 4728 3880 4768
-rect 4220 4628 4260 4668
-rect 9230 4528 9270 4568
+rect 3620 9256 3660 9296
+rect 4120 9156 4160 9196
+rect 3620 7268 3660 7308
+rect 4120 7168 4160 7208
+rect 9030 7068 9070 7108
+rect 3090 5200 3130 5240
+rect 4120 5100 4160 5140
+rect 3620 5000 3660 5040
+rect 4220 4900 4260 4940
+rect 9230 4800 9270 4840
 rect 840 3732 880 3772
 rect 1280 3732 1320 3772
 rect 1720 3732 1760 3772
 rect 2160 3732 2200 3772
-rect 3320 3632 3360 3672
-rect 3840 3632 3880 3672
+rect 3090 3632 3130 3672
+rect 3620 3632 3660 3672
 rect 2360 3532 2400 3572
 rect 4220 3532 4260 3572
 rect 4220 2192 4260 2232
@@ -645,9 +643,9 @@ rect 7790 70 7830 110
 << metal4 >>
 rect 9230 10754 9270 10763
 rect 9030 10054 9070 10063
-rect 3840 9024 3880 9033
-rect 3840 7036 3880 8984
-rect 3320 4968 3360 4977
+rect 3620 9296 3660 9305
+rect 3620 7308 3660 9256
+rect 3090 5240 3130 5249
 rect 840 3772 880 3781
 rect 840 1932 880 3732
 rect 840 1883 880 1892
@@ -661,16 +659,16 @@ rect 1720 1883 1760 1892
 rect 2030 2032 2070 2041
 rect 2030 210 2070 1992
 rect 2160 1932 2200 3732
-rect 3320 3672 3360 4928
-rect 3320 3623 3360 3632
-rect 3840 4768 3880 6996
-rect 3840 3672 3880 4728
-rect 3840 3623 3880 3632
-rect 4120 8924 4160 8933
-rect 4120 6936 4160 8884
-rect 4120 4868 4160 6896
-rect 9030 6836 9070 10014
-rect 9030 6787 9070 6796
+rect 3090 3672 3130 5200
+rect 3090 3623 3130 3632
+rect 3620 5040 3660 7268
+rect 3620 3672 3660 5000
+rect 3620 3623 3660 3632
+rect 4120 9196 4160 9205
+rect 4120 7208 4160 9156
+rect 4120 5140 4160 7168
+rect 9030 7108 9070 10014
+rect 9030 7059 9070 7068
 rect 2160 1883 2200 1892
 rect 2360 3572 2400 3581
 rect 2360 1932 2400 3532
@@ -678,12 +676,12 @@ rect 2360 1883 2400 1892
 rect 3470 2132 3510 2141
 rect 2030 161 2070 170
 rect 3470 110 3510 2092
-rect 4120 2032 4160 4828
+rect 4120 2032 4160 5100
 rect 4120 210 4160 1992
-rect 4220 4668 4260 4677
-rect 4220 3572 4260 4628
-rect 9230 4568 9270 10714
-rect 9230 4519 9270 4528
+rect 4220 4940 4260 4949
+rect 4220 3572 4260 4900
+rect 9230 4840 9270 10714
+rect 9230 4791 9270 4800
 rect 4220 2232 4260 3532
 rect 4220 310 4260 2192
 rect 4220 261 4260 270
@@ -699,25 +697,25 @@ use zi_hvnmos_w4_l4_ng1  MN2
 transform -1 0 4550 0 1 2829
 box -468 -455 578 479
 use zi_hvpmos_w6_l2_ng1  MP1
-transform 1 0 1012 0 1 5901
+transform 1 0 1012 0 1 6173
 box -392 -743 502 705
 use zi_hvpmos_w6_l2_ng1  MP2
-transform -1 0 2416 0 1 5901
+transform -1 0 2416 0 1 6173
 box -392 -743 502 705
 use zi_hvpmos_w6_l2_ng1  MPIBK
-transform 1 0 5370 0 1 5901
+transform 1 0 5370 0 1 6173
 box -392 -743 502 705
 use zi_hvpmos_w60_l2_ng10  MPIBT
-transform 1 0 3264 0 1 7989
+transform 1 0 3264 0 1 8261
 box -2644 -743 2644 705
 use zi_hvpmos_w12_l2_ng2  MPS
-transform 1 0 3838 0 1 5901
+transform 1 0 3838 0 1 6173
 box -630 -743 740 705
-use zi_hvpmos_w0p3_l8_ng1  MS
-transform 1 0 6078 0 1 4169
-box -992 -207 1102 169
+use zi_hvpmos_w2_l1_ng1  MS
+transform 1 0 5378 0 1 4305
+box -292 -343 402 305
 use zi_hvnmos_w0p3_l20_ng1  MW
-transform 1 0 2622 0 1 4148
+transform 1 0 2622 0 1 4284
 box -2068 -85 2178 109
 use zi_ptap1_w5p8_h0p16  Q1_tie0 gds
 transform 1 0 590 0 1 474
@@ -775,9 +773,9 @@ rlabel metal3 9021 10014 9650 10054 0 IBT
 port 1 nsew signal output
 rlabel metal3 9221 10714 9650 10754 0 IBK
 port 2 nsew signal output
-rlabel metal3 1221 4728 7006 4768 0 VCC
+rlabel metal3 1221 5000 5655 5040 0 VCC
 port 3 nsew power bidirectional
-rlabel metal3 221 4528 4799 4568 0 VSS
+rlabel metal3 221 4800 4799 4840 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 9650 11340

@@ -9,6 +9,6 @@ module zi_cmp_ms (INP, INN, CKP, CKN, QP, QN, Q, IBT, IBK);
   assign QN = ~decision;
   assign Q = decision;
   specify
-    (negedge CKP => (Q +: INP)) = (0.406432, 0.330218);
+    (negedge CKP => (Q +: INP)) = (0.406432, 0.330216);
   endspecify
 endmodule
