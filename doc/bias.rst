@@ -339,5 +339,6 @@ The comparator fed by the bias cell
 
 With ideal sources the same comparator draws 5.546 mA at tt and 4.465 mA at
 ss, and its latch VBE at ss is 0.676 V. The higher currents of the bias cell
-at 125 °C raise the comparator's current at ss by 1.0 mA, and leave 0.53 mA
-of the 6 mA.
+at 125 °C raise the comparator's current at ss by 1.0 mA. The 6 mA row holds
+at tt and ss. The PTAT bias makes the current of both cells largest hot at
+high VCC, where it exceeds 6 mA.

@@ -107,7 +107,10 @@ the drawn point with the wiring budget (``python3 bench/study.py op --rl 210
      - input
      - VCC, CML
      - Metal3
-     - common mode VCC − 1.25 V
+     - common mode VCC − 1.25 V. The decision figures were measured with
+       differential inputs of ±10 mV, one for each clock period, and a sine
+       of 20 mV peak. The offset row searches ±3.1 mV after ±10 mV
+       decisions, and the swing figures use ±100 mV.
    * - CKP, CKN
      - input
      - VCC, CML
@@ -387,10 +390,12 @@ Clock rate and decisions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 QP and QN follow the core up to the rates under Signed-off figures. Q is
-limited by the CMOS stage. ``python3 bench/outstage.py qrate`` found a highest
-Q rate of 4.5 GHz at tt and 2.5 GHz at ss, on the first drawing's core circuit
-with the same output stage. The run was not repeated at the drawn point. Above
-that rate, use QP and QN.
+limited by the CMOS stage, and the guide states no highest Q rate for the
+drawn cell. ``python3 bench/outstage.py qrate`` has run only on the first
+drawing's core circuit, and on the drawn cell Q fails to follow alternating
+decisions at 4.5 GHz at tt, with Q loaded by 10 fF and the D pin of a
+sg13g2_dfrbp_1. Use QP and QN wherever Q must follow every decision at a
+high clock rate.
 
 Every sign-off bench starts with the master outputs equal. After one decision
 has been held for a long time, the latch device that was on is several kelvin
@@ -399,7 +404,10 @@ hotter. The rate search from such a start (``python3 bench/study.py rate
 --start latched``) ends at 42 ps at tt and 60 ps at ss, below the rate limits
 (Comparator study, section Held decision). Allow about 5 ns of alternating
 input, or a larger input, after a long hold before you rely on decisions at
-the full rate.
+the full rate. An input held far from zero heats one input device in the same
+way, and the threshold then stays shifted by several millivolts for some
+nanoseconds, so small inputs right after a large one are not decided
+reliably.
 
 Signed-off figures
 ------------------
@@ -422,7 +430,7 @@ current                at most 6 mA              5.55 mA      4.47 mA    sign-of
 delay                  at most 15 ps, tt only    9.65 ps      (15.9 ps)  sign-off
 max_rate, max_rate_ss  at least 25 GHz at tt,    29.4 GHz     20.8 GHz   sign-off
                        18 GHz at ss
-offset                 at most 1 mV              0.2 mV       0.2 mV     sign-off
+induced offset         at most 1 mV              0.2 mV       0.2 mV     sign-off
 sense                  1                         1            1          sign-off
 rate_test              1                         1            1          sign-off
 subsample              1, at 25 GHz at tt and    1            1          sign-off
@@ -448,6 +456,16 @@ wiring_coupling_ref    at most 1 fF              0.92 fF                 sign-of
 wiring_mismatch_ref    at most 3 %               1.76 %                  sign-off
 wiring_clock_ref       at most 3 %               0 %                     sign-off
 ====================== ========================= ============ ========== =============
+
+The induced offset is the row ``offset`` of ``signoff/zi_lib.toml``: the
+shift of the switching threshold at I1 = 100 uA against I1 = 0, the larger
+after either prior decision, at a 140 ps clock. It bounds neither the
+thresholds at the rated clocks, which a prior decision moves by millivolts,
+nor random mismatch.
+
+The current row holds at tt and ss with ideal sources on IBT and IBK, and the
+Bias cell guide gives the current of both cells together. The PTAT bias makes
+that current largest hot at high VCC, where it exceeds 6 mA.
 
 The wiring rows hold figures of the extracted netlist, which no corner
 changes, so they have one column. The clock lines couple equally into both

@@ -260,3 +260,8 @@ Findings on the built library
        zi_cmp_ms passed 1.6 V VCE (1.77 V at ss).
      - The start-up device MS is 2 by 1 um.
      - Row ``vce_ramp``.
+   * - B-3
+     - The guides said more than holds of the offset row, the Q rate, the ss
+       input capacitance, a held input and the VCC current hot at high VCC.
+     - Each sentence narrowed or withdrawn.
+     - Comparator and Bias cell guides.
