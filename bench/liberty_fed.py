@@ -156,13 +156,19 @@ def unit(text, pattern, scales, what):
     return float(match.group(1)) * scales[match.group(2).lower()]
 
 
-def arc_tables(path, cell, pin="Q", related="CKP"):
-    """Delay and transition tables of the arc RELATED to PIN of CELL, in seconds and farad."""
+class Cell(NamedTuple):
+    body: str
+    second: float
+    farad: float
+    where: str
+
+
+def liberty_cell(path, cell):
+    """The group of CELL in a Liberty file, with the file's time and capacitance units."""
     path = Path(path)
     if not path.is_file():
         raise ArcError(f"{path}: no such Liberty file")
-    text = plain_liberty(path.read_text(errors="replace"))
-    libraries = groups(text, "library")
+    libraries = groups(plain_liberty(path.read_text(errors="replace")), "library")
     if len(libraries) != 1:
         raise ArcError(f"{path}: {len(libraries)} library groups, 1 needed")
     library = libraries[0][1]
@@ -170,48 +176,44 @@ def arc_tables(path, cell, pin="Q", related="CKP"):
                   f"{path}: time_unit")
     farad = unit(library, r"\bcapacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([a-z]+)\s*\)",
                  {"pf": 1e-12, "ff": 1e-15}, f"{path}: capacitive_load_unit")
+    return Cell(one_group(library, "cell", cell, str(path)), second, farad, f"{path}: {cell}")
 
-    cell_body = one_group(library, "cell", cell, str(path))
-    pin_body = one_group(cell_body, "pin", pin, f"{path}: {cell}")
+
+def arc_tables(path, cell, pin="Q", related="CKP"):
+    """Delay and transition tables of the arc RELATED to PIN of CELL, in seconds and farad."""
+    found_cell = liberty_cell(path, cell)
+    where = f"{found_cell.where}/{pin}"
+    pin_body = one_group(found_cell.body, "pin", pin, found_cell.where)
     timings = [body for _, body in groups(pin_body, "timing")
                if re.search(rf"\brelated_pin\s*:\s*\"?{related}\"?\s*;", body)]
     if len(timings) != 1:
-        raise ArcError(f"{path}: {cell}/{pin} has {len(timings)} arcs from {related}, 1 needed")
+        raise ArcError(f"{where} has {len(timings)} arcs from {related}, 1 needed")
     tables = {}
     for kind in ARC:
         found = groups(timings[0], kind)
         if len(found) != 1:
-            raise ArcError(f"{path}: {cell}/{pin} has {len(found)} {kind} tables, 1 needed")
-        table = table_of(found[0][1], f"{path}: {cell}/{pin} {kind}")
-        tables[kind] = Table([value * second for value in table.transitions],
-                             [value * farad for value in table.loads],
-                             [[value * second for value in row] for row in table.values])
+            raise ArcError(f"{where} has {len(found)} {kind} tables, 1 needed")
+        table = table_of(found[0][1], f"{where} {kind}")
+        tables[kind] = Table([value * found_cell.second for value in table.transitions],
+                             [value * found_cell.farad for value in table.loads],
+                             [[value * found_cell.second for value in row] for row in table.values])
     return tables
 
 
 def pin_capacitances(path, cell, pins):
     """Capacitance of each of PINS of CELL, in farad."""
-    path = Path(path)
-    if not path.is_file():
-        raise ArcError(f"{path}: no such Liberty file")
-    text = plain_liberty(path.read_text(errors="replace"))
-    libraries = groups(text, "library")
-    if len(libraries) != 1:
-        raise ArcError(f"{path}: {len(libraries)} library groups, 1 needed")
-    library = libraries[0][1]
-    farad = unit(library, r"\bcapacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([a-z]+)\s*\)",
-                 {"pf": 1e-12, "ff": 1e-15}, f"{path}: capacitive_load_unit")
-    cell_body = one_group(library, "cell", cell, str(path))
+    found_cell = liberty_cell(path, cell)
     values = {}
     for pin in pins:
-        body = one_group(cell_body, "pin", pin, f"{path}: {cell}")
+        where = f"{found_cell.where}/{pin}"
+        body = one_group(found_cell.body, "pin", pin, found_cell.where)
         found = re.findall(r"(?<![_a-z])capacitance\s*:\s*([^;]*);", body)
         if len(found) != 1:
-            raise ArcError(f"{path}: {cell}/{pin} has {len(found)} capacitance attributes, 1 needed")
-        value = numbers(found[0], f"{path}: {cell}/{pin} capacitance")[0]
+            raise ArcError(f"{where} has {len(found)} capacitance attributes, 1 needed")
+        value = numbers(found[0], f"{where} capacitance")[0]
         if not value > 0:
-            raise ArcError(f"{path}: {cell}/{pin} capacitance {value:g} is not above zero")
-        values[pin] = value * farad
+            raise ArcError(f"{where} capacitance {value:g} is not above zero")
+        values[pin] = value * found_cell.farad
     return values
 
 
@@ -298,6 +300,18 @@ def header_parameters(path):
 
 
 # Deck
+def instance(name, cell):
+    """Instance line of a cell, every port on the net of its own name and VSS on ground."""
+    return f"{name} " + " ".join("0" if port.upper() == "VSS" else port.upper() for port in cell.ports) + f" {cell.name}"
+
+
+def head(title, header, netlist, feeder):
+    """Title, header, netlist, supplies, and the bias cell joined to IBT and IBK as abutted."""
+    return [title, f".include {header}", f".include {netlist}", "",
+            "* supplies, and the bias cell joined to IBT and IBK as abutted",
+            "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}", instance("Xbias", feeder), ""]
+
+
 def deck(header, netlist, cells, load, supplies):
     """The bias cell abutting the comparator, both driven as placed, Q loaded with LOAD."""
     comparator, feeder = cells
@@ -310,22 +324,15 @@ def deck(header, netlist, cells, load, supplies):
              f"{seconds(PERIOD)}")
     data = (f"{seconds(PERIOD + INPUT_AFTER)} {seconds(ramp)} {seconds(ramp)} {seconds(PERIOD - ramp)} "
             f"{seconds(2 * PERIOD)}")
-    nets = {"VSS": "0"}
-    lines = [f"* {comparator.name} fed by {feeder.name}, CKP to Q with Q at {load * 1e15:g} fF",
-             f".include {header}", f".include {netlist}", "",
-             "* supplies, and the bias cell joined to IBT and IBK as abutted",
-             "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}",
-             "Xbias " + " ".join(nets.get(port.upper(), port.upper()) for port in feeder.ports)
-             + f" {feeder.name}", "",
-             "* clock, master tracks while CKP is high, and the input, +20 mV at decision 0",
+    lines = head(f"* {comparator.name} fed by {feeder.name}, CKP to Q with Q at {load * 1e15:g} fF",
+                 header, netlist, feeder)
+    lines += ["* clock, master tracks while CKP is high, and the input, +20 mV at decision 0",
              f"Vckp ckp_source 0 PULSE({high} {low} {clock})",
              f"Vckn ckn_source 0 PULSE({low} {high} {clock})",
              f"Vinp inp_source 0 PULSE({positive} {negative} {data})",
              f"Vinn inn_source 0 PULSE({negative} {positive} {data})"]
     lines += [f"R{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}" for pin in ("CKP", "CKN", "INP", "INN")]
-    lines += ["", "* comparator and loads",
-              "Xdut " + " ".join(nets.get(port.upper(), port.upper()) for port in comparator.ports)
-              + f" {comparator.name}",
+    lines += ["", "* comparator and loads", instance("Xdut", comparator),
               f"Cqp QP 0 {QPQN_LOAD * 1e15:g}f", f"Cqn QN 0 {QPQN_LOAD * 1e15:g}f", f"Cq Q 0 {load * 1e15:g}f",
               f".ic v(xdut.op_m)={level(0.17)} v(xdut.on_m)={level(0.17)}", ""]
 
@@ -360,42 +367,21 @@ MEASURED = ("delay_rise", "delay_fall", "transition_rise", "transition_fall", "c
 
 def measured(log, where):
     """Every figure of the arc deck from an ngspice log, each positive and finite."""
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
-        found[name.lower()] = value
-    figures = {}
-    for name in MEASURED:
-        if name not in found:
-            raise ArcError(f"{where}: no {name} in the log")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise ArcError(f"{where}: {name} = {found[name]!r} is not a number")
-        if not math.isfinite(value) or value <= 0:
-            raise ArcError(f"{where}: {name} = {value:g} is not a positive time")
-        figures[name] = value
-    return figures
+    return log_figures(log, MEASURED, where)
 
 
 def cap_deck(header, netlist, cells, supplies):
     """The bias cell feeding the comparator; one AC run for each pin, clock state and input."""
     comparator, feeder = cells
     vcc = supplies["vcc"]
-    nets = {"VSS": "0"}
     common = vcc - cmp.LEVELS.input_cm
     states = {"track": (vcc - cmp.LEVELS.clock_high, vcc - cmp.LEVELS.clock_low),
               "latch": (vcc - cmp.LEVELS.clock_low, vcc - cmp.LEVELS.clock_high)}
-    lines = [f"* {comparator.name} fed by {feeder.name}, INP and INN capacitance",
-             f".include {header}", f".include {netlist}", "",
-             "* supplies, and the bias cell joined to IBT and IBK as abutted",
-             "Vcc VCC 0 {vcc}", "Vdd VDD 0 {vdd}",
-             "Xbias " + " ".join(nets.get(port.upper(), port.upper()) for port in feeder.ports)
-             + f" {feeder.name}", "",
-             "* clock and input, altered for each run",
-             f"Vckp CKP 0 {states['track'][0]:.6g}", f"Vckn CKN 0 {states['track'][1]:.6g}",
-             f"Vinp INP 0 DC {common:.6g} AC 0", f"Vinn INN 0 DC {common:.6g} AC 0", "",
-             "Xdut " + " ".join(nets.get(port.upper(), port.upper()) for port in comparator.ports)
-             + f" {comparator.name}", "", ".control"]
+    lines = head(f"* {comparator.name} fed by {feeder.name}, INP and INN capacitance", header, netlist, feeder)
+    lines += ["* clock and input, altered for each run",
+              f"Vckp CKP 0 {states['track'][0]:.6g}", f"Vckn CKN 0 {states['track'][1]:.6g}",
+              f"Vinp INP 0 DC {common:.6g} AC 0", f"Vinn INN 0 DC {common:.6g} AC 0", "",
+              instance("Xdut", comparator), "", ".control"]
     names = []
     for state, (clock, inverse) in states.items():
         lines += [f"alter vckp dc = {clock:.6g}", f"alter vckn dc = {inverse:.6g}"]
@@ -416,9 +402,9 @@ def cap_deck(header, netlist, cells, supplies):
     return "\n".join(lines), names
 
 
-def cap_figures(log, names, where, positive=True):
-    """Value of each run by name, each finite and, with POSITIVE, above zero."""
-    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+def log_figures(log, names, where, positive=True):
+    """Value of each of NAMES printed in an ngspice log, each finite and, with POSITIVE, above zero."""
+    found = {name.lower(): value for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE)}
     values = {}
     for name in names:
         if name not in found:
@@ -512,8 +498,8 @@ def command_cap(arguments):
     text, names = cap_deck(found.header, found.netlist, found.cells, found.supplies)
     began = time.monotonic()
     log = cmp.run(text, found.folder / "cap")
-    values = cap_figures(log, names, found.folder / "cap")
-    currents = cap_figures(log, [name.replace("c_", "i_", 1) for name in names], found.folder / "cap", False)
+    values = log_figures(log, names, found.folder / "cap")
+    currents = log_figures(log, [name.replace("c_", "i_", 1) for name in names], found.folder / "cap", False)
     progress(f"  {len(names)} AC runs in {time.monotonic() - began:.1f} s")
 
     entries = []

@@ -386,10 +386,10 @@ def test_factor_of_nothing_fails():
 ])
 def test_garbled_cap_log_fails(change):
     log = "c_inp_track_p50 = 8e-15\nc_inn_track_p50 = 6e-15\ni_inp_track_p50 = -2e-6\n"
-    assert liberty_fed.cap_figures(log, ["c_inp_track_p50", "c_inn_track_p50"], "log")["c_inn_track_p50"] == 6e-15
-    assert liberty_fed.cap_figures(log, ["i_inp_track_p50"], "log", positive=False)["i_inp_track_p50"] == -2e-6
+    assert liberty_fed.log_figures(log, ["c_inp_track_p50", "c_inn_track_p50"], "log")["c_inn_track_p50"] == 6e-15
+    assert liberty_fed.log_figures(log, ["i_inp_track_p50"], "log", positive=False)["i_inp_track_p50"] == -2e-6
     with pytest.raises(liberty_fed.ArcError):
-        liberty_fed.cap_figures(log.replace(*change), ["c_inp_track_p50", "c_inn_track_p50"], "log")
+        liberty_fed.log_figures(log.replace(*change), ["c_inp_track_p50", "c_inn_track_p50"], "log")
 
 
 def test_stand_in_capacitors_by_hand(tmp_path, capsys):
