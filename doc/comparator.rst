@@ -376,10 +376,10 @@ this release).
 imaginary part of the pin's admittance at 1 GHz, at −50, 0 and +50 mV in both
 clock states. At ss those AC runs give 7.51 to 8.38 fF, so the file's 7.34 fF
 lies below them by a factor of up to 1.14. Sign-off's own charge-over-swing
-figure of these two pins at ss reads 0.28 to 4.96 fF, because each input
-draws 2.20 to 5.71 uA of base current in the same ``cap_fed`` runs, and that
-current moves with the input. The item is listed in ``signoff/pending``, and
-``cap_fed`` stands in for it.
+figure of these two pins at ss reads 0.24 to 5.32 fF over its vectors,
+because each input draws 2.20 to 5.71 uA of base current in the same
+``cap_fed`` runs, and that current moves with the input. The item is listed
+in ``signoff/pending``, and ``cap_fed`` stands in for it.
 
 The Verilog views model the same flip-flop and take their CKP-to-Q delay from
 the middle entry of the typical Liberty file that the same ``make lib`` has

@@ -118,27 +118,27 @@ project uses and then calls `make ci`.
 
 CI must end within 60 minutes on a 2-core machine, so the stages share a
 budget of 50 minutes. The times below are from `.ci/run` on a clean clone
-of the commit that added zi_decap_16 and zi_tapcol_4 (3207b20), with an empty
-HOME, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine. It
-ended with exit 0 after 16 min 34 s.
+of the commit that characterises zi_cmp_ms fed by zi_cmp_bias and adds the
+arc_fed, cap_fed and vce_ramp rows (70ce035), with an empty HOME, pinned to
+two cores (`taskset -c 0,1`) on an otherwise idle machine. It ended with
+exit 0 and SIGNOFF OPEN after 29 min 25 s.
 
 | stage | what it runs | 2-core time | share of 50 min |
 |---|---|---|---|
-| npn | the kit's npn13G2 PCells | 4 s | 0.1 % |
-| cells | the five cells and their layout views | 12 s | 0.4 % |
-| liberty | extraction, the typical Liberty and the Verilog views | 68 s | 2.3 % |
-| test | the project's 916 tests | 112 s | 3.7 % |
-| signoff | drawn checks, abutment, logic, arcs, the spec rows of the comparators, the bias cell and the decap, and the faults | 795 s | 26.5 % |
-| measured | | 991 s (16.5 min) | 33.0 % |
-| room | the other row cells, the routed block and the reduced noise study, each timed once before it is added | 33.5 min | 67.0 % |
+| npn | the kit's npn13G2 PCells | 5 s | 0.2 % |
+| cells | the five cells and their layout views | 17 s | 0.6 % |
+| liberty | extraction, the typical Liberty and the Verilog views | 159 s | 5.3 % |
+| test | the project's 982 tests | 155 s | 5.2 % |
+| signoff | drawn checks, abutment, logic, arcs, the spec rows of the comparators, the bias cell and the decap, and the faults | 1424 s | 47.5 % |
+| measured | | 1759 s (29.3 min) | 58.6 % |
+| room | the other row cells, the routed block and the reduced noise study, each timed once before it is added | 20.7 min | 41.4 % |
 
 Sign-off runs its checks side by side, so the stages inside it share the two
-cores. In this run the spec rows ended 686 s after sign-off started and the
-faults took 109 s after them. The comparator's own benches, its spec rows and
-faults, took 505 s when they were run alone on two cores before the bias cell
-was added (`taskset -c 0,1 signoff run signoff/zi_lib.toml --only spec,faults
--j 2` on f466572). The bias benches, whose 1 us and 1 ms start-up ramps take
-the longest, and the decap bench came in with this release.
+cores. In this run the spec rows ended 1233 s after sign-off started and the
+faults took 190 s after them. zi_cmp_ms is simulated with zi_cmp_bias in its
+fixture, so the liberty stage and sign-off's logic and arcs checks simulate
+both cells. Of the spec rows' time, arc_fed took about 94 s at each corner,
+and cap_fed 62 s at tt and 103 s at ss.
 
 ## Documents
 
