@@ -59,9 +59,9 @@ proc zi::bias_intent_of {command arguments} {
 
     # Start-up: MS injects into n1 while st is low. Once the core runs, the
     # sense leg MPS outruns the weak pull-down MW, st rises to VCC and MS is off.
-    # A 1 us VCC ramp couples pg up through the gates of the PMOS mirror. With
-    # MS at 0.3 by 8 um the core then started only near the top of the ramp,
-    # while the comparator's collectors already followed VCC.
+    # A 1 us VCC ramp couples pg up through the gates of the PMOS mirror. MS
+    # must start the core against it while VCC rises, because the comparator's
+    # cascode bases hang on IBT and its collectors follow VCC.
     lappend devices [zi::mos MPS sg13_hv_pmos st pg VCC VCC [expr {2 * $pw}] $pl 2 startup b]
     lappend devices [zi::mos MW sg13_hv_nmos st VCC VSS VSS 0.3 20.0 1 startup b]
     lappend devices [zi::mos MS sg13_hv_pmos n1 st VCC VCC 2.0 1.0 1 startup b]
