@@ -255,14 +255,6 @@ def factor(liberty, simulated):
     return max(liberty / simulated, simulated / liberty)
 
 
-def worst(entries):
-    """The (ratio, label) entry with the largest ratio; ties keep the first."""
-    entries = list(entries)
-    if not entries:
-        raise ArcError("no entries to compare")
-    return max(entries, key=lambda entry: entry[0])
-
-
 # Netlist and corner
 def corner_liberty(corner, path=config.LIBRARY):
     """The one Liberty file of CORNER in the sign-off configuration."""
@@ -480,7 +472,7 @@ def command_arc(arguments):
     entries = compare(tables, runs)
     for ratio, label in entries:
         progress(f"  {ratio:.3f} of the allowance, {label}")
-    ratio, label = worst(entries)
+    ratio, label = bias.greatest(entries)
     progress(f"  worst: {label}")
     figures = {"arc_error": ratio}
     for load, values in runs.items():
@@ -508,7 +500,7 @@ def command_cap(arguments):
         entries.append((factor(liberty[pin], value), f"{name}: ngspice {value * 1e15:.3f} fF, "
                                                      f"Liberty {liberty[pin] * 1e15:.3f} fF"))
         progress(f"  {entries[-1][1]}")
-    ratio, label = worst(entries)
+    ratio, label = bias.greatest(entries)
     progress(f"  worst: {label}")
     figures = {"cap_factor": ratio}
     for pin in CAP_PINS:

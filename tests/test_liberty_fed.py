@@ -10,8 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
-import liberty_fed  # noqa: E402
+import bias  # noqa: E402
 import cmp  # noqa: E402
+import liberty_fed  # noqa: E402
 
 HEADER = ".param vcc=3.3\n.param vdd=1.2\n.temp 25\n"
 
@@ -233,19 +234,6 @@ def test_allowance_just_past_limit(simulated, liberty, misses):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_worst_takes_larger_ratio(order):
-    entries = [(0.4, "small"), (1.7, "large")]
-    if order:
-        entries.reverse()
-    assert liberty_fed.worst(entries) == (1.7, "large")
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(liberty_fed.ArcError):
-        liberty_fed.worst([])
-
-
-@pytest.mark.parametrize("order", [0, 1])
 def test_compare_takes_each_edge_at_its_own_slew(order):
     print("rise and fall read the table at the slew of the clock edge that caused them")
     table = liberty_fed.Table([10e-12, 40e-12], [2e-15, 30e-15], [[100e-12, 100e-12], [400e-12, 400e-12]])
@@ -255,7 +243,7 @@ def test_compare_takes_each_edge_at_its_own_slew(order):
                "transition_rise": 100e-12 if order else 400e-12, "transition_fall": 400e-12 if order else 100e-12,
                "clock_rise_slew": slews[0], "clock_fall_slew": slews[1]}
     entries = liberty_fed.compare(tables, {2e-15: figures})
-    assert liberty_fed.worst(entries)[0] == pytest.approx(0.0, abs=1e-9)
+    assert bias.greatest(entries)[0] == pytest.approx(0.0, abs=1e-9)
 
 
 # ngspice log
